@@ -1,0 +1,75 @@
+SPRY-QUADRATURE open-loop noise and Leeson estimate
+.include circuits/cgcf.spice
+.include circuits/buffer.spice
+.include circuits/cfdoba.spice
+.include circuits/a2stage.spice
+.include circuits/bcva.spice
+.include circuits/core.spice
+.include circuits/dac.spice
+.include circuits/bias.spice
+.include circuits/refgen.spice
+
+* vctl held where A2 is near the oscillation condition
+.param vctl_hold=1.5
+
+* bias, references and DAC at code 16, enabled
+Xbias vdd iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd 0 bias
+Xrefgen vref vcm vcmp vcmn ibias_ref vdd 0 refgen
+Xdac vdd 0 0 0 0 ibias_dac ib1 ib2 vdd 0 dac
+RAGC ibias_agc 0 100k
+
+* loop opened at r2
+* DC still closes the loop through LOPEN, so the operating point is the
+* oscillator's own; at AC the source drives r2 alone.
+Xcore p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
+LOPEN outin r2 1k
+CSRC src r2 1
+VSRC src 0 dc 0 ac 1
+
+* R2's AC load that outin gives up when the loop is opened
+RR2 outin r2load 30k
+CR2 r2load 0 1
+
+* wire loads as in the top level
+CWP1 p1 0 30f
+CWP2 p2 0 30f
+CWZ1 z1 0 40f
+CWZ2 z2 0 40f
+CWIP outip 0 50f
+CWIN outin 0 50f
+CWQP outqp 0 50f
+CWQN outqn 0 50f
+
+* supply, references, AGC output held
+VDD vdd 0 {vdd}
+Iiref 0 iref dc 10u
+Riref iref 0 20Meg
+Vvref vref 0 1.2
+Vvctl vctl 0 {vctl_hold}
+
+* next stage
+CLIP outip 0 2p
+CLIN outin 0 2p
+CLQP outqp 0 2p
+CLQN outqn 0 2p
+RLI outip outin 40k
+RLQ outqp outqn 40k
+
+.noise v(outip,outin) VSRC lin 1 2Meg 2Meg 1
+
+.control
+run
+let spot_i = onoise_spectrum[0]
+print spot_i
+let spot_xr1 = onoise_xcore.xr1a.nr1[0]
+print spot_xr1
+noise v(outqp,outqn) VSRC lin 1 2Meg 2Meg
+let spot_q = noise2.onoise_spectrum[0]
+print spot_q
+* Leeson with Q = 1, f0 = 2 MHz, 100 kHz offset, against the 400 mVpp carrier
+let carrier = 0.2
+let leeson = 1 + (2e6/(2*1*100e3))^2
+let l100k_dbc = 10*log10(spot_i^2/carrier^2*leeson)
+print l100k_dbc
+.endc
+.end

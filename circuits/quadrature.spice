@@ -1,0 +1,28 @@
+* SPRY-QUADRATURE top level
+
+.subckt quadrature vdd vss en code4 code3 code2 code1 code0 iref vref outip outin outqp outqn vcm
+
+* bias, references and trim DAC
+Xbias en iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd vss bias
+Xrefgen vref vcm vcmp vcmn ibias_ref vdd vss refgen
+Xdac code4 code3 code2 code1 code0 ibias_dac ib1 ib2 vdd vss dac
+
+* loop, closed through R2 at outin
+Xcore p1 z1 p2 z2 outin outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd vss core
+
+* amplitude control
+Xagc outip outin outqp outqn vcmp vcmn vcm en vctl ibias_agc vdd vss agc
+
+* estimated wire loads
+* Plain capacitors stand for routing until the core is drawn and extracted:
+* 30 fF on p, 40 fF on z and 50 fF on each output.
+CWP1 p1 vss 30f
+CWP2 p2 vss 30f
+CWZ1 z1 vss 40f
+CWZ2 z2 vss 40f
+CWIP outip vss 50f
+CWIN outin vss 50f
+CWQP outqp vss 50f
+CWQN outqn vss 50f
+
+.ends quadrature

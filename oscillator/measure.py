@@ -1,0 +1,118 @@
+"""Steady-state and start-up figures of a quadrature oscillator."""
+
+import numpy as np
+
+from .waveform import WaveformError, check_signal, uniform
+
+HARMONICS = 10
+
+
+def frequency(time, value, least_cycles=4):
+    """Frequency from the rising crossings of the mean, linearly interpolated."""
+    time, value = check_signal(time, value)
+    centred = value - np.mean(value)
+    below = centred[:-1] < 0
+    above = centred[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    if len(index) < least_cycles + 1:
+        raise WaveformError(f"{max(len(index) - 1, 0)} cycles where {least_cycles} are needed")
+    fraction = -centred[index] / (centred[index + 1] - centred[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def whole_cycles(time, value, freq):
+    """Uniform samples over the last whole number of periods of the span."""
+    period = 1.0 / freq
+    cycles = int(np.floor((time[-1] - time[0]) / period))
+    if cycles < 2:
+        raise WaveformError("less than two periods in the window")
+    start = time[-1] - cycles * period
+    keep = time >= start - period * 1e-6
+    points = 256 * freq
+    grid, samples = uniform(time[keep], value[keep], points)
+    count = int(round(cycles * 256))
+    return grid[:count], samples[:count]
+
+
+def tone(time, value, freq):
+    """Complex amplitude of the component at freq (peak volts and phase)."""
+    grid, samples = whole_cycles(time, value, freq)
+    samples = samples - np.mean(samples)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+
+
+def lead_deg(time, lagging, leading, freq):
+    """Phase by which leading leads lagging, in degrees within (-180, 180]."""
+    angle = np.angle(tone(time, leading, freq) / tone(time, lagging, freq), deg=True)
+    return 180.0 if angle == -180.0 else angle
+
+
+def quadrature_error_deg(time, in_phase, quadrature, freq):
+    """Signed departure from a 90 degree lead of quadrature over in_phase."""
+    return lead_deg(time, in_phase, quadrature, freq) - 90.0
+
+
+def peak_to_peak(time, value, freq):
+    """Median of the peak-to-peak value over each whole period."""
+    grid, samples = whole_cycles(time, value, freq)
+    cycles = samples.reshape(-1, 256)
+    return float(np.median(cycles.max(axis=1) - cycles.min(axis=1)))
+
+
+def thd_pct(time, value, freq, harmonics=HARMONICS):
+    """Total harmonic distortion in percent, harmonics 2 to 10."""
+    fundamental = abs(tone(time, value, freq))
+    if fundamental <= 0:
+        raise WaveformError("no fundamental")
+    power = sum(abs(tone(time, value, k * freq)) ** 2 for k in range(2, harmonics + 1))
+    return 100.0 * np.sqrt(power) / fundamental
+
+
+def envelope(time, value, freq, start):
+    """Peak-to-peak value in each period from start on: (period ends, values)."""
+    time, value = check_signal(time, value)
+    period = 1.0 / freq
+    count = int(np.floor((time[-1] - start) / period))
+    if count < 2:
+        raise WaveformError("less than two periods after the start")
+    grid, samples = uniform(time, value, 256 * freq)
+    ends, values = [], []
+    for k in range(count):
+        keep = (grid >= start + k * period) & (grid < start + (k + 1) * period)
+        if not np.any(keep):
+            raise WaveformError("an empty period in the envelope")
+        ends.append(start + (k + 1) * period)
+        values.append(samples[keep].max() - samples[keep].min())
+    return np.array(ends), np.array(values)
+
+
+def settling(ends, values, final_start, edge):
+    """Start-up time to stay at or above 90 %, and the ringing in percent.
+
+    final_start is where the steady-state window begins; its mean envelope is
+    the final value, and its peak-to-peak share of that mean is the ringing.
+    """
+    ends = np.asarray(ends)
+    values = np.asarray(values)
+    final = values[ends > final_start]
+    if len(final) < 2:
+        raise WaveformError("no envelope in the steady-state window")
+    mean = float(np.mean(final))
+    if mean <= 0:
+        raise WaveformError("no oscillation in the steady-state window")
+    low = np.nonzero(values < 0.9 * mean)[0]
+    t90 = (ends[low[-1]] - edge) if len(low) else 0.0
+    ring = 100.0 * (final.max() - final.min()) / mean
+    return t90, ring
+
+
+def worst(figures):
+    """The largest of named figures, as (name, value)."""
+    if not figures:
+        raise ValueError("no figures to pick from")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise WaveformError(f"{name} is not a number")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]

@@ -1,0 +1,82 @@
+# Bias, DAC and reference generator
+
+Every figure below is from schematic simulation of the review benches in `benches/review/`. The corners are tt (27 C, 3.3 V), slow (ss, wcs, -40 C, 3.0 V) and fast (ff, bcs, 125 C, 3.6 V). Run a bench with `scripts/spice_run CORNER benches/review/NAME.sp RUNDIR`.
+
+## bias
+
+The 10 uA from `iref` ends in two NMOS diodes (w=2u l=4u each). These conduct whatever the state of `en`. Three NMOS sinks mirror that diode, each through a series enable switch. They feed a 5 uA PMOS reference, a 2.5 uA cascode bias stack and the 5 uA tail of the Rset OTA. The PMOS reference is a low-voltage cascode pair with its diode taken at the cascode drain. Every output copies it at twice the size (w=8u l=2u main device, w=8u l=1u cascode). The cascode gate `pbc` comes from a quarter-size main device and cascode device stacked as diodes. This places each main device at its own Vsg, so it stays in saturation and matches the reference at every corner.
+
+The vref/Rset converter uses an NMOS-input OTA, because its 1.2 V inputs and its 2.3 to 2.5 V output suit a PMOS-mirror load. The OTA drives an NMOS source follower into Rset, which is four rppd segments of w=1u l=70.4u (72.7 kOhm at tt). The follower keeps the loop gain at that of the OTA alone. A 0.5 pF cap_cmim on the OTA output sets its dominant pole. The follower drain current flows through a cascoded PMOS reference (w=13.2u l=2u, the same current density as the 10 uA devices). It is copied 1:1 into `iset1` and `iset2`.
+
+When `en` is low, an own two-inverter buffer does the following:
+
+- It opens the three sink switches.
+- It pulls `pb`, `pbc` and `pset` to vdd.
+- It pulls the follower gate to vss.
+
+No node floats. The only current left is the 10 uA in the iref diode. Nothing in the block is self-biased. The OTA tail comes from `iref`, and the loop has a single operating point. It therefore starts up from the all-off state every time en rises. The transient in the bench shows this at every corner.
+
+| figure (bias.sp) | tt | slow | fast |
+|---|---|---|---|
+| each 10 uA output, uA (iref 10.22 uA through the bench's 10 MOhm) | 10.24 | 10.14 | 10.33 |
+| iset1 = iset2, uA | 16.54 | 15.14 | 18.07 |
+| output current while en is low | 8 pA | 10 fA | 2.0 nA |
+| settling to 1 %, 10 uA output, ns after the en edge | 193 | 199 | 197 |
+| settling to 1 %, iset, ns after the en edge | 264 | 295 | 234 |
+| own current incl. iref, uA | 39.4 | 37.9 | 41.1 |
+| 10 uA / iset pin voltage, V | 0.92 / 0.92 | 0.99 / 0.98 | 0.84 / 0.85 |
+
+The iset spread of -8.5 % and +9.3 % comes from the rppd corner. It is meant to cancel against the loop resistors of the elements.
+
+## dac
+
+Each output is the sum of 0.25 uA unit cells. A cell is a w=2u l=8u main PMOS under a w=2u l=2u cascode. The long main device gives area for ib1/ib2 matching and a large overdrive. The array holds 162 cells in 9 rows of 18. Each output has 50 offset cells plus 1, 2, 4, 8 and 16 cells for the code bits. Every group is placed in point-symmetric pairs about the array centre, and the two LSB cells take the two centre positions. The map is in `circuits/dac.spice`. A bit is switched at the cascode gates of its cells. Its net follows `pbc` through a transmission gate when the bit is high. When the bit is low it is pulled to vdd, which turns the cells off. Each code input has its own two inverters. Because the switches act on gates only, the same bit nets serve both outputs.
+
+The 10 uA `ibias` input ends in five NMOS diodes (w=0.8u l=4u each). One copy of that device sinks 2 uA from a reference of eight unit cells. A further copy at w=0.4u sinks about 1.1 uA for the `pbc` diode stack. An NMOS cascode holds the reference sink drain at the diode voltage. Its gate comes from two stacked NMOS diodes fed from `pb`.
+
+| figure (dac.sp) | tt | slow | fast |
+|---|---|---|---|
+| dac_lin_err_pct, iu from a least-squares fit through the origin | 0.00001 | 0.00001 | 0.007 |
+| dac_abs_err_pct, against the ideal iu = 0.25 uA | 0.042 | 0.071 | 0.016 |
+| dac_match_pct, worst ib1/ib2 - 1 (nominal, no mismatch) | < 1e-9 | < 1e-9 | < 1e-9 |
+| ib at code 0 / 16 / 31, uA | 12.505 / 16.507 / 20.259 | 12.509 / 16.512 / 20.264 | 12.502 / 16.502 / 20.251 |
+| idd_ua at code 16 (code 31), incl. ibias | 46.6 (54.2) | 46.7 (54.2) | 46.6 (54.1) |
+| output pin voltage, V | 0.88 to 0.96 | 0.95 to 1.03 | 0.78 to 0.87 |
+
+The outputs are loaded with w=6.6u l=2u NMOS diodes, and the codes are driven through 1 kOhm. At code 31 the supply current exceeds the 50 uA budget. This is because ibias and both outputs alone take 50.5 uA there.
+
+## refgen
+
+An NMOS-input OTA (5 uA tail, w=10u l=1u pair with 39 kOhm rppd source resistors) drives a w=40u l=1u PMOS pass device. The pass device feeds a string of 19 equal rppd units (w=1u l=29u, about 7.5 kOhm each) at 10 uA. `vcmp` is the top of the string. `vcm`, `vcmn` and the tap follow one unit apart, and 16 units run from the tap to vss. This gives ratios of 19/16, 18/16 and 17/16 of vref. The 10 pF at `vcm` (cap_cmim 80u x 80u) would otherwise be the dominant pole. A 3 pF Miller capacitor from the pass gate to `vcm` splits the poles. A 15 kOhm nulling resistor in series with it moves the zero into the left half plane. The PMOS mirror load (w=20u l=2u) runs at the current density of the pass device, which nulls the systematic offset.
+
+While `ibias` is zero, the following devices keep the pass gate at vdd:
+
+- a weak PMOS load (w=0.5u l=40u)
+- an NMOS that senses ibias
+- an inverter
+
+As a result `vcm` falls to zero instead of floating up. Once ibias is present this costs about 1 uA. The bench breaks the loop at the OTA input. A core copy with its feedback pin on a 1 GH inductor is driven through a 1 F capacitor.
+
+| figure (refgen.sp) | tt | slow | fast |
+|---|---|---|---|
+| vcm, V | 1.35013 | 1.35018 | 1.35004 |
+| vcmp / vcmn, V | 1.4251 / 1.2751 | 1.4252 / 1.2752 | 1.4250 / 1.2750 |
+| DC loop gain, dB | 64.4 | 65.8 | 61.7 |
+| unity-gain frequency, kHz | 598 | 539 | 641 |
+| phase margin, deg | 77.2 | 80.0 | 73.7 |
+| vcm while ibias is zero, V | 1e-6 | 6e-10 | 2.3e-4 |
+| vcm settling to 1 mV after ibias steps to 10 uA, us | 2.27 | 2.83 | 1.79 |
+| supply current incl. ibias, uA | 26.0 | 25.0 | 26.9 |
+
+## Design issues found
+
+- **refgen, low phase margin.** The first cut put the Miller capacitor straight from the pass gate to `vcm` and used a 2.5 uA weak-inversion pair. The phase margin at tt was 17 deg. The pair gm put the unity-gain frequency above the output pole (gm of the pass device over 10 pF). The fix was a wider pass device, a larger Miller capacitor and the nulling resistor, which gave 79 deg.
+- **refgen, pass device conducting without bias.** With ibias at zero, the OTA output floated low and the pass device drove `vcm` to 2.46 V. The fix was the ibias-sensing pull-up on the pass gate.
+- **refgen, slow start-up.** Start-up took 4.7 us. It was limited by the Miller slew rate (tail current over Cc). The fix was to double the tail current and lower the pair gm with source resistors, so the slew rate rose at the same bandwidth. This gave 1.8 to 2.8 us. The same step raised `vcm` by 3 mV through systematic offset. Matching the density of the mirror load to the pass device brought it back to 0.13 mV.
+- **dac, gain error.** The first cut had an absolute gain error of -2 % at tt. A w=4u mirror diode fed a w=0.8u sink, and narrow-width effect caused the error. The fix was to build the diode from five copies of the sink. Channel-length modulation then gave +2 %, because the sink drain sat at 2.4 V against a diode voltage of 1.06 V. An NMOS cascode with its gate on `pbm` tracked vdd and left -1.35 % to +1.25 % across the corners. A gate from two stacked NMOS diodes follows vss. With it, the error is within 0.07 % at every corner.
+- **bench, vdd inside .control.** The deck parameter `vdd` is not visible inside .control. The DAC bench passes it in with `.csparam vsup={vdd}`.
+
+## Open points
+
+- The bias OTA loop has no AC phase-margin bench yet. Its stability rests on the clean enable transient at the three corners.
+- Mismatch has not been simulated. `dac_match_pct` above is the nominal (systematic) figure only. The matching of ib1 to ib2 depends on the 16 um2 unit area and on the common-centroid placement.
