@@ -4,15 +4,19 @@ PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 RUN := build/run
 
-.PHONY: run test signoff review review-slow benchmark plot clean
+.PHONY: deps run test signoff review review-slow benchmark plot clean
+
+# Python packages that the measurement code imports
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole circuit at tt
-run:
+run: deps
 	scripts/spice_run tt benches/osc.sp $(RUN)/osc-tt
 	SIGNOFF_DIR=$(RUN)/osc-tt $(PYTHON) benches/osc_post.py
 
 # measurement code
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every check of the sign-off configuration
@@ -20,14 +24,16 @@ signoff:
 	signoff run $(CONFIG)
 
 # block benches of the design review at tt, and the operating point at slow
-review:
+review: deps
 	$(PYTHON) scripts/review.py tt
+	$(PYTHON) scripts/en_toggle.py tt
 
-review-slow:
+review-slow: deps
 	$(PYTHON) scripts/review.py slow
+	$(PYTHON) scripts/op_margin.py slow
 
 # single-thread time of one 100 us whole-circuit run
-benchmark:
+benchmark: deps
 	$(PYTHON) scripts/benchmark.py
 
 # start-up envelope and steady-state waveforms at tt

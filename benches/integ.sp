@@ -10,7 +10,7 @@ SPRY-QUADRATURE loop opened at R2, quadrature relation
 .include circuits/refgen.spice
 
 * vctl held where A2 is near the oscillation condition
-.param vctl_hold=1.5
+.param vctl_hold=0.8
 
 * bias, references and DAC at code 16, enabled
 Xbias vdd iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd 0 bias

@@ -14,7 +14,12 @@ SPRY-QUADRATURE whole circuit from the enable edge
 .param code=16
 .param tedge=3u
 .param tstop={tedge+100u}
-.options method=gear reltol=1e-4
+.param toff=1
+.param ton=2
+* rshunt puts 1 TOhm from every node to ground, 1e-5 of the conductance at z.
+* Without it the first 11 us at the slow corner took 600 s of CPU, with it the
+* first 6 us took 48 s.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * temperature and supply as run
 Btemp run_temp 0 v=temper
@@ -30,7 +35,8 @@ Vvref vref_source 0 1.2
 Rvref vref_source vref 1k
 
 * enable low for 3 us, then a 2 ns edge through 1 kOhm
-Ven en_source 0 pwl(0 0 {tedge} 0 {tedge+2n} {vdd})
+* toff and ton, past the run by default, drop en once more for a restart.
+Ven en_source 0 pwl(0 0 {tedge} 0 {tedge+2n} {vdd} {toff} {vdd} {toff+2n} 0 {ton} 0 {ton+2n} {vdd})
 Ren en_source en 1k
 
 * trim code through 1 kOhm

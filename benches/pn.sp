@@ -59,17 +59,21 @@ RLQ outqp outqn 40k
 
 .control
 run
-let spot_i = onoise_spectrum[0]
-print spot_i
-let spot_xr1 = onoise_xcore.xr1a.nr1[0]
-print spot_xr1
-noise v(outqp,outqn) VSRC lin 1 2Meg 2Meg
-let spot_q = noise2.onoise_spectrum[0]
-print spot_q
-* Leeson with Q = 1, f0 = 2 MHz, 100 kHz offset, against the 400 mVpp carrier
+
+* I output, and rppd's own share of it
+let spot_i_nv = 1e9*onoise_spectrum
+let spot_r1_nv = 1e9*onoise_n.xcore.xr1a.nr1
+print spot_i_nv spot_r1_nv
+
+* Leeson estimate with Q = 1, f0 = 2 MHz, 100 kHz offset, 400 mVpp carrier
 let carrier = 0.2
 let leeson = 1 + (2e6/(2*1*100e3))^2
-let l100k_dbc = 10*log10(spot_i^2/carrier^2*leeson)
+let l100k_dbc = 10*log10((onoise_spectrum/carrier)^2*leeson)
 print l100k_dbc
+
+* Q output
+noise v(outqp,outqn) VSRC lin 1 2Meg 2Meg
+let spot_q_nv = 1e9*onoise_spectrum
+print spot_q_nv
 .endc
 .end

@@ -23,8 +23,13 @@ XRS2 tail s2 vss rppd w=0.5u l=5u b=0
 XMN1 d1 d1 vss vss sg13_hv_nmos w=2u l=0.5u
 XMN2 x d1 vss vss sg13_hv_nmos w=2u l=0.5u
 
-* load resistor, A2 = Gm Req times the follower loss
-XREQ x lv vss rppd w=0.5u l=105u b=0
+* MOS equivalent load, A2 = Gm Req times the follower loss
+* The NMOS and PMOS triode devices in parallel give about 55 kOhm. Their
+* Vds^2 terms have opposite signs, and the PMOS length puts the HD2 null of
+* w near A2 = 1.7, where the loop settles. Both are narrow because their
+* gate area loads x.
+XRN x vdd lv vss sg13_hv_nmos w=0.4u l=4.2u
+XRP x vss lv lv sg13_hv_pmos w=0.4u l=1.95u
 
 * nmos follower; its 10 uA also makes the pmos bias pb
 XMFN pb x sn vss sg13_hv_nmos w=2u l=0.45u

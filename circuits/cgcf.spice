@@ -31,7 +31,7 @@ XMP2 dp a p p sg13_hv_pmos w=40u l=0.4u               ; well on p removes its bo
 * gain cell diodes on a common source
 * D1 carries the NMOS push-pull current itself and D2 a cascoded copy of the
 * PMOS one, so each signal half crosses two nodes on its way to z.
-XRS vdd s vss rppd w=1u l=23u b=0                     ; 6 kOhm drops s 0.35 V, the tail's headroom
+XRS vdd s vss rppd w=1u l=30u b=0                     ; 7.8 kOhm drops s 0.45 V at tt, the tail's headroom at slow
 XMD1 d1 d1 s s sg13_hv_pmos w=20u l=0.4u              ; gain-cell diode, same density as the pair
 XMD2 d2 d2 s s sg13_hv_pmos w=20u l=0.4u              ; gain-cell diode
 XMNPD dpc dp vss vss sg13_hv_nmos w=10u l=0.45u       ; PMOS push-pull current into a cascoded diode

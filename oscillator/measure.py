@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waveform import WaveformError, check_signal, uniform
+from .waveform import WaveformError, check_signal, resample, uniform
 
 HARMONICS = 10
 
@@ -21,25 +21,27 @@ def frequency(time, value, least_cycles=4):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def whole_cycles(time, value, freq):
-    """Uniform samples over the last whole number of periods of the span."""
+def whole_cycles(time, value, freq, points=256):
+    """Uniform samples, points a period, over the last whole periods of the span."""
+    time, value = check_signal(time, value)
     period = 1.0 / freq
-    cycles = int(np.floor((time[-1] - time[0]) / period))
+    cycles = int(np.floor((time[-1] - time[0]) / period * (1 - 1e-9)))
     if cycles < 2:
         raise WaveformError("less than two periods in the window")
-    start = time[-1] - cycles * period
-    keep = time >= start - period * 1e-6
-    points = 256 * freq
-    grid, samples = uniform(time[keep], value[keep], points)
-    count = int(round(cycles * 256))
-    return grid[:count], samples[:count]
+    count = cycles * points
+    grid = time[-1] - cycles * period + np.arange(count) * (period / points)
+    return grid, resample(time, value, grid)
 
 
-def tone(time, value, freq):
-    """Complex amplitude of the component at freq (peak volts and phase)."""
+def tone(time, value, freq, harmonic=1):
+    """Complex amplitude (peak volts and phase) of a harmonic of freq.
+
+    The window is a whole number of periods of freq itself, so that the
+    fundamental stays orthogonal to every harmonic.
+    """
     grid, samples = whole_cycles(time, value, freq)
     samples = samples - np.mean(samples)
-    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * harmonic * freq * grid))
 
 
 def lead_deg(time, lagging, leading, freq):
@@ -65,7 +67,7 @@ def thd_pct(time, value, freq, harmonics=HARMONICS):
     fundamental = abs(tone(time, value, freq))
     if fundamental <= 0:
         raise WaveformError("no fundamental")
-    power = sum(abs(tone(time, value, k * freq)) ** 2 for k in range(2, harmonics + 1))
+    power = sum(abs(tone(time, value, freq, k)) ** 2 for k in range(2, harmonics + 1))
     return 100.0 * np.sqrt(power) / fundamental
 
 

@@ -32,6 +32,8 @@ end
 let blaw_err_pct = vecmax(abs(err))
 let blaw_err_mid_pct = err[16]
 let blaw_err_span_pct = vecmax(err) - vecmin(err)
-print blaw_err_pct blaw_err_mid_pct blaw_err_span_pct
+let relative = 100*((err/100 + 1)/(err[16]/100 + 1) - 1)
+let blaw_rel_err_pct = vecmax(abs(relative))
+print blaw_err_pct blaw_err_mid_pct blaw_err_span_pct blaw_rel_err_pct
 .endc
 .end

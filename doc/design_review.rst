@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+(findings R1 to R9), and once more by reading the plan and the specification
+(cases C1 to C4). Each row gives the failing case, its severity, the fix and
+the test or run that covers it. Results are from the schematic at tt, in the
+runs named in the last column, unless a corner is named. Corner results of
+the binding rows are in the sign-off report (``signoff run``), and the rows
+that still miss are listed in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - A four-follower soft maximum reads 5 to 15 mV above the true maximum.
+       Against a single replica follower the AGC settles at 306 to 374 mVpp,
+       and in strong inversion the loop never starts.
+     - high
+     - The replica is a copy of the rectifier (four followers on an equal
+       tail, two gates at vcm + d, two at vcm - d). At zero amplitude the
+       rectifier must read at least 30 mV below the replica.
+     - benches/review/agc.sp (four-phase source, 60 to 140 mV):
+       @R1_AGC@.
+       osc at tt: @R1_OSC@.
+   * - R2
+     - A weak-inversion gain cell at L = 0.45 um lags 1.4 deg or more at the
+       fast corner's code-16 frequency.
+     - high
+     - Gain cell in moderate inversion with least-length devices, each signal
+       half crossing two nodes; p-to-z delay held to 0.67 ns (0.6 deg at
+       2.5 MHz). No lead capacitor is fitted yet.
+     - benches/review/cgcf_phase.sp: @R2_CGCF@.
+       integ (30 samples) and osc at tt: @R2_OSC@.
+   * - R3
+     - The A2 stage's resistor returned its signal current into vcm, moving
+       p1 and integrator 1's gain by about -10 %.
+     - high
+     - vcm drives gates only. The A2 stage's equivalent resistor returns to a
+       local vcm copy made by one more buffer cell.
+     - osc at tt: 2 MHz component of vcm @R3_VCM@ (limit 0.5 mV).
+       The integ run at A2 of 1.5, 2 and 2.5 has not been made yet.
+   * - R4
+     - vctl on the A2 tail's gate does not fit 1.4 V at the slow corner, and a
+       weak-inversion pair gives about 9 % THD on Q.
+     - high
+     - vctl sets a current in its own degenerated device, which a 1:8 mirror
+       copies into the tail. The input pair is degenerated.
+     - scripts/op_margin.py at slow (all 604 transistors, from a transient):
+       @R4_OP@.
+       benches/review/a2_hd3.sp: @R4_HD@. osc thd at tt: @R4_THD@.
+   * - R5
+     - A2's own lag makes R3 look like about 106 fF on z2, and a z1 dummy of
+       the OTA input alone leaves 2 % of I/Q ratio.
+     - medium
+     - A2 path bandwidth at least 300 MHz, and a2dummy copies the stage's
+       whole input load onto z1.
+     - benches/review/a2_hd3.sp: @R5_BW@. integ iq_ratio at tt: @R5_IQ@.
+   * - R6
+     - integ read the quadrature relation at 2 MHz while the loop runs at 1.8
+       or 2.3 MHz, so the I/Q ratio read 0.91 or 1.10 where the loop gives
+       1.00.
+     - medium
+     - integ reads both figures at the oscillation frequency of the opened
+       loop (see C2 for which frequency that is).
+     - tests/test_openloop.py: a synthetic two-integrator loop crossing unity
+       gain at 1.8 MHz reads an I/Q ratio of 1.000 and its known phase
+       (passes).
+   * - R7
+     - round(72 x 2 MHz / f) - 56 gives 32 at 1.64 MHz, which a 5-bit pin
+       wraps to 0.
+     - medium
+     - DAC offset of 50 units, B = (50 + code)/66, and the trim clamps the
+       code to 0 to 31.
+     - tests/test_trim.py at 1.60, 1.64, 2.50 and 2.70 MHz (passes). trim at
+       tt: @R7_TRIM@.
+   * - R8
+     - The amplitude budget left out gain-cell mismatch and the error OTA's
+       offset, about 21 % against 10 %.
+     - medium
+     - sigma(B) from the gain cell's sizing, error OTA inputs of at least
+       600 um2, and the I/Q ratio reported with its spread.
+     - integ over 30 samples at tt: @R8_IQ@. The agc bench has not been run
+       with mismatch yet.
+   * - R9
+     - At the slow corner the NMOS push-pull device gains 0.32 V of threshold
+       from body effect and its stack does not fit.
+     - medium
+     - vcm is 1.35 V, and the PMOS devices of the translinear loop have
+       their wells on their sources.
+     - scripts/op_margin.py at slow: @R9_OP@. benches/review/cgcf_phase.sp at
+       slow: @R9_RP@. The fast-hot 3.0 V crossing has not been run yet.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - A gain cell in moderate inversion does not follow B = ib/iset, so the
+       one-step trim misses 2 MHz at a corner far from code 16.
+     - high
+     - Still open. Switching unit devices of the output pair together with
+       the DAC bits keeps the current density constant and the law linear;
+       that changes the DAC and gain-cell interface and is not built.
+     - benches/review/blaw.sp: @C1_BLAW@. Listed in signoff/pending.
+   * - C2
+     - With A2 fixed the opened loop's phase is nearly flat, so its zero
+       crossing moves far with A2 and hides the error that integ should
+       show.
+     - high
+     - integ reads both figures where the opened loop's gain magnitude is
+       one, and fails a sample with no such frequency between 1.4 and
+       2.9 MHz.
+     - tests/test_openloop.py holds a loop whose phase is not zero at unity
+       gain and reads it correctly (passes). integ at tt: @C2_INTEG@.
+   * - C3
+     - No bench measures phase error with the extracted core in the whole
+       circuit.
+     - high
+     - Not built yet: the core is not drawn. osc is to instantiate the
+       extracted core once it exists.
+     - Listed in signoff/pending.
+   * - C4
+     - Phase error is judged only at code 16, not at the trimmed code where
+       the macro is used.
+     - medium
+     - The osctrim bench runs the whole circuit at the code that the trim
+       picks, with its own rows for phase, amplitude, THD and start-up.
+     - osctrim at tt: @C4_OSCTRIM@.

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. Figures are from the
+schematic at tt unless a corner is named.
+
+First gain cell too slow and not linear in ib
+   The first cgcf lagged 10 deg from p to z at 2.5 MHz and its B grew about
+   as the square root of ib. The signal crossed up to five high-impedance
+   nodes (copy mirrors, gain-cell diodes, a two-stage output mirror) built
+   from 1 um devices. The cell was rebuilt so that the NMOS push-pull current
+   feeds its gain-cell diode directly and the PMOS one through a single
+   cascoded mirror, and one pair half drives z directly. Each half now crosses
+   two nodes of least-length devices, and the lag at 2.5 MHz is 0.71 deg
+   (benches/review/cgcf_phase.sp). The square-root law remains (see the
+   design review, case C1).
+
+z offset current of microamperes
+   The first cgcf put 1.6 to 5.5 uA of DC current out of z, because its copy
+   mirrors ran at unequal Vds. In the loop a z offset current I moves the
+   other integrator's DC level by I R/B, which the AGC then reads as
+   amplitude. The copy into the second diode and the output mirror are now
+   cascoded so that both sides see the same Vds, and the output device is
+   0.8 % wider to null what is left. The offset is 0.14 uA at tt.
+
+DAC stuck off after the enable edge
+   In the whole circuit ib1 and ib2 stayed near zero after en rose. The DAC's
+   cascode bias loop (XMPG into the stacked diodes) has a stable all-off
+   state, which a transient from en low finds, while the block bench started
+   from a converged operating point and never saw it. A start-up inverter now
+   pulls the PMOS reference down while the cascode gate is low, and draws
+   nothing once it is up.
+
+Loop latched with z1 at the lower rail
+   After the enable edge z1 settled at 0.09 V and nothing oscillated. With op
+   at the rail, the buffer's inverting output had to source the 40 kOhm pair
+   load and R2 from a 30 uA current source, so outin stayed below p2. The
+   current into p2 then held z2 low, and z2 held z1 low. The inverting
+   output's source is now 50 uA, which puts outin above p2 even with op at
+   the rail, so the loop pulls itself out.
+
+Buffer follower with 33 deg of phase margin
+   benches/stab.sp gave 33 deg for the follower with its 2 pF load. The
+   Miller capacitor was doubled to 300 fF and the nulling resistor to 4 kOhm,
+   which gives 60 deg.
+
+Slow-corner runs twenty times slower
+   The whole circuit took 600 s of CPU for its first 11 us at the slow corner,
+   against 8 s a microsecond at tt. The operating point with en low fails at
+   every corner and falls back to a transient one, and at -40 C the
+   floating nodes of the disabled circuit made that start very stiff. The
+   benches now run with rshunt = 1 TOhm, which brought the first 6 us at slow
+   to 48 s. The disabled state still has floating nodes, which the next
+   revision should tie.
+
+Block failures found on the block benches are kept with their blocks:
+doc/notes/cfdoba.md, doc/notes/agc.md and doc/notes/bias.md.
