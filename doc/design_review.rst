@@ -30,8 +30,8 @@ Findings of the first review
        tail, two gates at vcm + d, two at vcm - d). At zero amplitude the
        rectifier must read at least 30 mV below the replica.
      - benches/review/agc.sp (four-phase source, 60 to 140 mV):
-       @R1_AGC@.
-       osc at tt: @R1_OSC@.
+       settled amplitude 417 mVpp and zero-amplitude margin 35.8 mV at tt (417 and 38.5 at slow, 419 and 31.4 at fast, doc/notes/agc.md).
+       osc at tt: 419 and 410 mVpp; at fast the Q pair reads 354 mVpp, listed in signoff/pending.
    * - R2
      - A weak-inversion gain cell at L = 0.45 um lags 1.4 deg or more at the
        fast corner's code-16 frequency.
@@ -39,15 +39,15 @@ Findings of the first review
      - Gain cell in moderate inversion with least-length devices, each signal
        half crossing two nodes; p-to-z delay held to 0.67 ns (0.6 deg at
        2.5 MHz). No lead capacitor is fitted yet.
-     - benches/review/cgcf_phase.sp: @R2_CGCF@.
-       integ (30 samples) and osc at tt: @R2_OSC@.
+     - benches/review/cgcf_phase.sp: 0.71 deg of lag at 2.5 MHz at tt and 0.67 deg at slow.
+       integ (30 samples) and osc at tt: worst of 30 samples 1.38 deg; osc 0.87 deg (0.89 deg at slow, 0.96 deg at fast).
    * - R3
      - The A2 stage's resistor returned its signal current into vcm, moving
        p1 and integrator 1's gain by about -10 %.
      - high
      - vcm drives gates only. The A2 stage's equivalent resistor returns to a
        local vcm copy made by one more buffer cell.
-     - osc at tt: 2 MHz component of vcm @R3_VCM@ (limit 0.5 mV).
+     - osc at tt: 2 MHz component of vcm 0.073 mV (limit 0.5 mV).
        The integ run at A2 of 1.5, 2 and 2.5 has not been made yet.
    * - R4
      - vctl on the A2 tail's gate does not fit 1.4 V at the slow corner, and a
@@ -56,15 +56,15 @@ Findings of the first review
      - vctl sets a current in its own degenerated device, which a 1:8 mirror
        copies into the tail. The input pair is degenerated.
      - scripts/op_margin.py at slow (all 604 transistors, from a transient):
-       @R4_OP@.
-       benches/review/a2_hd3.sp: @R4_HD@. osc thd at tt: @R4_THD@.
+       every transistor of the signal path is saturated; the least margins are the OTA tails of refgen and bias (0.02 to 0.03 V). Apart from switches, logic and the triode devices of the A2 stage's equivalent resistor, the cascodes on the diode side of the bias and DAC references are out of saturation by 0.12 to 0.19 V and must be resized.
+       benches/review/a2_hd3.sp: HD2 0.12 % and HD3 0.45 % at the settled A2 of about 1.7. osc thd at tt: 0.91 % worst output (1.37 % at slow and 2.08 % at fast, listed in signoff/pending).
    * - R5
      - A2's own lag makes R3 look like about 106 fF on z2, and a z1 dummy of
        the OTA input alone leaves 2 % of I/Q ratio.
      - medium
      - A2 path bandwidth at least 300 MHz, and a2dummy copies the stage's
        whole input load onto z1.
-     - benches/review/a2_hd3.sp: @R5_BW@. integ iq_ratio at tt: @R5_IQ@.
+     - benches/review/a2_hd3.sp: 352 MHz. integ iq_ratio at tt: mean 1.021 over 30 samples.
    * - R6
      - integ read the quadrature relation at 2 MHz while the loop runs at 1.8
        or 2.3 MHz, so the I/Q ratio read 0.91 or 1.10 where the loop gives
@@ -82,14 +82,14 @@ Findings of the first review
      - DAC offset of 50 units, B = (50 + code)/66, and the trim clamps the
        code to 0 to 31.
      - tests/test_trim.py at 1.60, 1.64, 2.50 and 2.70 MHz (passes). trim at
-       tt: @R7_TRIM@.
+       tt: 1.02 % at code 15 (2.42 % at slow and 4.26 % at fast, see C1).
    * - R8
      - The amplitude budget left out gain-cell mismatch and the error OTA's
        offset, about 21 % against 10 %.
      - medium
      - sigma(B) from the gain cell's sizing, error OTA inputs of at least
        600 um2, and the I/Q ratio reported with its spread.
-     - integ over 30 samples at tt: @R8_IQ@. The agc bench has not been run
+     - integ over 30 samples at tt: I/Q ratio mean 1.021, sigma 3.6 %, against the planned 3 sigma of 4.5 %, so the budget is missed. The agc bench has not been run
        with mismatch yet.
    * - R9
      - At the slow corner the NMOS push-pull device gains 0.32 V of threshold
@@ -97,8 +97,8 @@ Findings of the first review
      - medium
      - vcm is 1.35 V, and the PMOS devices of the translinear loop have
        their wells on their sources.
-     - scripts/op_margin.py at slow: @R9_OP@. benches/review/cgcf_phase.sp at
-       slow: @R9_RP@. The fast-hot 3.0 V crossing has not been run yet.
+     - scripts/op_margin.py at slow: as R4. benches/review/cgcf_phase.sp at
+       slow: Rp 1.24 kOhm (1.17 kOhm at tt), against the 450 Ohm budget. The fast-hot 3.0 V crossing has not been run yet.
 
 Cases of the second review
 --------------------------
@@ -119,7 +119,7 @@ Cases of the second review
      - Still open. Switching unit devices of the output pair together with
        the DAC bits keeps the current density constant and the law linear;
        that changes the DAC and gain-cell interface and is not built.
-     - benches/review/blaw.sp: @C1_BLAW@. Listed in signoff/pending.
+     - benches/review/blaw.sp: B departs 12.4 % from the linear law taken relative to code 16, worst at code 0, because B follows about the square root of ib. Listed in signoff/pending.
    * - C2
      - With A2 fixed the opened loop's phase is nearly flat, so its zero
        crossing moves far with A2 and hides the error that integ should
@@ -129,7 +129,7 @@ Cases of the second review
        one, and fails a sample with no such frequency between 1.4 and
        2.9 MHz.
      - tests/test_openloop.py holds a loop whose phase is not zero at unity
-       gain and reads it correctly (passes). integ at tt: @C2_INTEG@.
+       gain and reads it correctly (passes). integ at tt: every one of 30 samples crosses between 1.89 and 2.17 MHz.
    * - C3
      - No bench measures phase error with the extracted core in the whole
        circuit.
@@ -143,4 +143,4 @@ Cases of the second review
      - medium
      - The osctrim bench runs the whole circuit at the code that the trim
        picks, with its own rows for phase, amplitude, THD and start-up.
-     - osctrim at tt: @C4_OSCTRIM@.
+     - osctrim at tt: code 15, 0.87 deg, 418 and 410 mVpp, THD 0.91 %, t90 0.5 us (slow: code 13, 0.88 deg; fast: code 18, 0.98 deg).
