@@ -6,7 +6,7 @@
 .subckt bcva p z w bp bn vcm ib iset ibias vctl vdd vss
 
 * bias reference, 10 uA
-XMNREF ibias ibias vss vss sg13_hv_nmos w=4u l=2u
+XMNREF ibias ibias vss vss sg13_hv_nmos w=4u l=2u     ; 10 uA reference diode, as in cfdoba
 
 * current follower and gain cell
 Xgain p z vcm ib iset ibias vdd vss cgcf

@@ -11,33 +11,33 @@ Xint2 p2 z2 w2 outqp outqn vcm ib2 iset2 ibias_bc vctl vdd vss bcva
 * C1 and C2, 4 + 4 units of 0.627 pF
 * Units are interleaved in layout so that C1 and C2 track. Top plates face z,
 * because the bottom plate carries the larger parasitic to substrate.
-XC1A z1 vss cap_cmim w=20.4u l=20.4u
-XC1B z1 vss cap_cmim w=20.4u l=20.4u
-XC1C z1 vss cap_cmim w=20.4u l=20.4u
-XC1D z1 vss cap_cmim w=20.4u l=20.4u
-XC2A z2 vss cap_cmim w=20.4u l=20.4u
-XC2B z2 vss cap_cmim w=20.4u l=20.4u
-XC2C z2 vss cap_cmim w=20.4u l=20.4u
-XC2D z2 vss cap_cmim w=20.4u l=20.4u
+XC1A z1 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC1B z1 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC1C z1 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC1D z1 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC2A z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC2B z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC2C z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
+XC2D z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
 
 * R1 from z2 to p1, 4 x 7.5 kOhm segments
 * w = 1 um matches Rset in the bias block, so rppd's sheet value cancels in f0.
-XR1A z2 r1a vss rppd w=1u l=28.92u b=0
-XR1B r1a r1b vss rppd w=1u l=28.92u b=0
-XR1C r1b r1c vss rppd w=1u l=28.92u b=0
-XR1D r1c p1 vss rppd w=1u l=28.92u b=0
+XR1A z2 r1a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
+XR1B r1a r1b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
+XR1C r1b r1c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
+XR1D r1c p1 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 
 * R2 from the far end r2 to p2
-XR2A r2 r2a vss rppd w=1u l=28.92u b=0
-XR2B r2a r2b vss rppd w=1u l=28.92u b=0
-XR2C r2b r2c vss rppd w=1u l=28.92u b=0
-XR2D r2c p2 vss rppd w=1u l=28.92u b=0
+XR2A r2 r2a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
+XR2B r2a r2b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
+XR2C r2b r2c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
+XR2D r2c p2 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 
 * R3 from w2 to z2
-XR3A w2 r3a vss rppd w=1u l=28.92u b=0
-XR3B r3a r3b vss rppd w=1u l=28.92u b=0
-XR3C r3b r3c vss rppd w=1u l=28.92u b=0
-XR3D r3c z2 vss rppd w=1u l=28.92u b=0
+XR3A w2 r3a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
+XR3B r3a r3b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
+XR3C r3b r3c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
+XR3D r3c z2 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 
 * z1 copy of the A2 stage's load on z2
 Xdummy z1 vcm ibias_cf vdd vss a2dummy

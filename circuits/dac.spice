@@ -2,50 +2,50 @@
 
 * unit source, 0.25 uA, long main device for matching and a cascode switched by its gate
 .subckt dac_unit out cg pb vdd
-XMP src pb vdd vdd sg13_hv_pmos w=2u l=8u
-XMC out cg src vdd sg13_hv_pmos w=2u l=2u
+XMP src pb vdd vdd sg13_hv_pmos w=2u l=8u             ; 0.25 uA, 16 um2 for matching
+XMC out cg src vdd sg13_hv_pmos w=2u l=2u             ; cascode and bit switch
 .ends dac_unit
 
 * code input buffer: cgk follows pbc when the bit is high and is pulled to vdd when low
 .subckt dac_switch code cg pbc vdd vss
-XMPI1 codeb code vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMNI1 codeb code vss vss sg13_hv_nmos w=1u l=0.45u
-XMPI2 codet codeb vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMNI2 codet codeb vss vss sg13_hv_nmos w=1u l=0.45u
+XMPI1 codeb code vdd vdd sg13_hv_pmos w=2u l=0.4u     ; minimum-length logic
+XMNI1 codeb code vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum-length logic
+XMPI2 codet codeb vdd vdd sg13_hv_pmos w=2u l=0.4u    ; minimum-length logic
+XMNI2 codet codeb vss vss sg13_hv_nmos w=1u l=0.45u   ; minimum-length logic
 * transmission gate, since pbc can sit below the PMOS threshold at the slow corner
-XMNT cg codet pbc vss sg13_hv_nmos w=1u l=0.45u
-XMPT cg codeb pbc vdd sg13_hv_pmos w=1u l=0.4u
-XMPU cg codet vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMNT cg codet pbc vss sg13_hv_nmos w=1u l=0.45u       ; short, low on-resistance
+XMPT cg codeb pbc vdd sg13_hv_pmos w=1u l=0.4u        ; short, low on-resistance
+XMPU cg codet vdd vdd sg13_hv_pmos w=1u l=0.4u        ; short pull-up, bit off
 .ends dac_switch
 
 .subckt dac code4 code3 code2 code1 code0 ibias ib1 ib2 vdd vss
 
 * bias input diode and NMOS mirrors, long for matching and low channel-length modulation.
 * The diode is five copies of the reference sink, because a single wide device is off by 2 % from narrow-width effect.
-XMNB1 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u
-XMNB2 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u
-XMNB3 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u
-XMNB4 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u
-XMNB5 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u
-XMNR pr ibias vss vss sg13_hv_nmos w=0.8u l=4u
+XMNB1 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u    ; five copies of XMNR, no narrow-width error
+XMNB2 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u    ; copy of XMNR
+XMNB3 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u    ; copy of XMNR
+XMNB4 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u    ; copy of XMNR
+XMNB5 ibias ibias vss vss sg13_hv_nmos w=0.8u l=4u    ; copy of XMNR
+XMNR pr ibias vss vss sg13_hv_nmos w=0.8u l=4u        ; 2 uA reference sink, one fifth of ibias
 * Cascode the reference sink to hold its drain at the diode voltage (2 % gain error without it).
 * Its gate comes from two stacked diodes at the sink's current density, so it tracks vss and not vdd.
-XMNRC pb ncg pr vss sg13_hv_nmos w=0.8u l=4u
-XMPG ncg pb vdd vdd sg13_hv_pmos w=4u l=8u
-XMNG1 ncg ncg ng1 vss sg13_hv_nmos w=0.4u l=8u
-XMNG2 ng1 ng1 vss vss sg13_hv_nmos w=0.4u l=8u
+XMNRC pb ncg pr vss sg13_hv_nmos w=0.8u l=4u          ; cascode, same size as XMNR
+XMPG ncg pb vdd vdd sg13_hv_pmos w=4u l=8u            ; 0.5 uA, two units' worth
+XMNG1 ncg ncg ng1 vss sg13_hv_nmos w=0.4u l=8u        ; 0.5 uA at the sink's density
+XMNG2 ng1 ng1 vss vss sg13_hv_nmos w=0.4u l=8u        ; matched to XMNG1
 * start-up
 * The loop through XMPG and the stacked diodes has a stable all-off state,
 * which a transient from en low finds. While ncg sits low the inverter pulls
 * pb down; once ncg is up it draws nothing.
-XMPSI stg ncg vdd vdd sg13_hv_pmos w=1u l=1u
-XMNSI stg ncg vss vss sg13_hv_nmos w=1u l=2u
-XMNSU pb stg vss vss sg13_hv_nmos w=1u l=0.45u
-XMNC pbc ibias vss vss sg13_hv_nmos w=0.4u l=4u
+XMPSI stg ncg vdd vdd sg13_hv_pmos w=1u l=1u          ; small, light load on ncg
+XMNSI stg ncg vss vss sg13_hv_nmos w=1u l=2u          ; small, light load on ncg
+XMNSU pb stg vss vss sg13_hv_nmos w=1u l=0.45u        ; short, strong pull-down on pb
+XMNC pbc ibias vss vss sg13_hv_nmos w=0.4u l=4u       ; half of XMNR, about 1.1 uA
 
 * cascode bias, 1 uA through four units' worth of main and cascode device, stacked as diodes
-XMPB1 pbm pbm vdd vdd sg13_hv_pmos w=8u l=8u
-XMPB2 pbc pbc pbm vdd sg13_hv_pmos w=8u l=2u
+XMPB1 pbm pbm vdd vdd sg13_hv_pmos w=8u l=8u          ; four unit main devices
+XMPB2 pbc pbc pbm vdd sg13_hv_pmos w=8u l=2u          ; four unit cascodes
 
 * PMOS reference, eight units at 2 uA with the diode taken at the cascode drain
 XR1 pb pbc pb vdd dac_unit

@@ -144,3 +144,13 @@ Cases of the second review
      - The osctrim bench runs the whole circuit at the code that the trim
        picks, with its own rows for phase, amplitude, THD and start-up.
      - osctrim at tt: code 15, 0.87 deg, 418 and 410 mVpp, THD 0.91 %, t90 0.5 us (slow: code 13, 0.88 deg; fast: code 18, 0.98 deg).
+
+Cases that the reviewers left open
+----------------------------------
+
+Whether the preset gives excess gain at every corner is shown by osc: the
+oscillator starts at tt, slow and fast, with t90 of 0.5, 11.5 and 0 us (the
+enable step alone throws the loop into oscillation). The restart after en
+falls and rises again is shown by scripts/en_toggle.py at tt: with en low from
+40 to 45 us, the I pair reads 418.6 mVpp before the drop and 418.6 mVpp at the
+end of the run, at 2.0375 MHz. It has not been run at the corners.

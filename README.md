@@ -60,7 +60,7 @@ The stab bench reads the loop gain of the buffer's follower and inverter with th
 
 ![Start-up and steady state at tt](doc/osc_tt.png)
 
-The plot is made by `scripts/plot_osc.py` from the osc run at tt of the sign-off run above. One 100 us osc run at tt takes 200 s of CPU on one thread (3 min 24 s measured with `time` on this machine, an earlier revision of the same circuit); the aim is 3 minutes. `make benchmark` prints the figure for the present revision.
+The plot is made by `scripts/plot_osc.py` from the osc run at tt of the sign-off run above. One 100 us osc run at tt took 204 s of CPU on one thread on an idle machine (measured with `time`, on the revision before the AGC was settled and rshunt was added), and 352 s on this revision with `make benchmark` while a sign-off run loaded all eight cores. The aim is 3 minutes, so the run is over it.
 
 Not built yet, and listed in signoff/pending: the drawn core and its extraction, the Verilog-A model, the trim-search logic with its flow, and the four planted faults.
 
