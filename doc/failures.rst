@@ -44,9 +44,9 @@ Buffer follower with 33 deg of phase margin
    Miller capacitor was doubled to 300 fF and the nulling resistor to 4 kOhm,
    which gives 60 deg.
 
-Slow-corner runs twenty times slower
+Slow-corner runs seven times slower
    The whole circuit took 600 s of CPU for its first 11 us at the slow corner,
-   against 8 s a microsecond at tt. The operating point with en low fails at
+   about 55 s a microsecond against 8 s at tt. The operating point with en low fails at
    every corner and falls back to a transient one, and at -40 C the
    floating nodes of the disabled circuit made that start very stiff. The
    benches now run with rshunt = 1 TOhm, which brought the first 6 us at slow

@@ -85,7 +85,7 @@ Other targets:
 | `make benchmark` | CPU time of one 100 us whole-circuit run on one thread |
 | `make plot` | doc/osc_tt.png from a `make run` |
 
-`scripts/spice_run CORNER DECK` runs any bench standalone at tt, slow, fast or a crossing written as PROCESS/PASSIVES/TEMP/VDD (for example ff/bcs/125/3.0). CI runs `.ci/run`, which installs the packages, calls `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
+Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to ground, because without it the start from en low was several times slower at the slow corner (doc/failures.rst). `scripts/spice_run CORNER DECK` runs any bench standalone at tt, slow, fast or a crossing written as PROCESS/PASSIVES/TEMP/VDD (for example ff/bcs/125/3.0). CI runs `.ci/run`, which installs the packages, calls `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
 
