@@ -71,20 +71,20 @@ While en is low, a PMOS switch powers the rppd divider (about 12 uA, only during
 
 The block draws 21.3 uA in all, including the 10 uA of ibias.
 
-### Results (schematic, benches/osc.sp with benches/osc_post.py, tt)
+### Results (schematic, benches/osc.sp with benches/osc_post.py, tt, in the sign-off run of this revision)
 
 | figure | value |
 | --- | --- |
 | freq_mhz | 2.037 |
 | phase_err_deg | 0.87 |
 | amp_i_mvpp / amp_q_mvpp | 419 / 410 |
-| THD outip, outin, outqp, outqn (%) | 0.52, 0.53, 1.17, 1.13 |
+| THD outip, outin, outqp, outqn (%) | 0.49, 0.44, 0.91, 0.86 |
 | t90_us | 0.49 |
 | ring_pct | 0.000003 |
 | power_mw | 2.90 |
 | settled vctl | 0.721 V |
 
-The envelope comes down from about 1.9 Vpp to within 360 to 440 mVpp at 17 us after the edge and is flat from 20 us on. The other blocks were being edited during these runs, so freq and the THD of the I outputs moved by a few tenths between runs.
+The envelope comes down from about 1.9 Vpp to within 360 to 440 mVpp at 17 us after the edge and is flat from 20 us on. An earlier reading of 1.17 % on outqp came from a fault in the THD code, which took each harmonic over whole periods of the harmonic instead of the fundamental, so the fundamental leaked into it; that fault is fixed and tests/test_osc.py now holds it.
 
 ## Headroom (schematic, benches/review/agc_op.sp, slow)
 

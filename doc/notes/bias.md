@@ -78,5 +78,5 @@ As a result `vcm` falls to zero instead of floating up. Once ibias is present th
 
 ## Open points
 
-- The bias OTA loop has no AC phase-margin bench yet. Its stability rests on the clean enable transient at the three corners.
+- The bias OTA loop's phase margin is read by benches/stab.sp in the sign-off run (schematic): 82.2 deg at tt, with unity gain at 10.9 MHz.
 - Mismatch has not been simulated. `dac_match_pct` above is the nominal (systematic) figure only. The matching of ib1 to ib2 depends on the 16 um2 unit area and on the common-centroid placement.
