@@ -55,6 +55,12 @@ def quadrature_error_deg(time, in_phase, quadrature, freq):
     return lead_deg(time, in_phase, quadrature, freq) - 90.0
 
 
+def mean_level(time, value, freq):
+    """Mean over the last whole periods of freq, the DC part of a sine."""
+    _, samples = whole_cycles(time, value, freq)
+    return float(np.mean(samples))
+
+
 def peak_to_peak(time, value, freq):
     """Median of the peak-to-peak value over each whole period."""
     grid, samples = whole_cycles(time, value, freq)
@@ -90,10 +96,12 @@ def envelope(time, value, freq, start):
 
 
 def settling(ends, values, final_start, edge):
-    """Start-up time to stay at or above 90 %, and the ringing in percent.
+    """Settling time, ringing in percent and peak envelope over the final value.
 
     final_start is where the steady-state window begins; its mean envelope is
     the final value, and its peak-to-peak share of that mean is the ringing.
+    The settling time is the last period end, counted from edge, at which the
+    envelope lay outside 10 % of the final value, overshoot included.
     """
     ends = np.asarray(ends)
     values = np.asarray(values)
@@ -103,10 +111,10 @@ def settling(ends, values, final_start, edge):
     mean = float(np.mean(final))
     if mean <= 0:
         raise WaveformError("no oscillation in the steady-state window")
-    low = np.nonzero(values < 0.9 * mean)[0]
-    t90 = (ends[low[-1]] - edge) if len(low) else 0.0
+    outside = np.nonzero(np.abs(values - mean) > 0.1 * mean)[0]
+    t90 = (ends[outside[-1]] - edge) if len(outside) else 0.0
     ring = 100.0 * (final.max() - final.min()) / mean
-    return t90, ring
+    return t90, ring, float(values.max()) / mean
 
 
 def worst(figures):

@@ -43,12 +43,19 @@ def analyse(path):
     figures["thd_pct"] = measure.worst(thd)[1]
 
     # start-up and settling of both envelopes
-    t90, ring = {}, {}
+    t90, ring, peak = {}, {}, {}
     for name, signal in (("i", in_phase), ("q", quadrature)):
         ends, values = measure.envelope(time, signal, freq, EDGE)
-        t90[name], ring[name] = measure.settling(ends, values, STEADY[0], EDGE)
+        t90[name], ring[name], peak[name] = measure.settling(ends, values, STEADY[0], EDGE)
     figures["t90_us"] = 1e6 * measure.worst(t90)[1]
     figures["ring_pct"] = measure.worst(ring)[1]
+    figures["peak_ratio"] = measure.worst(peak)[1]
+
+    # differential DC offset of each pair
+    steady_time, steady_i = window(time, in_phase, *STEADY)
+    _, steady_q = window(time, quadrature, *STEADY)
+    figures["offset_i_mv"] = 1e3 * measure.mean_level(steady_time, steady_i, freq)
+    figures["offset_q_mv"] = 1e3 * measure.mean_level(steady_time, steady_q, freq)
 
     # supply and reference power
     _, vdd = window(time, columns["v(vdd)"], *STEADY)

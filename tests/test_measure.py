@@ -83,9 +83,30 @@ def test_envelope_start_and_ring():
     growth = 1.0 - np.exp(-np.clip(time - edge, 0, None) / 8e-6)
     value = 1.35 + 0.1 * growth * np.sin(2 * np.pi * F0 * time)
     ends, values = measure.envelope(time, value, F0, edge)
-    t90, ring = measure.settling(ends, values, time[-1] - 20e-6, edge)
+    t90, ring, peak = measure.settling(ends, values, time[-1] - 20e-6, edge)
     assert t90 == pytest.approx(8e-6 * np.log(10), rel=0.05)
     assert ring < 0.5
+    assert peak == pytest.approx(1.0, abs=0.01)
+
+
+def test_overshoot_counts_in_settling():
+    time = sampled(cycles=200, points=100)
+    edge = 3e-6
+    after = np.clip(time - edge, 0, None)
+    # envelope jumps to 1.8 times final and decays back with 10 us
+    scale = np.where(time > edge, 1.0 + 0.8 * np.exp(-after / 10e-6), 0.0)
+    value = 1.35 + 0.1 * scale * np.sin(2 * np.pi * F0 * time)
+    ends, values = measure.envelope(time, value, F0, edge)
+    t90, _, peak = measure.settling(ends, values, time[-1] - 20e-6, edge)
+    assert t90 == pytest.approx(10e-6 * np.log(8), rel=0.05)
+    assert peak == pytest.approx(1.8, rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [0.017, -0.043])
+def test_mean_level_of_offset_sine(offset):
+    time = sampled()
+    value = sine(time, amplitude=0.2, offset=offset) + 0.01 * np.sin(2 * np.pi * 2 * F0 * time)
+    assert measure.mean_level(time, value, F0) == pytest.approx(offset, abs=1e-5)
 
 
 @pytest.mark.parametrize("order", [("a", "b", "c", "d"), ("d", "c", "b", "a")])

@@ -59,3 +59,9 @@ def test_thd_and_start(figures):
 
 def test_power(figures):
     assert figures["power_mw"] == pytest.approx(3.3 * 0.8 + 0.01, rel=1e-3)
+
+
+def test_offsets_and_peak(figures):
+    assert abs(figures["offset_i_mv"]) < 0.5
+    assert abs(figures["offset_q_mv"]) < 0.5
+    assert figures["peak_ratio"] == pytest.approx(1.0, abs=0.02)
