@@ -4,6 +4,7 @@ SPRY-QUADRATURE whole circuit from the enable edge
 .include circuits/cfdoba.spice
 .include circuits/a2stage.spice
 .include circuits/bcva.spice
+.include circuits/servo.spice
 .include circuits/core.spice
 .include circuits/agc.spice
 .include circuits/dac.spice

@@ -4,6 +4,7 @@ SPRY-QUADRATURE open-loop noise and Leeson estimate
 .include circuits/cfdoba.spice
 .include circuits/a2stage.spice
 .include circuits/bcva.spice
+.include circuits/servo.spice
 .include circuits/core.spice
 .include circuits/dac.spice
 .include circuits/bias.spice
@@ -21,7 +22,7 @@ RAGC ibias_agc 0 100k
 * loop opened at r2
 * DC still closes the loop through LOPEN, so the operating point is the
 * oscillator's own; at AC the source drives r2 alone.
-Xcore p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
+Xcore p1 z1 p2 z2 z2 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
 LOPEN outin r2 1k
 CSRC src r2 1
 VSRC src 0 dc 0 ac 1

@@ -2,6 +2,7 @@ SPRY-QUADRATURE loop gain of every feedback amplifier
 .include circuits/buffer.spice
 .include circuits/bias.spice
 .include circuits/refgen.spice
+.include circuits/servo.spice
 
 * Every loop here closes on a gate, so the loop gain follows from the
 * closed-loop response at the feedback node: T = H/(1 - H).
@@ -42,13 +43,23 @@ RLP2 op2 mid2 20k
 RLN2 on2 mid2 20k
 RR22 on2 vcmb 30k
 
+* offset servo with the oscillator's DC gain from z to the pair, 2 R/B = 60 kOhm
+* Below f0 the loop turns a current into z into a pair offset of 2 R/B, so a
+* resistor stands for it. The source in series with the sensed pair steps it.
+Xservo sina sinb sz vcmb ibias_cf vdd 0 servo
+Rplant sz vcmb 60k
+Eplus sinb splus sz vcmb 0.5
+Eminus sina sminus sz vcmb -0.5
+Vservo splus vcmb dc 0 ac 1
+Vsbase sminus vcmb 0
+
 
 
 .control
-save v(op) v(in) v(xinvert.x) v(vcmi) v(xbias.vr) v(vref) v(xrefgen.tap)
+save v(op) v(in) v(xinvert.x) v(vcmi) v(xbias.vr) v(vref) v(xrefgen.tap) v(sina) v(sinb)
 op
 print v(op) v(in) v(xbias.vr) v(xrefgen.tap) v(xinvert.x)
-ac dec 50 1k 1g
+ac dec 50 10 1g
 let follow_re = real(v(op)/v(in))
 let follow_im = imag(v(op)/v(in))
 let invert_re = real(v(xinvert.x)/v(vcmi))
@@ -57,9 +68,11 @@ let convert_re = real(v(xbias.vr)/v(vref))
 let convert_im = imag(v(xbias.vr)/v(vref))
 let refgen_re = real(v(xrefgen.tap)/v(vref))
 let refgen_im = imag(v(xrefgen.tap)/v(vref))
+let servo_re = real(1 - (v(sinb) - v(sina)))
+let servo_im = imag(1 - (v(sinb) - v(sina)))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata stab.dat follow_re follow_im invert_re invert_im convert_re convert_im refgen_re refgen_im
+wrdata stab.dat follow_re follow_im invert_re invert_im convert_re convert_im refgen_re refgen_im servo_re servo_im
 .endc
 .end

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from oscillator import stability  # noqa: E402
 from oscillator.waveform import read_table  # noqa: E402
 
-LOOPS = ["follow", "invert", "convert", "refgen"]
+LOOPS = ["follow", "invert", "convert", "refgen", "servo"]
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 print(f"stab_post: reading {folder / 'stab.dat'}", file=sys.stderr)

@@ -1,6 +1,6 @@
 * Oscillator core
 
-.subckt core p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
+.subckt core p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
 
 * integrator 1, lossless
 Xint1 p1 z1 outip outin vcm ib1 iset1 ibias_cf vdd vss cfdoba
@@ -20,9 +20,9 @@ XC2B z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
 XC2C z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
 XC2D z2 vss cap_cmim w=20.4u l=20.4u      ; 0.627 pF unit, four make 2.5 pF
 
-* R1 from z2 to p1, 4 x 7.5 kOhm segments
+* R1 from the far end r1 to p1, 4 x 7.5 kOhm segments
 * w = 1 um matches Rset in the bias block, so rppd's sheet value cancels in f0.
-XR1A z2 r1a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
+XR1A r1 r1a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 XR1B r1a r1b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR1C r1b r1c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR1D r1c p1 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
@@ -38,6 +38,13 @@ XR3A w2 r3a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 XR3B r3a r3b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR3C r3b r3c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR3D r3c z2 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
+
+* offset servos, each sensing one pair and correcting at the other integrator's z
+* A current into z2 sets the I pair's DC level and a current into z1 the Q
+* pair's, because each integrator's input offset comes out at the other's
+* output. The inputs are crossed so that both loops are negative.
+Xservo_i outin outip z2 vcm ibias_bc vdd vss servo
+Xservo_q outqp outqn z1 vcm ibias_cf vdd vss servo
 
 * z1 copy of the A2 stage's load on z2
 Xdummy z1 vcm ibias_cf vdd vss a2dummy

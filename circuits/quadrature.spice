@@ -7,8 +7,8 @@ Xbias en iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref v
 Xrefgen vref vcm vcmp vcmn ibias_ref vdd vss refgen
 Xdac code4 code3 code2 code1 code0 ibias_dac ib1 ib2 vdd vss dac
 
-* loop, closed through R2 at outin
-Xcore p1 z1 p2 z2 outin outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd vss core
+* loop, closed through R1 at z2 and R2 at outin
+Xcore p1 z1 p2 z2 z2 outin outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd vss core
 
 * amplitude control
 Xagc outip outin outqp outqn vcmp vcmn vcm en vctl ibias_agc vdd vss agc

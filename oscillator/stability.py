@@ -2,8 +2,26 @@
 
 import numpy as np
 
-from .openloop import unity_crossing, at
+from .openloop import at
 from .waveform import WaveformError
+
+
+def unity_crossing(freq, loop_gain):
+    """Frequency where a loop gain's magnitude falls through one, exactly once."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain)
+    if freq.ndim != 1 or freq.shape != loop_gain.shape or len(freq) < 3:
+        raise WaveformError("loop response needs matching frequency and gain arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop_gain))):
+        raise WaveformError("NaN in the loop response")
+    magnitude = np.log(np.abs(loop_gain))
+    index = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if len(index) != 1:
+        raise WaveformError(f"{len(index)} unity-gain crossings where one is needed")
+    k = index[0]
+    logf = np.log(freq[k:k + 2])
+    fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    return float(np.exp(logf[0] + fraction * (logf[1] - logf[0])))
 
 
 def loop_gain(closed):

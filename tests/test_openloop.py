@@ -1,64 +1,91 @@
-"""Quadrature relation of a synthetic two-integrator loop opened at R2."""
+"""Quadrature relation of two synthetic integrators, read at the oscillation point."""
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from oscillator import openloop
 from oscillator.waveform import WaveformError
 
-CROSSING = 1.8e6
+TAU1 = 1 / (2 * np.pi * 1.8e6)
+TAU2 = 1 / (2 * np.pi * 1.8e6)
 LOSS = 0.02
 DELAY = 1.0e-9
+BUFFER = 3e-9
 
 
-def opened_loop(loss1=LOSS, conductance2=-LOSS, delay=DELAY, crossing=CROSSING):
-    """Source at R2's far end drives integrator 2 (Q), then integrator 1 (I).
+def integrators(loss=LOSS, delay=DELAY, lag_i=BUFFER, lag_q=BUFFER, tau1=TAU1):
+    """Both benches of a loop whose integrator 1 has a loss and a delay.
 
-    Integrator 2 carries a negative conductance of the same size as
-    integrator 1's loss, so |I| = |Q| exactly where |L| = 1, while the
-    opened loop's phase there is not zero.
+    Integrator 2's conductance is left free: the benches give it at two
+    settings, and the closed loop picks the one that cancels the rest.
     """
-    freq = np.geomspace(0.5e6, 8e6, 801)
+    freq = np.geomspace(1e6, 4e6, 601)
     omega = 2 * np.pi * freq
-    tau = np.sqrt(1 - loss1 ** 2) / (2 * np.pi * crossing)
-    quadrature = -1.0 / (1j * omega * tau + conductance2)
-    in_phase = quadrature * np.exp(-1j * omega * delay) / (1j * omega * tau + loss1)
-    return freq, -in_phase, in_phase, quadrature, tau
+    z1 = np.exp(-1j * omega * delay) / (1j * omega * tau1 + loss)
+    forward = -z1
+    in_phase = 2 * z1 * np.exp(-1j * omega * lag_i)
+    quadrature = 2 * np.exp(-1j * omega * lag_q) * np.ones_like(freq)
+    admittance_a = 1j * omega * TAU2 - 0.05
+    admittance_b = 1j * omega * TAU2 + 0.08
+    return freq, forward, admittance_a, admittance_b, in_phase, quadrature
 
 
-def expected_error(tau):
-    omega = 2 * np.pi * CROSSING
-    return np.degrees(omega * DELAY) - np.degrees(np.arctan(LOSS / (omega * tau)))
+def expected(loss=LOSS, delay=DELAY, tau1=TAU1):
+    """Oscillation frequency and lead error of the same loop, solved directly."""
+    def imaginary(freq):
+        omega = 2 * np.pi * freq
+        return (-np.exp(-1j * omega * delay) / (1j * omega * tau1 + loss)).imag - omega * TAU2
+    freq = brentq(imaginary, 1e6, 4e6)
+    omega = 2 * np.pi * freq
+    error = np.degrees(omega * delay) - np.degrees(np.arctan(loss / (omega * tau1)))
+    return freq, error
 
 
-def test_ratio_and_phase_at_unity_gain():
-    freq, loop, in_phase, quadrature, tau = opened_loop()
-    error, ratio, crossing = openloop.quadrature(freq, loop, in_phase, quadrature)
-    assert crossing == pytest.approx(CROSSING, rel=2e-3)
-    assert ratio == pytest.approx(1.000, abs=2e-3)
-    assert error == pytest.approx(abs(expected_error(tau)), abs=0.02)
+def test_frequency_and_error_at_the_oscillation_point():
+    error, ratio, where, _ = openloop.quadrature(*integrators())
+    freq, lead_error = expected()
+    assert where == pytest.approx(freq, rel=1e-4)
+    assert error == pytest.approx(lead_error, abs=0.01)
 
 
-def test_phase_of_loop_is_not_zero_there():
-    freq, loop, in_phase, quadrature, _ = opened_loop()
-    crossing = openloop.unity_crossing(freq, loop)
-    assert abs(np.angle(openloop.at(freq, loop, crossing), deg=True)) > 1.0
+def test_equal_integrators_give_unit_ratio_at_1_8_mhz():
+    error, ratio, where, mix = openloop.quadrature(*integrators(loss=0.0, delay=0.0))
+    assert where == pytest.approx(1.8e6, rel=1e-4)
+    assert ratio == pytest.approx(1.000, abs=1e-3)
+    assert error == pytest.approx(0.0, abs=0.01)
+    assert mix == pytest.approx(0.05 / 0.13, abs=1e-3)
+
+
+@pytest.mark.parametrize("lag_deg", [0.5, 1.7])
+def test_known_buffer_lag_moves_the_figure_by_that_lag(lag_deg):
+    base, _, where, _ = openloop.quadrature(*integrators())
+    extra = np.radians(lag_deg) / (2 * np.pi * where)
+    slower_i, _, _, _ = openloop.quadrature(*integrators(lag_i=BUFFER + extra))
+    slower_q, _, _, _ = openloop.quadrature(*integrators(lag_q=BUFFER + extra))
+    assert slower_i - base == pytest.approx(lag_deg, abs=0.01)
+    assert slower_q - base == pytest.approx(-lag_deg, abs=0.01)
 
 
 def test_swapped_outputs_read_large_error():
-    freq, loop, in_phase, quadrature, _ = opened_loop()
-    error, _, _ = openloop.quadrature(freq, loop, quadrature, in_phase)
-    assert error > 170
+    freq, forward, a, b, in_phase, quadrature = integrators()
+    error, _, _, _ = openloop.quadrature(freq, forward, a, b, quadrature, in_phase)
+    assert abs(error) > 170
 
 
-def test_no_crossing_in_band_fails():
-    freq, loop, in_phase, quadrature, _ = opened_loop(crossing=4.0e6)
+def test_no_oscillation_in_band_fails():
     with pytest.raises(WaveformError):
-        openloop.quadrature(freq, loop, in_phase, quadrature)
+        openloop.quadrature(*integrators(tau1=TAU1 / 4))
 
 
 def test_nan_response_fails():
-    freq, loop, in_phase, quadrature, _ = opened_loop()
-    loop[10] = np.nan
+    freq, forward, a, b, in_phase, quadrature = integrators()
+    in_phase[10] = np.nan
     with pytest.raises(WaveformError):
-        openloop.quadrature(freq, loop, in_phase, quadrature)
+        openloop.quadrature(freq, forward, a, b, in_phase, quadrature)
+
+
+def test_equal_a2_settings_fail():
+    freq, forward, a, _, in_phase, quadrature = integrators()
+    with pytest.raises(WaveformError):
+        openloop.quadrature(freq, forward, a, a, in_phase, quadrature)

@@ -1,0 +1,46 @@
+Offset servo loop with a resistor for the oscillator
+.include circuits/servo.spice
+.options method=gear reltol=1e-4
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vcm vcm 0 1.35
+Iibias 0 nb 10u
+XMNREF nb nb 0 0 sg13_hv_nmos w=4u l=2u
+
+* The oscillator turns a current into z into a pair offset of 2 R/B, 60 kOhm
+* at B = 1. The pair is made from z around vcm, with an offset source in
+* series that the servo must null.
+XDUT ina inb z vcm nb vdd 0 servo
+Rplant z vcm 60k
+Eplus inb plus z vcm 0.5
+Eminus ina minus z vcm -0.5
+Voffset plus vcm dc 40m ac 1
+Vbase minus vcm 0
+
+.control
+op
+let residual_mv = 1e3*(v(inb) - v(ina))
+let iout_ua = 1e6*(v(z) - 1.35)/60e3
+print residual_mv iout_ua v(xdut.a) v(xdut.g) v(xdut.t1) v(xdut.t3)
+let gm1_us = 1e6*@n.xdut.xm1.nsg13_hv_pmos[gm]
+let gm3_us = 1e6*@n.xdut.xm3.nsg13_hv_pmos[gm]
+let gm5_us = 1e6*@n.xdut.xm5.nsg13_hv_pmos[gm]
+print gm1_us gm3_us gm5_us
+
+* offset sensitivity: |pair / offset| rises to one above the crossover
+ac dec 40 100 10meg
+let sens = mag(v(inb) - v(ina))
+meas ac servo_fc_hz when sens = 0.7071 cross=1
+let servo_peak = vecmax(sens)
+print servo_peak
+
+* 2 MHz current into z per volt of pair, and the loss that it puts on the integrator it feeds
+ac lin 1 2meg 2meg
+let y = i(vbase)
+let y2 = (v(z) - 1.35)/60e3/(v(inb) - v(ina))
+let loss = abs(2*imag(y2))/(2*pi*2e6*2.5e-12)
+let servo_loss_deg = 180/pi*loss
+print servo_loss_deg
+.endc
+.end
