@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 RUN := build/run
 
-.PHONY: deps run test signoff review review-slow benchmark plot clean
+.PHONY: deps run test signoff review review-slow benchmark spread plot clean
 
 # Python packages that the measurement code imports
 deps:
@@ -35,6 +35,10 @@ review-slow: deps
 # single-thread time of one 100 us whole-circuit run
 benchmark: deps
 	$(PYTHON) scripts/benchmark.py
+
+# untrimmed frequency at code 16 over process and passives, and the trim of each
+spread: deps
+	$(PYTHON) scripts/spread.py 4
 
 # start-up envelope and steady-state waveforms at tt
 plot: run

@@ -20,9 +20,11 @@ XMSC pbc enp nc vss sg13_hv_nmos w=2u l=0.45u        ; short switch
 XMNT nt iref vss vss sg13_hv_nmos w=2u l=4u          ; 5 uA OTA tail
 XMST tail enp nt vss sg13_hv_nmos w=2u l=0.45u       ; short switch
 
-* cascode bias, 2.5 uA through a quarter-size main and cascode device stacked as diodes
-XMPB1 pbm pbm vdd vdd sg13_hv_pmos w=2u l=2u         ; quarter-size main device
-XMPB2 pbc pbc pbm vdd sg13_hv_pmos w=2u l=1u         ; quarter-size cascode
+* cascode bias, 2.5 uA in one weak diode
+* Its overdrive is that of a main device and its cascode together plus about
+* 0.15 V, so every main device runs just above its saturation voltage and
+* the cascode on the diode side of each reference stays saturated.
+XMPB pbc pbc vdd vdd sg13_hv_pmos w=1u l=5u          ; five times the mains' current density
 
 * PMOS reference, 5 uA, diode taken at the cascode drain
 XMPR pr pb vdd vdd sg13_hv_pmos w=4u l=2u            ; 5 uA, half an output

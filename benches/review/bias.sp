@@ -76,5 +76,16 @@ meas tran t_s1 when es1=0.01 cross=last
 let tsettle_cf_ns = (t_cf - 2u)*1e9
 let tsettle_iset_ns = (t_s1 - 2u)*1e9
 print tsettle_cf_ns tsettle_iset_ns
+
+* saturation margin of the reference cascodes and outputs at the end of the run
+let margin_xmprc = abs(@n.xdut.xmprc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmprc.nsg13_hv_pmos[vdss])
+let margin_xmpsc = abs(@n.xdut.xmpsc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpsc.nsg13_hv_pmos[vdss])
+let margin_xmpr = abs(@n.xdut.xmpr.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpr.nsg13_hv_pmos[vdss])
+let margin_xmps = abs(@n.xdut.xmps.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmps.nsg13_hv_pmos[vdss])
+let margin_xmpo1 = abs(@n.xdut.xmpo1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpo1.nsg13_hv_pmos[vdss])
+let margin_xmpc1 = abs(@n.xdut.xmpc1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpc1.nsg13_hv_pmos[vdss])
+let margin_xmpi1 = abs(@n.xdut.xmpi1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpi1.nsg13_hv_pmos[vdss])
+let margin_xmpic1 = abs(@n.xdut.xmpic1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpic1.nsg13_hv_pmos[vdss])
+print margin_xmprc margin_xmpsc margin_xmpr margin_xmps margin_xmpo1 margin_xmpc1 margin_xmpi1 margin_xmpic1
 .endc
 .end

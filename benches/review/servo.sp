@@ -28,6 +28,17 @@ let gm3_us = 1e6*@n.xdut.xm3.nsg13_hv_pmos[gm]
 let gm5_us = 1e6*@n.xdut.xm5.nsg13_hv_pmos[gm]
 print gm1_us gm3_us gm5_us
 
+* saturation margin of the tails, pairs and output mirror
+let margin_xmt1 = abs(@n.xdut.xmt1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmt1.nsg13_hv_pmos[vdss])
+let margin_xmt2 = abs(@n.xdut.xmt2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmt2.nsg13_hv_pmos[vdss])
+let margin_xmt3 = abs(@n.xdut.xmt3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmt3.nsg13_hv_pmos[vdss])
+let margin_xm1 = abs(@n.xdut.xm1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xm1.nsg13_hv_pmos[vdss])
+let margin_xm3 = abs(@n.xdut.xm3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xm3.nsg13_hv_pmos[vdss])
+let margin_xm5 = abs(@n.xdut.xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xm5.nsg13_hv_pmos[vdss])
+let margin_xml2 = abs(@n.xdut.xml2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xml2.nsg13_hv_nmos[vdss])
+let margin_xml6 = abs(@n.xdut.xml6.nsg13_hv_nmos[vds]) - abs(@n.xdut.xml6.nsg13_hv_nmos[vdss])
+print margin_xmt1 margin_xmt2 margin_xmt3 margin_xm1 margin_xm3 margin_xm5 margin_xml2 margin_xml6
+
 * offset sensitivity: |pair / offset| rises to one above the crossover
 ac dec 40 100 10meg
 let sens = mag(v(inb) - v(ina))
