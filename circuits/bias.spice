@@ -69,4 +69,15 @@ XMDB pb enp vdd vdd sg13_hv_pmos w=1u l=0.4u         ; minimum-length pull-up
 XMDC pbc enp vdd vdd sg13_hv_pmos w=1u l=0.4u        ; minimum-length pull-up
 XMDS pset enp vdd vdd sg13_hv_pmos w=1u l=0.4u       ; minimum-length pull-up
 XMDG go enb vss vss sg13_hv_nmos w=1u l=0.45u        ; minimum-length pull-down
+
+* disable: every output line to vss
+* The diodes that these lines feed would otherwise sit on leakage alone, and
+* the operating point with en low did not converge.
+XMDO1 iset1 enb vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum-length pull-down
+XMDO2 iset2 enb vss vss sg13_hv_nmos w=1u l=0.45u    ; minimum-length pull-down
+XMDO3 ibias_cf enb vss vss sg13_hv_nmos w=1u l=0.45u ; minimum-length pull-down
+XMDO4 ibias_bc enb vss vss sg13_hv_nmos w=1u l=0.45u ; minimum-length pull-down
+XMDO5 ibias_agc enb vss vss sg13_hv_nmos w=1u l=0.45u ; minimum-length pull-down
+XMDO6 ibias_dac enb vss vss sg13_hv_nmos w=1u l=0.45u ; minimum-length pull-down
+XMDO7 ibias_ref enb vss vss sg13_hv_nmos w=1u l=0.45u ; minimum-length pull-down
 .ends bias

@@ -30,4 +30,13 @@ XM5 d5 g t3 t3 sg13_hv_pmos w=1u l=8u               ; about 3 uS
 XM6 out vcm t3 t3 sg13_hv_pmos w=1u l=8u            ; vcm sees a gate only
 XML5 d5 d5 vss vss sg13_hv_nmos w=1u l=8u           ; long, high output resistance at z
 XML6 out d5 vss vss sg13_hv_nmos w=1u l=8u          ; matched to XML5
+
+* disabled state: with no bias, off rises and holds a, g and z at vss
+* Without it these nodes sit on leakage alone and the operating point with
+* en low does not converge.
+XMPW off vss vdd vdd sg13_hv_pmos w=0.5u l=40u      ; weak pull-up, about 1 uA
+XMNS off nb vss vss sg13_hv_nmos w=2u l=4u          ; 2.5 uA sink overrides XMPW while biased
+XMDA a off vss vss sg13_hv_nmos w=0.5u l=1u         ; small, off in operation
+XMDG g off vss vss sg13_hv_nmos w=0.5u l=1u         ; small, off in operation
+XMDZ out off vss vss sg13_hv_nmos w=0.5u l=1u       ; small, light load on z
 .ends servo
