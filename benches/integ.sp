@@ -10,8 +10,6 @@ SPRY-QUADRATURE integrator AC benches, quadrature relation
 .include circuits/bias.spice
 .include circuits/refgen.spice
 
-* vctl of the first integrator 2 run; the second is at 0.9 V, either side of the settled A2
-.param vctl_low=0.7
 
 * bias, references and DAC at code 16, enabled
 Xbias vdd iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd 0 bias
@@ -50,7 +48,7 @@ VDD vdd 0 {vdd}
 Iiref 0 iref dc 10u
 Riref iref 0 20Meg
 Vvref vref 0 1.2
-Vvctl vctl 0 {vctl_low}
+Vvctl vctl 0 0.7
 
 * next stage, and the AGC's rectifier gates as 4 x 20 fF
 CLIP outip 0 2.02p
@@ -75,6 +73,24 @@ let i_im = imag((v(outip)-v(outin))/v(r1))
 let h1_re = real(v(outin)/v(r1))
 let h1_im = imag(v(outin)/v(r1))
 wrdata integ1.dat i_re i_im h1_re h1_im
+destroy all
+
+* integrator 1's gain at 2 MHz with A2 at about 1.5, 2 and 2.5 (vctl 0.7, 0.8, 0.9 at tt)
+* A signal current on vcm would move it with A2.
+ac lin 1 2meg 2meg
+let gain_low = mag(v(outin)/v(r1))
+set gain_low = $&gain_low
+alter vvctl dc = 0.8
+ac lin 1 2meg 2meg
+let gain_mid = mag(v(outin)/v(r1))
+set gain_mid = $&gain_mid
+alter vvctl dc = 0.9
+ac lin 1 2meg 2meg
+let gain_high = mag(v(outin)/v(r1))
+compose gains values $gain_low $gain_mid $&gain_high
+let h1_spread_pct = 100*(vecmax(gains)/vecmin(gains) - 1)
+print h1_spread_pct
+alter vvctl dc = 0.7
 destroy all
 
 * integrator 2: source at R2's far end, R1 joined to z2 as in the loop
