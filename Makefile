@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 RUN := build/run
 
-.PHONY: deps run test signoff review review-slow benchmark spread plot clean
+.PHONY: deps run test signoff review review-slow crossings benchmark spread plot clean
 
 # Python packages that the measurement code imports
 deps:
@@ -31,6 +31,10 @@ review: deps
 review-slow: deps
 	$(PYTHON) scripts/review.py slow
 	$(PYTHON) scripts/op_margin.py slow
+
+# block benches and osc at the crossings of process, passives, temperature and supply
+crossings: deps
+	$(PYTHON) scripts/crossings.py 4
 
 # single-thread time of one 100 us whole-circuit run
 benchmark: deps

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
-    "tt": ["junction", "cgcf_phase", "cfdoba_z", "blaw", "buffer", "a2_hd3", "agc", "dac", "bias", "refgen"],
+    "tt": ["junction", "cgcf_phase", "cfdoba_z", "blaw", "buffer", "a2_hd3", "agc", "dac", "bias", "refgen", "servo"],
     "slow": ["cfdoba_op", "agc_op"],
 }
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*(?:\[\w+\])?)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -20,7 +20,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*(?:\[\w+\])?)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def run(corner, name):
     """Run one deck; returns its figures or raises."""
-    folder = ROOT / "build" / "review" / f"{name}-{corner}"
+    folder = ROOT / "build" / "review" / f"{name}-{corner.replace('/', '_')}"
     deck = ROOT / "benches" / "review" / f"{name}.sp"
     done = subprocess.run([str(ROOT / "scripts" / "spice_run"), corner, str(deck), str(folder)],
                           capture_output=True, text=True)
