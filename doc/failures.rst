@@ -53,5 +53,38 @@ Slow-corner runs seven times slower
    to 48 s. The disabled state still has floating nodes, which the next
    revision should tie.
 
+Reference cascodes out of saturation at the slow corner
+   scripts/op_margin.py at slow put the diode-side cascodes of the bias
+   block's 5 uA and iset references 0.17 to 0.19 V out of saturation. Their
+   gate came from a main device and a cascode stacked as diodes at the same
+   current density, which holds each main device's Vds at its own Vgs and
+   leaves the cascode on the diode side with almost nothing. The stack is now
+   one diode at five times the mains' current density, so each main device
+   sits 0.13 to 0.24 V above its saturation voltage and every cascode keeps
+   0.10 to 0.56 V of margin at tt, slow, fast and the crossings
+   (benches/review/bias.sp). A diode at twenty times the density went the
+   wrong way, because a weaker diode lowers the cascode gate and raises the
+   mains' Vds.
+
+Operating point with en low still falls back to a transient
+   The disabled circuit's operating point fails in every stepping method.
+   Run block by block with en low, every block converges alone, and so does
+   the core with vcm from an ideal source, but the core and refgen together
+   do not. ngspice named the cgcf's pset node (a diode line fed only by a
+   switched-off mirror) and, once the servo was added, the servo's integrator
+   nodes. The bias block now pulls each of its output lines to vss while en
+   is low, and each servo holds its integrator, its follower and its z to vss
+   while it has no bias. Both blocks then converge alone at any vcm, but the
+   whole circuit still needs the transient operating point, which finishes
+   without error. The gain cell's own diode lines are the next place to look.
+
+Smaller output buffer raised its distortion
+   With the buffer's tails at 6 uA and its output sources at 15 and 35 uA
+   (68 uA in all against 102 uA), the buffer bench read 0.72 % of THD on op
+   and 0.42 % on on with 100 mV at 2 MHz, against 0.19 % and 0.07 %. The
+   class-A output stage then swings half its bias into the 2 pF and 40 kOhm
+   load. The change was taken back, and the power is to come from the A2
+   stage's local vcm copy instead.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md and doc/notes/bias.md.
