@@ -8,10 +8,10 @@ XMPB pb pb vdd vdd sg13_hv_pmos w=2u l=4u           ; long, shared by the three 
 
 * integrator: 1 uS into 1 pF, current into a follows ina - inb
 XMT1 t1 pb vdd vdd sg13_hv_pmos w=0.5u l=4u         ; 0.3 uA tail, low Vsg on the pair for headroom at slow
-XM1 d1 ina t1 t1 sg13_hv_pmos w=1u l=10u            ; long, low gm and 0.2 V of linear range for the 2 MHz swing
-XM2 a inb t1 t1 sg13_hv_pmos w=1u l=10u             ; matched to XM1
-XML1 d1 d1 vss vss sg13_hv_nmos w=1u l=8u           ; long mirror for low offset
-XML2 a d1 vss vss sg13_hv_nmos w=1u l=8u            ; matched to XML1
+XM1 d1 ina t1 t1 sg13_hv_pmos w=2u l=20u            ; 40 um2 for offset, low gm, 0.2 V of linear range
+XM2 a inb t1 t1 sg13_hv_pmos w=2u l=20u             ; matched to XM1
+XML1 d1 d1 vss vss sg13_hv_nmos w=2u l=16u          ; 32 um2 mirror for low offset
+XML2 a d1 vss vss sg13_hv_nmos w=2u l=16u            ; matched to XML1
 XCI a vss cap_cmim w=25.8u l=25.8u                  ; 1 pF, crossover near 15 kHz
 
 * follower pole near 150 kHz
@@ -20,8 +20,8 @@ XCI a vss cap_cmim w=25.8u l=25.8u                  ; 1 pF, crossover near 15 kH
 XMT2 t2 pb vdd vdd sg13_hv_pmos w=1u l=4u           ; 0.6 uA tail
 XM3 d3 a t2 t2 sg13_hv_pmos w=1u l=10u              ; low Vsg, so its tail keeps headroom at slow
 XM4 g g t2 t2 sg13_hv_pmos w=1u l=10u               ; gate on its own output
-XML3 d3 d3 vss vss sg13_hv_nmos w=1u l=8u           ; as XML1
-XML4 g d3 vss vss sg13_hv_nmos w=1u l=8u            ; as XML2
+XML3 d3 d3 vss vss sg13_hv_nmos w=1u l=8u           ; long mirror
+XML4 g d3 vss vss sg13_hv_nmos w=1u l=8u            ; matched to XML3
 XCP g vss cap_cmim w=36.5u l=36.5u                  ; 2 pF with the follower's 2 uS
 
 * transconductor into z, about 3 uS with a range of 1.2 uA either way

@@ -21,8 +21,9 @@ Vbase minus vcm 0
 .control
 op
 let residual_mv = 1e3*(v(inb) - v(ina))
+let offset_mv = abs(residual_mv)
 let iout_ua = 1e6*(v(z) - 1.35)/60e3
-print residual_mv iout_ua v(xdut.a) v(xdut.g) v(xdut.t1) v(xdut.t3)
+print offset_mv residual_mv iout_ua v(xdut.a) v(xdut.g) v(xdut.t1) v(xdut.t3)
 let gm1_us = 1e6*@n.xdut.xm1.nsg13_hv_pmos[gm]
 let gm3_us = 1e6*@n.xdut.xm3.nsg13_hv_pmos[gm]
 let gm5_us = 1e6*@n.xdut.xm5.nsg13_hv_pmos[gm]
