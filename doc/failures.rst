@@ -54,4 +54,4 @@ Slow-corner runs seven times slower
    revision should tie.
 
 Block failures found on the block benches are kept with their blocks:
-doc/notes/cfdoba.md, doc/notes/agc.md and doc/notes/bias.md.
+doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
