@@ -59,7 +59,26 @@ The stage current leaves out the 10 uA of ibias and includes the 16 uA of the lo
 
 Whole circuit, `signoff sim signoff/quadrature.toml osc` (schematic):
 
-OSC_TABLE
+| figure | tt | slow | fast |
+|---|---|---|---|
+| freq_mhz | 2.009 | 2.058 | 1.937 |
+| phase_err_deg | 0.90 | 0.88 | 1.06 |
+| amp_i_mvpp / amp_q_mvpp | 415 / 402 | 420 / 408 | 389 / 373 |
+| THD outip, outin, outqp, outqn (%) | 0.11, 0.18, 0.24, 0.19 | 0.11, 0.15, 0.21, 0.22 | 0.17, 0.35, 0.59, 0.51 |
+| thd_pct | 0.24 | 0.22 | 0.59 |
+| offset_i_mv / offset_q_mv | 1.1 / -9.3 | 5.5 / 4.3 | -22.9 / -60.7 |
+| t90_us / peak_ratio / ring_pct | 15.4 / 4.5 / 0.04 | 38.9 / 3.8 / 0.03 | 85.7 / 5.1 / 20.3 |
+| power_mw | 2.67 | 2.30 | 3.17 |
+
+The first cut gave 0.91, 1.37 and 2.08 % of THD at tt, slow and fast. At fast the w offset of -17 mV drives about 0.6 uA through R3 into z2, which shifts the Q pair by -61 mV and the I pair by -23 mV, and the envelope still rings by 20 % at 80 to 100 us.
+
+## Open items
+
+- HD2 + HD3 of w reaches 0.25 % only from A2 of about 2.1 up (about 2.3 at slow). At A2 = 1.5 it is 0.4 to 0.8 %, and 1.5 % at slow, from the pair's HD3 at tails under 25 uA.
+- The w offset reaches -17 mV near A2 = 2 at fast and -33 mV at the top of the range at ff/wcs/125/3.6. The pair devices see different Vds (d1 near 1 V, x at 1.35 V). Cascodes on both pair drains would remove it, but leave little headroom at 3.0 V.
+- A2 stops at 2.78 at ff/bcs/125/3.0, where the tail leaves saturation above 80 uA.
+- The tail's saturation voltage is 0.10 to 0.14 V at tt and slow but 0.19 V at 125 C, and the mirror device XMN1 is 10 mV out of saturation at the hot crossings.
+- The A2 bandwidth is 265 MHz at ff/wcs/125/3.6 and 297 MHz at fast.
 
 ## Design failures
 
