@@ -87,4 +87,4 @@ Smaller output buffer raised its distortion
    stage's local vcm copy instead.
 
 Block failures found on the block benches are kept with their blocks:
-doc/notes/cfdoba.md, doc/notes/agc.md and doc/notes/bias.md.
+doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
