@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and once more by reading the plan and the specification
-(cases C1 to C4). Each row gives the failing case, its severity, the fix and
+(cases C1 to C4). The first cut's sign-off run and runs at three crossings
+gave findings D1 to D8, a reviewer of the revised plan added E1 to E4, and
+building the revision gave F1. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. Results are from the schematic at tt, in the
 runs named in the last column, unless a corner is named. Corner results of
 the binding rows are in the sign-off report (``signoff run``), and the rows
