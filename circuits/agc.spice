@@ -9,14 +9,14 @@ XMR1 vdd outip rs vss sg13_hv_nmos w=40u l=2.5u     ; 100 um2 for follower match
 XMR2 vdd outin rs vss sg13_hv_nmos w=40u l=2.5u     ; matched to XMR1
 XMR3 vdd outqp rs vss sg13_hv_nmos w=40u l=2.5u     ; matched to XMR1
 XMR4 vdd outqn rs vss sg13_hv_nmos w=40u l=2.5u     ; matched to XMR1
-XMRT rs ibias vss vss sg13_hv_nmos w=2u l=2u        ; 5 uA tail, half of XMNREF
+XMRT rs ibias vss vss sg13_hv_nmos w=6u l=6u        ; 5 uA tail, long for matching to XMPT
 
 * replica of the rectifier at the target amplitude
 XMP1 vdd vcmp rp vss sg13_hv_nmos w=40u l=2.5u      ; replica of XMR1
 XMP2 vdd vcmp rp vss sg13_hv_nmos w=40u l=2.5u      ; replica of XMR1
 XMP3 vdd vcmn rp vss sg13_hv_nmos w=40u l=2.5u      ; replica of XMR1
 XMP4 vdd vcmn rp vss sg13_hv_nmos w=40u l=2.5u      ; replica of XMR1
-XMPT rp ibias vss vss sg13_hv_nmos w=2u l=2u        ; 5 uA, equal to XMRT
+XMPT rp ibias vss vss sg13_hv_nmos w=6u l=6u        ; 5 uA, equal to XMRT
 
 * envelope filter, 160 kOhm and 3 pF
 XRF rs rf vss rppd w=0.5u l=300u b=0                ; 160 kOhm, 330 kHz pole with XCF
@@ -37,13 +37,55 @@ XMEL2 vctl od vss vss sg13_hv_nmos w=2u l=4u        ; matched to XMEL1
 XRZ vctl cz vss rppd w=0.5u l=480u b=0              ; 250 kOhm zero resistor
 XCL cz vss cap_cmim w=73u l=73u                     ; 8 pF, integrator with the OTA gm
 
+* wind-up clamp: a copy of the A2 control device compared with Ik
+* Once the copy carries more than Ik, the excess lifts rf to the replica level,
+* so the OTA stops integrating. Below the clamp cx sits near vss and XMCX is
+* reverse biased, which leaves no leakage on rf or vctl.
+XMCR cd vctl cs vss sg13_hv_nmos w=2u l=1u          ; copy of the A2 control device XMC
+XRCR cs vss vss rppd w=0.5u l=38u b=0               ; copy of XRC, 19 kOhm
+XMCD cd cd vdd vdd sg13_hv_pmos w=2u l=2u           ; diode of the copied current
+XMCM cx cd vdd vdd sg13_hv_pmos w=2u l=2u           ; 1:1 copy into the comparison node
+XMKS cx ibias vss vss sg13_hv_nmos w=0.57u l=2u     ; Ik about 2.3 uA from XMNREF, sets the clamp
+XMCX cx cx rf vss sg13_hv_nmos w=2u l=1u            ; passes only the excess into rf
+
+* attack and boost pair, weak inversion, one tail shared by two split halves
+XMPA oa po vdd vdd sg13_hv_pmos w=1u l=4u           ; 0.6 uA tail, copy of XMPO
+XMA1 aa rp oa oa sg13_hv_pmos w=20u l=2u            ; wide for weak inversion and matching
+XMA2 ab rf oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
+XMB1 bb rp oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
+XMB2 ba rf oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
+
+* fast attack: sinks from vctl once rf is about 6 mV above rp (1.1 of the target)
+XMAL1 ab ab vss vss sg13_hv_nmos w=5u l=4u          ; 5 of the 6:5 threshold ratio
+XMAL2 aa ab vss vss sg13_hv_nmos w=6u l=4u          ; 6:5 puts the trip about 6 mV above rp
+XMAD aa aa vss vss sg13_hv_nmos w=6u l=4u           ; takes the excess over the threshold
+XMAS vctl aa vss vss sg13_hv_nmos w=2u l=4u         ; 1:3 sink, at most 0.1 uA
+
+* boost: sources into the loop capacitor once rf is about 6 mV below rp (0.9 of the target)
+XMBL1 bb bb vss vss sg13_hv_nmos w=5u l=4u          ; 5 of the 6:5 threshold ratio
+XMBL2 ba bb vss vss sg13_hv_nmos w=6u l=4u          ; 6:5 puts the trip about 6 mV below rp
+XMBD ba ba vss vss sg13_hv_nmos w=2u l=4u           ; takes the excess over the threshold
+XMBN bp ba vss vss sg13_hv_nmos w=2u l=4u           ; 1:1 copy of the excess
+XMBP bp bp vdd vdd sg13_hv_pmos w=2u l=4u           ; diode of the copied excess
+XMBS cz bp vdd vdd sg13_hv_pmos w=2u l=4u           ; 1:1 source, about 0.1 uA at zero amplitude
+
 * enable inverter
 XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.4u        ; minimum-length logic
 XMIN enb en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum-length logic
 
-* start-up preset: divider on only while en is low, about 0.27 vdd
-XMSP pt en vdd vdd sg13_hv_pmos w=2u l=0.4u         ; short switch, small beside the divider
-XRP1 pt pm vss rppd w=0.5u l=400u b=0               ; upper leg, 12 uA only in reset
-XRP2 pm vss vss rppd w=0.5u l=148u b=0              ; 148u of 548u sets 0.27 vdd
+* start-up preset: a 6:1 copy of the control device fed by XRP1 while en is low
+* vctl starts where XMC carries 1/6 of the 12 uA, which tracks the threshold
+* of the control device as the clamp does.
+XMSP pt en vdd vdd sg13_hv_pmos w=2u l=0.4u         ; short switch, small beside XRP1
+XRP1 pt pm vss rppd w=0.5u l=400u b=0               ; 213 kOhm, 12 uA only in reset
+XMPR pm pm ps vss sg13_hv_nmos w=12u l=1u           ; six copies of XMC in width
+XRPR ps vss vss rppd w=3u l=38u b=0                 ; six copies of XRC in width, 3.2 kOhm
 XMSN vctl enb pm vss sg13_hv_nmos w=2u l=0.45u      ; short switch onto vctl
+
+* defined levels while en is low
+XMZB ibias enb vss vss sg13_hv_nmos w=1u l=0.45u    ; holds the reference and every mirror off
+XMZS rs enb vss vss sg13_hv_nmos w=1u l=0.45u       ; rectifier source and filter to vss
+XMZP rp enb vss vss sg13_hv_nmos w=1u l=0.45u       ; replica source to vss
+XMZO po en vdd vdd sg13_hv_pmos w=1u l=0.4u         ; OTA and attack tails off
+XMZC cx enb vss vss sg13_hv_nmos w=1u l=0.45u       ; no clamp current into rf in reset
 .ends agc

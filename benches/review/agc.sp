@@ -21,10 +21,10 @@ rqp sqp outqp 100
 rin sin outin 100
 rqn sqn outqn 100
 
-* vctl held mid-range so the OTA inputs can be compared open loop
+* vctl held below the clamp at every corner, so the OTA inputs can be compared open loop
 XDUT outip outin outqp outqn vcmp vcmn vcm en vctl ibias vdd 0 agc
-vhold vctl 0 0.9
-.save v(xdut.rf) v(xdut.rp) v(xdut.rs) vdd#branch
+vhold vctl 0 0.6
+.save v(xdut.rf) v(xdut.rp) v(xdut.rs) v(xdut.cz) vdd#branch vhold#branch
 
 .control
 echo "agc: rectifier against replica over amplitude"
@@ -37,7 +37,9 @@ foreach a 0.06 0.07 0.08 0.09 0.10 0.11 0.12 0.13 0.14
   tran 5n 20u 15u
   let d = 1000*(mean(v(xdut.rf)) - mean(v(xdut.rp)))
   let ua = -mean(vdd#branch)*1e6 - 10
-  echo "agc_amp_$a: rect_minus_repl_mv = $&d  idd_ua = $&ua"
+  let boost = 1e6*mean(v(xdut.cz) - 0.6)/250k
+  let sink = 1e6*mean(vhold#branch)
+  echo "agc_amp_$a: rect_minus_repl_mv = $&d  idd_ua = $&ua  boost_ua = $&boost  vctl_sink_ua = $&sink"
   let diffs[k] = d
   let k = k + 1
 end
