@@ -19,7 +19,7 @@ XMP4 vdd vcmn rp vss sg13_hv_nmos w=40u l=2.5u      ; replica of XMR1
 XMPT rp ibias vss vss sg13_hv_nmos w=6u l=6u        ; 5 uA, equal to XMRT
 
 * envelope filter, 160 kOhm and 3 pF
-XRF rs rf vss rppd w=0.5u l=300u b=0                ; 160 kOhm, 330 kHz pole with XCF
+XRF rs rf vss rppd w=0.5u l=100u b=0                ; 53 kOhm, 1 MHz pole with XCF, little lag at the loop crossover
 XCF rf vss cap_cmim w=45u l=45u                     ; 3 pF
 
 * 0.6 uA error OTA tail from a mirror
@@ -35,7 +35,7 @@ XMEL2 vctl od vss vss sg13_hv_nmos w=2u l=4u        ; matched to XMEL1
 
 * loop filter: 250 kOhm zero resistor and 8 pF, zero at 80 kHz
 XRZ vctl cz vss rppd w=0.5u l=480u b=0              ; 250 kOhm zero resistor
-XCL cz vss cap_cmim w=73u l=73u                     ; 8 pF, integrator with the OTA gm
+XCL cz vss cap_cmim w=126u l=126u                   ; 24 pF, zero near 27 kHz, a third of the least crossover
 
 * wind-up clamp: a copy of the A2 control device compared with Ik
 * Once the copy carries more than Ik, the excess lifts rf to the replica level,
@@ -45,7 +45,7 @@ XMCR cd vctl cs vss sg13_hv_nmos w=2u l=1u          ; copy of the A2 control dev
 XRCR cs vss vss rppd w=0.5u l=38u b=0               ; copy of XRC, 19 kOhm
 XMCD cd cd vdd vdd sg13_hv_pmos w=2u l=2u           ; diode of the copied current
 XMCM cx cd vdd vdd sg13_hv_pmos w=2u l=2u           ; 1:1 copy into the comparison node
-XMKS cx ibias vss vss sg13_hv_nmos w=0.57u l=2u     ; Ik about 2.3 uA from XMNREF, sets the clamp
+XMKS cx ibias vss vss sg13_hv_nmos w=1.6u l=2u     ; Ik about 4.6 uA from XMNREF, sets the clamp
 XMCX cx cx rf vss sg13_hv_nmos w=2u l=1u            ; passes only the excess into rf
 
 * attack and boost pair, weak inversion, one tail shared by two split halves
@@ -59,7 +59,7 @@ XMB2 ba rf oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
 XMAL1 ab ab vss vss sg13_hv_nmos w=5u l=4u          ; 5 of the 6:5 threshold ratio
 XMAL2 aa ab vss vss sg13_hv_nmos w=6u l=4u          ; 6:5 puts the trip about 6 mV above rp
 XMAD aa aa vss vss sg13_hv_nmos w=6u l=4u           ; takes the excess over the threshold
-XMAS vctl aa vss vss sg13_hv_nmos w=2u l=4u         ; 1:3 sink, at most 0.1 uA
+XMAS cz aa vss vss sg13_hv_nmos w=2u l=4u           ; 1:3 sink on the loop capacitor, at most 0.1 uA
 
 * boost: sources into the loop capacitor once rf is about 6 mV below rp (0.9 of the target)
 XMBL1 bb bb vss vss sg13_hv_nmos w=5u l=4u          ; 5 of the 6:5 threshold ratio
@@ -73,13 +73,13 @@ XMBS cz bp vdd vdd sg13_hv_pmos w=2u l=4u           ; 1:1 source, about 0.1 uA a
 XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.4u        ; minimum-length logic
 XMIN enb en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum-length logic
 
-* start-up preset: a 6:1 copy of the control device fed by XRP1 while en is low
-* vctl starts where XMC carries 1/6 of the 12 uA, which tracks the threshold
+* start-up preset: a 4:1 copy of the control device fed by XRP1 while en is low
+* vctl starts where XMC carries 1/4 of the 12 uA, which tracks the threshold
 * of the control device as the clamp does.
 XMSP pt en vdd vdd sg13_hv_pmos w=2u l=0.4u         ; short switch, small beside XRP1
 XRP1 pt pm vss rppd w=0.5u l=400u b=0               ; 213 kOhm, 12 uA only in reset
-XMPR pm pm ps vss sg13_hv_nmos w=12u l=1u           ; six copies of XMC in width
-XRPR ps vss vss rppd w=3u l=38u b=0                 ; six copies of XRC in width, 3.2 kOhm
+XMPR pm pm ps vss sg13_hv_nmos w=8u l=1u            ; four copies of XMC in width
+XRPR ps vss vss rppd w=2u l=38u b=0                   ; four copies of XRC in width, 4.8 kOhm
 XMSN vctl enb pm vss sg13_hv_nmos w=2u l=0.45u      ; short switch onto vctl
 
 * defined levels while en is low
