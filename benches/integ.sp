@@ -15,13 +15,13 @@ SPRY-QUADRATURE loop opened at R2, quadrature relation
 * bias, references and DAC at code 16, enabled
 Xbias vdd iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd 0 bias
 Xrefgen vref vcm vcmp vcmn ibias_ref vdd 0 refgen
-Xdac vdd 0 0 0 0 ibias_dac ib1 ib2 vdd 0 dac
+Xdac vdd 0 0 0 0 ibias_dac ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 vdd 0 dac
 RAGC ibias_agc 0 100k
 
 * loop opened at r2
 * DC still closes the loop through LOPEN, so the operating point is the
 * oscillator's own; at AC the source drives r2 alone.
-Xcore p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
+Xcore p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
 LOPEN outin r2 1k
 CSRC src r2 1
 VSRC src 0 dc 0 ac 1

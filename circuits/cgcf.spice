@@ -1,55 +1,74 @@
 * Controlled-gain current follower
 
-.subckt cgcf p z vcm ib iset nb vdd vss
+.subckt cgcf p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
 
-* iset and ib references
-XMNSET iset iset vss vss sg13_hv_nmos w=6.6u l=2u     ; 16.5 uA diode, l=2u for mirror matching
-XMNIB ib ib vss vss sg13_hv_nmos w=6.6u l=2u          ; same diode as iset, so B = ib/iset in the mirrors
+* nb references
+XMNBP pb nb vss vss sg13_hv_nmos w=2u l=2u            ; 5 uA from the 4u/2u nb diode
+XMPBP pb pb vdd vdd sg13_hv_pmos w=4u l=1u            ; PMOS reference of the follower source
+XMNCN vcn vcn vss vss sg13_hv_nmos w=1u l=12u         ; weak diode, vcn near 1.6 V for the wide-swing cascodes
+XMPCN vcn pb vdd vdd sg13_hv_pmos w=2u l=1u           ; 2.5 uA into the vcn diode
 
-* PMOS references from iset and ib
-XMNSP pset iset vss vss sg13_hv_nmos w=1.65u l=2u     ; iset/4 copy, saves current
-XMPSP pset pset vdd vdd sg13_hv_pmos w=2u l=1u        ; PMOS reference, Vsd headroom for followers
-XMNBP pib ib vss vss sg13_hv_nmos w=1.65u l=2u        ; ib/4 copy
-XMPBP pib pib vdd vdd sg13_hv_pmos w=2u l=1u          ; PMOS reference of the gain-cell tail
+* iset mirror, wide-swing cascoded, diode taken at the cascode drain
+XMNSET ns iset vss vss sg13_hv_nmos w=16u l=8u        ; 128 um2 for matching, strong inversion
+XMNSETC iset vcn ns vss sg13_hv_nmos w=16u l=1u       ; cascode, copies see the same Vds
+XMNSC nsc iset vss vss sg13_hv_nmos w=18.6u l=8u      ; 1.16 iset, B = 1 at code 16 and ib = iset
+XMNSCC ps vcn nsc vss sg13_hv_nmos w=18.6u l=1u     ; copy cascode
+XMNSS nss iset vss vss sg13_hv_nmos w=2u l=8u      ; iset/8 out of the shift diode
+XMNSSC g vcn nss vss sg13_hv_nmos w=2u l=1u        ; copy cascode
+XMNSV nsv iset vss vss sg13_hv_nmos w=2u l=8u      ; iset/8 out of the vcp diode
+XMNSVC vcp vcn nsv vss sg13_hv_nmos w=2u l=1u      ; copy cascode
 
-* cascode gate voltages
-XMNCN vcn vcn vss vss sg13_hv_nmos w=1u l=4u          ; weak diode puts vcn one Vdsat above the mirror Vgs
-XMPCN vcn pset vdd vdd sg13_hv_pmos w=4u l=1u         ; 8 uA into the vcn diode
-XMNCP vcp nb vss vss sg13_hv_nmos w=4u l=2u           ; 10 uA from nb
-XMPCP vcp vcp vdd vdd sg13_hv_pmos w=1u l=4u          ; weak diode, vcp near 1 V leaves the pair 0.6 V
+* s source, 5/4 iset; the replica's drain x sits at s, so both see one Vsd
+XMPSD x ps vdd vdd sg13_hv_pmos w=60u l=2u            ; 120 um2, Vdsat under 0.25 V
+XMPSR ps g x x sg13_hv_pmos w=20u l=1u                ; ten shift diodes, x follows s
+XMPS s ps vdd vdd sg13_hv_pmos w=60u l=2u             ; s source, matched to XMPSD
+XMSS s g g s sg13_hv_pmos w=2u l=1u                   ; shift diode, g one Vsg below s
+XMSV s vcp vcp s sg13_hv_pmos w=0.6u l=3u             ; dense diode, d3 and d4 sit about 0.4 V below s
 
-* translinear followers from vcm, iset/2 each
-XMN1 vdd vcm a vss sg13_hv_nmos w=30u l=0.45u         ; wide, low Vgs matches the PMOS push-pull device
-XMN1S a iset vss vss sg13_hv_nmos w=3.3u l=2u         ; iset/2 sink
-XMP1 vss vcm b b sg13_hv_pmos w=1.64u l=0.4u          ; narrow, its Vsg matches the body-affected NMOS push-pull device; sets p = vcm at tt
-XMP1S b pset vdd vdd sg13_hv_pmos w=4u l=1u           ; iset/2 source
+* J sources take the push-pull current above iset/2 from each diode
+* The loop through g holds D1 + D2 at iset; s is its integrating node.
+XMJ1 d1 g vdd vdd sg13_hv_pmos w=8u l=2u ng=2              ; 16 um2, sets the offset share of J
+XMJ2 d2 g vdd vdd sg13_hv_pmos w=8u l=2u ng=2              ; matched to XMJ1
+XCS s vdd cap_cmim w=20u l=20u                        ; 0.6 pF, dominant pole of the s loop
 
-* push-pull at p, about 29 uA quiescent at tt
-XMN2 d1 b p vss sg13_hv_nmos w=30u l=0.45u            ; least l for speed, moderate inversion for Rp
-XMP2 dp a p p sg13_hv_pmos w=40u l=0.4u               ; well on p removes its body effect
+* translinear followers from vcm, 5 uA each
+XMN1 vdd vcm a vss sg13_hv_nmos w=20u l=0.45u         ; wide, low Vgs matches the PMOS push-pull device
+XMN1S a nb vss vss sg13_hv_nmos w=2u l=2u             ; 5 uA sink
+XMP1 vss vcm b b sg13_hv_pmos w=0.9u l=0.4u           ; narrow, its Vsg matches the body-affected NMOS
+XMP1S b pb vdd vdd sg13_hv_pmos w=4u l=1u             ; 5 uA source
 
-* gain cell diodes on a common source
-* D1 carries the NMOS push-pull current itself and D2 a cascoded copy of the
-* PMOS one, so each signal half crosses two nodes on its way to z.
-XRS vdd s vss rppd w=1u l=30u b=0                     ; 7.8 kOhm drops s 0.45 V at tt, the tail's headroom at slow
-XMD1 d1 d1 s s sg13_hv_pmos w=20u l=0.4u              ; gain-cell diode, same density as the pair
-XMD2 d2 d2 s s sg13_hv_pmos w=20u l=0.4u              ; gain-cell diode
-XMNPD dpc dp vss vss sg13_hv_nmos w=10u l=0.45u       ; PMOS push-pull current into a cascoded diode
-XMNPDC dp vcn dpc vss sg13_hv_nmos w=10u l=0.45u      ; cascode equalises Vds with the copy
-XMNPO dpo dp vss vss sg13_hv_nmos w=10u l=0.45u       ; 1:1 copy into D2
-XMNPOC d2 vcn dpo vss sg13_hv_nmos w=10u l=0.45u      ; copy cascode
+* push-pull at p
+XMN2 d1 b p vss sg13_hv_nmos w=40u l=0.45u ng=4            ; least l for speed
+XMP2 dp a p p sg13_hv_pmos w=60u l=0.4u ng=4               ; well on p removes its body effect
+XMNPD dpc dp vss vss sg13_hv_nmos w=8u l=1u ng=2       ; PMOS push-pull current into a cascoded diode
+XMNPDC dp vcn dpc vss sg13_hv_nmos w=12u l=0.8u ng=2      ; cascode equalises Vds with the copy
+XMNPO dpo dp vss vss sg13_hv_nmos w=8u l=1u ng=2       ; 1:1 copy into D2
+XMNPOC d2 vcn dpo vss sg13_hv_nmos w=12u l=0.8u ng=2      ; copy cascode
 
-* gain cell pair with its tail from ib
-XMPT t pib vdd vdd sg13_hv_pmos w=30.5u l=1u          ; 3.8 ib, sized so that B = 1 at ib = iset (tt)
-XMP3 d3 d1 t t sg13_hv_pmos w=20u l=0.4u              ; pair in moderate inversion, wells on the tail
-XMP4 d4 d2 t t sg13_hv_pmos w=20u l=0.4u
+* gain-cell diodes, 66 pair units each
+XMD1 d1 d1 s s sg13_hv_pmos w=9.9u l=0.4u ng=66             ; iset/2, same density as the pair
+XMD2 d2 d2 s s sg13_hv_pmos w=9.9u l=0.4u ng=66
+
+* output pair, one group of 0.15 um units for each DAC group
+XMP3O d3 d1 t50 t50 sg13_hv_pmos w=7.5u l=0.4u ng=50          ; offset group, 50 units
+XMP4O d4 d2 t50 t50 sg13_hv_pmos w=7.5u l=0.4u ng=50
+XMP30 d3 d1 t1 t1 sg13_hv_pmos w=0.15u l=0.4u ng=1         ; bit 0, one unit
+XMP40 d4 d2 t1 t1 sg13_hv_pmos w=0.15u l=0.4u ng=1
+XMP31 d3 d1 t2 t2 sg13_hv_pmos w=0.3u l=0.4u ng=2          ; bit 1
+XMP41 d4 d2 t2 t2 sg13_hv_pmos w=0.3u l=0.4u ng=2
+XMP32 d3 d1 t4 t4 sg13_hv_pmos w=0.6u l=0.4u ng=4          ; bit 2
+XMP42 d4 d2 t4 t4 sg13_hv_pmos w=0.6u l=0.4u ng=4
+XMP33 d3 d1 t8 t8 sg13_hv_pmos w=1.2u l=0.4u ng=8          ; bit 3
+XMP43 d4 d2 t8 t8 sg13_hv_pmos w=1.2u l=0.4u ng=8
+XMP34 d3 d1 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16          ; bit 4
+XMP44 d4 d2 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16
 
 * z output: sources I4, sinks a cascoded copy of I3
-XMPC4 z vcp d4 vdd sg13_hv_pmos w=20u l=1u            ; l=1u cascode holds Rz above 6 MOhm
-XMP3C n3 vcp d3 vdd sg13_hv_pmos w=20u l=1u           ; same drain voltage on the other half
-XMN3DC n3 vcn n3s vss sg13_hv_nmos w=10u l=1u         ; wide-swing cascoded diode
-XMN3D n3s n3 vss vss sg13_hv_nmos w=10u l=0.45u
-XMN3O z3s n3 vss vss sg13_hv_nmos w=10.08u l=0.45u    ; 0.8 % wider cancels the systematic z offset at tt
-XMN3OC z vcn z3s vss sg13_hv_nmos w=10.08u l=1u
+XMPC4 z vcp d4 vdd sg13_hv_pmos w=10u l=0.4u ng=2          ; cascode holds Rz above 6 MOhm
+XMP3C n3 vcp d3 vdd sg13_hv_pmos w=10u l=0.4u ng=2         ; same drain voltage on the other half
+XMN3DC n3 vcn n3s vss sg13_hv_nmos w=4u l=1u          ; wide-swing cascoded diode
+XMN3D n3s n3 vss vss sg13_hv_nmos w=2u l=1.5u
+XMN3O z3s n3 vss vss sg13_hv_nmos w=2u l=1.5u
+XMN3OC z vcn z3s vss sg13_hv_nmos w=4u l=1u
 
 .ends cgcf

@@ -1,12 +1,12 @@
 * Oscillator core
 
-.subckt core p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
+.subckt core p1 z1 p2 z2 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
 
 * integrator 1, lossless
-Xint1 p1 z1 outip outin vcm ib1 iset1 ibias_cf vdd vss cfdoba
+Xint1 p1 z1 outip outin vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 iset1 ibias_cf vdd vss cfdoba
 
 * integrator 2 with the negative conductance
-Xint2 p2 z2 w2 outqp outqn vcm ib2 iset2 ibias_bc vctl vdd vss bcva
+Xint2 p2 z2 w2 outqp outqn vcm ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset2 ibias_bc vctl vdd vss bcva
 
 * C1 and C2, 4 + 4 units of 0.627 pF
 * Units are interleaved in layout so that C1 and C2 track. Top plates face z,

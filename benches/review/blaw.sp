@@ -1,39 +1,78 @@
-B law bench
+B law bench through the DAC
 .include circuits/cgcf.spice
 .include circuits/buffer.spice
 .include circuits/cfdoba.spice
+.include circuits/dac.spice
 
 * supplies and bench bias
 Vdd vdd 0 {vdd}
+.options rshunt=1e12
+.csparam vsup={vdd}
 Vcm vcm 0 1.35
 Iibias 0 ibias 10u
-Iib 0 ib 16.5u
 Iiset 0 iset 16.5u
+Iidac vdd ibias_dac 10u
 
-* p through 30 kOhm, z shorted to vcm
+* code inputs through 1 kOhm
+V4 c4 0 0
+V3 c3 0 0
+V2 c2 0 0
+V1 c1 0 0
+V0 c0 0 0
+R4 c4 code4 1k
+R3 c3 code3 1k
+R2 c2 code2 1k
+R1 c1 code1 1k
+R0 c0 code0 1k
+XDAC code4 code3 code2 code1 code0 ibias_dac t50 t1 t2 t4 t8 t16 u50 u1 u2 u4 u8 u16 vdd 0 dac
+
+* second element's outputs into a matching load
+Vu u50 0 {vdd-0.5}
+Vu1 u1 0 {vdd-0.5}
+Vu2 u2 0 {vdd-0.5}
+Vu4 u4 0 {vdd-0.5}
+Vu8 u8 0 {vdd-0.5}
+Vu16 u16 0 {vdd-0.5}
+
+* p through 30 kOhm at AC only, z shorted to vcm
 Vs src 0 dc 1.35 ac 1
-Rs src p 30k
+Cs src srcb 1
+Rs srcb p 30k
 Vip p pi 0
-XDUT pi z wp wn vcm ib iset ibias vdd 0 cfdoba
+XDUT pi z wp wn vcm t50 t1 t2 t4 t8 t16 iset ibias vdd 0 cfdoba
 Vz z 0 1.35
 
 .control
-let err = vector(32)
+echo "blaw: B at 10 kHz over codes 0 to 31"
+let bvec = vector(32)
+let n = 50 + vector(32)
 let code = 0
 while code < 32
-  alter iib dc = (50 + code)*0.25e-6
+  let b4 = floor(code/16)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alter v4 dc = $&b4*vsup
+  alter v3 dc = $&b3*vsup
+  alter v2 dc = $&b2*vsup
+  alter v1 dc = $&b1*vsup
+  alter v0 dc = $&b0*vsup
+  echo "code $&code"
   ac lin 1 10k 10k
-  let bmeas = real(i(vz)/i(vip))
-  let blin = (50 + code)/66
-  let err[code] = 100*(bmeas/blin - 1)
-  echo "code $&code b = $&bmeas"
+  let bvec[code] = real(i(vz)/i(vip))
+  destroy
   let code = code + 1
 end
-let blaw_err_pct = vecmax(abs(err))
-let blaw_err_mid_pct = err[16]
-let blaw_err_span_pct = vecmax(err) - vecmin(err)
-let relative = 100*((err/100 + 1)/(err[16]/100 + 1) - 1)
+let b_code16 = bvec[16]
+let b_code0 = bvec[0]
+let b_code31 = bvec[31]
+print b_code0 b_code16 b_code31
+let relative = 100*(bvec/bvec[16]/(n/66) - 1)
 let blaw_rel_err_pct = vecmax(abs(relative))
-print blaw_err_pct blaw_err_mid_pct blaw_err_span_pct blaw_rel_err_pct
+print blaw_rel_err_pct
+let blaw_abs_err_pct = vecmax(abs(100*(bvec/(n/66) - 1)))
+print blaw_abs_err_pct
+print relative
 .endc
 .end
