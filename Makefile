@@ -26,11 +26,12 @@ signoff:
 # block benches of the design review at tt, and the operating point at slow
 review: deps
 	$(PYTHON) scripts/review.py tt
+	$(PYTHON) scripts/bsigma.py 30
 	$(PYTHON) scripts/en_toggle.py tt
 
 review-slow: deps
 	$(PYTHON) scripts/review.py slow
-	$(PYTHON) scripts/op_margin.py slow
+	$(PYTHON) scripts/op_margin.py slow 31
 
 # single-thread time of one 100 us whole-circuit run
 benchmark: deps

@@ -71,4 +71,20 @@ XMN3D n3s n3 vss vss sg13_hv_nmos w=2u l=1.5u
 XMN3O z3s n3 vss vss sg13_hv_nmos w=2u l=1.5u
 XMN3OC z vcn z3s vss sg13_hv_nmos w=4u l=1u
 
+* nb detector: while nb is absent the weak pull-up wins and every bias node goes to its off rail
+XMPW off vss vdd vdd sg13_hv_pmos w=0.5u l=40u        ; weak pull-up, under 1 uA
+XMNW off nb vss vss sg13_hv_nmos w=1u l=2u            ; 2.5 uA sink overrides XMPW
+XMPO on off vdd vdd sg13_hv_pmos w=1u l=0.4u          ; minimum-length inverter
+XMNO on off vss vss sg13_hv_nmos w=1u l=0.45u         ; minimum-length inverter
+XMPUB pb on vdd vdd sg13_hv_pmos w=1u l=0.4u          ; follower source and vcn feed off
+XMPUP ps on vdd vdd sg13_hv_pmos w=1u l=0.4u          ; s source off
+XMPUS s on vdd vdd sg13_hv_pmos w=1u l=0.4u           ; s and the diodes' sources to vdd
+XMPUG g on vdd vdd sg13_hv_pmos w=1u l=0.4u           ; J sources off
+XMPUC vcp on vdd vdd sg13_hv_pmos w=1u l=0.4u         ; output cascodes off
+XMPUA a on vdd vdd sg13_hv_pmos w=1u l=0.4u           ; PMOS push-pull device off
+XMNDB b off vss vss sg13_hv_nmos w=1u l=0.45u         ; NMOS push-pull device off
+XMNDN vcn off vss vss sg13_hv_nmos w=1u l=0.45u       ; NMOS cascodes off
+XMNDP dp off vss vss sg13_hv_nmos w=1u l=0.45u        ; push-pull copy off
+XMNDZ n3 off vss vss sg13_hv_nmos w=1u l=0.45u        ; output mirror off
+
 .ends cgcf

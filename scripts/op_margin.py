@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Saturation margin of every transistor in the whole circuit
 
-Usage: scripts/op_margin.py [CORNER]
+Usage: scripts/op_margin.py [CORNER] [CODE]
 The operating point is read at the end of a 20 us transient from the enable
 edge, because a failed .op would silently become a transient one anyway.
+CODE defaults to 16; code 31 puts current in every group of the gain cells.
 """
 
 import re
@@ -44,8 +45,9 @@ def devices(cells, cell, path):
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "slow"
+    code = sys.argv[2] if len(sys.argv) > 2 else "16"
     found = list(devices(library(), "quadrature", "xdut"))
-    print(f"op_margin: {len(found)} transistors at {corner}")
+    print(f"op_margin: {len(found)} transistors at {corner}, code {code}")
 
     # print |Vds| - |Vdsat| of each device at the end of the run
     lines = [".control", "run"]
@@ -57,9 +59,9 @@ def main():
     lines += [".endc", ".end"]
 
     deck = corners.ROOT / "benches" / "osc.sp"
-    text = spice.body(deck, params={"tstop": "{tedge+20u}"})
+    text = spice.body(deck, params={"tstop": "{tedge+20u}", "code": code})
     text = text[:text.index(".control")] + "\n".join(lines) + "\n"
-    folder = corners.ROOT / "build" / "review" / f"op_margin-{corner}"
+    folder = corners.ROOT / "build" / "review" / f"op_margin-{corner.replace('/', '_')}-{code}"
     log = spice.run(folder, "SPRY-QUADRATURE operating point", corners.header(corner), text)
 
     margins = {}

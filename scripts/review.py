@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
-    "tt": ["junction", "cgcf_phase", "cfdoba_z", "blaw", "buffer", "a2_hd3", "agc", "dac", "bias", "refgen"],
+    "tt": ["junction", "cgcf_phase", "cfdoba_z", "blaw", "btemp", "cgcf_off", "buffer", "a2_hd3", "agc", "dac", "bias", "refgen"],
     "slow": ["cfdoba_op", "agc_op"],
 }
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*(?:\[\w+\])?)\s*=\s*([-+0-9.eE]+)\s*$")
