@@ -19,16 +19,16 @@ XMNSV nsv iset vss vss sg13_hv_nmos w=2u l=8u      ; iset/8 out of the vcp diode
 XMNSVC vcp vcn nsv vss sg13_hv_nmos w=2u l=1u      ; copy cascode
 
 * s source, 5/4 iset; the replica's drain x sits at s, so both see one Vsd
-XMPSD x ps vdd vdd sg13_hv_pmos w=60u l=2u            ; 120 um2, Vdsat under 0.25 V
+XMPSD x ps vdd vdd sg13_hv_pmos w=30u l=4u            ; 120 um2, Vdsat under 0.25 V
 XMPSR ps g x x sg13_hv_pmos w=20u l=1u                ; ten shift diodes, x follows s
-XMPS s ps vdd vdd sg13_hv_pmos w=60u l=2u             ; s source, matched to XMPSD
+XMPS s ps vdd vdd sg13_hv_pmos w=30u l=4u             ; s source, matched to XMPSD
 XMSS s g g s sg13_hv_pmos w=2u l=1u                   ; shift diode, g one Vsg below s
 XMSV s vcp vcp s sg13_hv_pmos w=0.6u l=3u             ; dense diode, d3 and d4 sit about 0.4 V below s
 
 * J sources take the push-pull current above iset/2 from each diode
 * The loop through g holds D1 + D2 at iset; s is its integrating node.
-XMJ1 d1 g vdd vdd sg13_hv_pmos w=8u l=2u ng=2              ; 16 um2, sets the offset share of J
-XMJ2 d2 g vdd vdd sg13_hv_pmos w=8u l=2u ng=2              ; matched to XMJ1
+XMJ1 d1 g vdd vdd sg13_hv_pmos w=10u l=2u ng=2              ; 16 um2, sets the offset share of J
+XMJ2 d2 g vdd vdd sg13_hv_pmos w=10u l=2u ng=2              ; matched to XMJ1
 XCS s vdd cap_cmim w=20u l=20u                        ; 0.6 pF, dominant pole of the s loop
 
 * translinear followers from vcm, 5 uA each

@@ -56,7 +56,7 @@ Findings of the first review
      - vctl sets a current in its own degenerated device, which a 1:8 mirror
        copies into the tail. The input pair is degenerated.
      - scripts/op_margin.py at slow (all 604 transistors, from a transient):
-       every transistor of the signal path is saturated; the least margins are the OTA tails of refgen and bias (0.02 to 0.03 V). Apart from switches, logic and the triode devices of the A2 stage's equivalent resistor, the cascodes on the diode side of the bias and DAC references are out of saturation by 0.12 to 0.19 V and must be resized.
+       every transistor of the signal path is saturated; the least margins are the OTA tails of refgen and bias (0.02 to 0.03 V). Apart from switches, logic and the triode devices of the A2 stage's equivalent resistor, the cascodes on the diode side of the bias references are out of saturation by 0.17 to 0.19 V and must be resized. The DAC's were resized with the gain cell; at code 31 every gain-cell and DAC device is saturated at slow, ss/bcs/-40/3.0 and ff/bcs/125/3.0, the least margin 0.04 V.
        benches/review/a2_hd3.sp: HD2 0.12 % and HD3 0.45 % at the settled A2 of about 1.7. osc thd at tt: 0.91 % worst output (1.37 % at slow and 2.08 % at fast, listed in signoff/pending).
    * - R5
      - A2's own lag makes R3 look like about 106 fF on z2, and a z1 dummy of
@@ -98,7 +98,7 @@ Findings of the first review
      - vcm is 1.35 V, and the PMOS devices of the translinear loop have
        their wells on their sources.
      - scripts/op_margin.py at slow: as R4. benches/review/cgcf_phase.sp at
-       slow: Rp 1.24 kOhm (1.17 kOhm at tt), against the 450 Ohm budget. The fast-hot 3.0 V crossing has not been run yet.
+       slow: Rp 824 Ohm (814 Ohm at tt, 889 Ohm at ff/bcs/125/3.0), against the 450 Ohm budget. The fast-hot 3.0 V crossing has not been run yet.
 
 Cases of the second review
 --------------------------
@@ -116,10 +116,15 @@ Cases of the second review
      - A gain cell in moderate inversion does not follow B = ib/iset, so the
        one-step trim misses 2 MHz at a corner far from code 16.
      - high
-     - Still open. Switching unit devices of the output pair together with
-       the DAC bits keeps the current density constant and the law linear;
-       that changes the DAC and gain-cell interface and is not built.
-     - benches/review/blaw.sp: B departs 12.4 % from the linear law taken relative to code 16, worst at code 0, because B follows about the square root of ib. Listed in signoff/pending.
+     - The output pair is split into the DAC's groups of 50, 1, 2, 4, 8 and
+       16 fingers, each with its own tail from its own DAC output, so the
+       pair runs at the diodes' current density at every code. The diode
+       sum is a fixed fraction of iset, held by J sources that take the
+       rest of the class-AB current.
+     - benches/review/blaw.sp, through the DAC: 0.27 % from the linear law
+       relative to code 16 at tt (0.29 % at slow, 0.25 % at fast).
+       benches/review/btemp.sp: B moves 0.34 to 0.38 % from -40 to 125 C at
+       each process corner. The trim and drift rows have not been rerun.
    * - C2
      - With A2 fixed the opened loop's phase is nearly flat, so its zero
        crossing moves far with A2 and hides the error that integ should

@@ -23,6 +23,28 @@ z offset current of microamperes
    cascoded so that both sides see the same Vds, and the output device is
    0.8 % wider to null what is left. The offset is 0.14 uA at tt.
 
+Gain not linear in the code and not steady over temperature
+   The second cgcf followed about the square root of ib (12.4 % off the
+   linear law over the codes) and its B fell about 20 % from -40 to 125 C,
+   which left the drift rows at 5.3 to 14.6 % and the trim 4.3 % off at
+   fast. The diodes carried the class-AB quiescent current, which NMOS
+   against PMOS gate voltages set, and one pair took the tail of every code,
+   so its current density moved with the code in moderate inversion. The
+   diodes' common source is now fed from iset, J sources take the rest of
+   the push-pull current, and the pair is split into the DAC's six groups,
+   each on its own DAC output. B is 0.25 to 0.29 % off the linear law at
+   tt, slow and fast, and moves 0.34 to 0.38 % from -40 to 125 C at each
+   process corner (benches/review/blaw.sp and btemp.sp).
+
+DAC reference cascodes out of saturation
+   At the slow corner the cascodes of the DAC's reference units were 0.12 to
+   0.19 V out of saturation (scripts/op_margin.py slow), because their gate
+   came from stacked diodes that left the main devices a full Vsg. The
+   cascode gate is now one dense PMOS diode that leaves the main devices
+   about 0.2 V, and the NMOS cascode bias is fed forward from the ibias pin.
+   Every DAC device is in saturation at slow and at the four crossings, and
+   the outputs now reach 0.33 V below vdd, where the gain cells' tails sit.
+
 DAC stuck off after the enable edge
    In the whole circuit ib1 and ib2 stayed near zero after en rose. The DAC's
    cascode bias loop (XMPG into the stacked diodes) has a stable all-off
@@ -50,8 +72,8 @@ Slow-corner runs seven times slower
    every corner and falls back to a transient one, and at -40 C the
    floating nodes of the disabled circuit made that start very stiff. The
    benches now run with rshunt = 1 TOhm, which brought the first 6 us at slow
-   to 48 s. The disabled state still has floating nodes, which the next
-   revision should tie.
+   to 48 s. The gain cells and the DAC now detect a missing bias current
+   and pull their bias nodes to the rails while en is low.
 
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md and doc/notes/bias.md.

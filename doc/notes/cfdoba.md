@@ -18,31 +18,55 @@ These are ngspice fourier figures over the first 3 us, so they include the start
 
 ## CGCF
 
-The input is a translinear class-AB loop. XMN1 (a wide NMOS follower) and XMP1 (a narrow PMOS follower with its n-well on its source) each take iset/2 from vcm and drive the push-pull pair at p: XMN2 (NMOS, least length) and XMP2 (PMOS, n-well on p). The follower sizes set p = vcm at tt and a quiescent current of about 29 uA.
+The cgcf takes p, z, vcm, the six group tails `t50 t1 t2 t4 t8 t16` from its element's DAC outputs, iset and nb. Its gain is B = T/(D1 + D2), where T is the sum of the tails that the code switches on and D1 + D2 is the current of the two gain-cell diodes.
 
-The gain cell is a Gilbert cell with PMOS diodes on a common source s, which 7.8 kOhm of rppd drops 0.45 V below vdd to give the tail its headroom. Diode D1 carries the NMOS push-pull current itself. Diode D2 carries a 1:1 copy of the PMOS push-pull current made by a cascoded mirror, so both diodes see the same Vds. The pair XMP3/XMP4 takes its tail from ib (3.8 ib, sized so that B = 1 at ib = iset at tt). XMP4 drives z directly through a PMOS cascode. XMP3's current goes through a wide-swing cascoded NMOS mirror into z, whose output device is 0.8 % wider to null the systematic offset. Each signal half crosses two high-impedance nodes of least-length devices, which is what keeps the p-to-z delay small. A current into p gives a current out of z.
+### Input
 
-In weak inversion B = tail/(2 Iq), and Iq is set from iset. The cell runs in moderate inversion, so B follows about the square root of ib instead (see Open items).
+The input is the translinear class-AB loop of the first cut. XMN1 (a wide NMOS follower) and XMP1 (a narrow PMOS follower with its n-well on its source) each take 5 uA from nb and drive the push-pull pair at p: XMN2 (NMOS, least length) and XMP2 (PMOS, n-well on p). XMN2's drain current goes into diode D1 directly, and XMP2's current reaches D2 through a cascoded 1:1 NMOS mirror. The quiescent current Iq of the push-pull pair is about 45 uA at tt (37 uA at slow, 54 uA at fast). It sets Rp and nothing else.
 
-| figure (schematic) | tt | slow | bench |
-|---|---|---|---|
-| p-to-z lag at 2.5 MHz (deg) | 0.71 | 0.67 | cgcf_phase.sp |
-| B at ib = iset | 1.048 | 1.198 | cgcf_phase.sp |
-| Rp (ohm) | 1170 | 1240 | cgcf_phase.sp |
-| cgcf supply current (uA) | 162 | 152 | cgcf_phase.sp |
-| Cz with the buffer loaded (fF) | 17.4 | | cfdoba_z.sp |
-| Rz with the buffer loaded (MOhm) | 15.7 | | cfdoba_z.sp |
-| z offset current (nA) | 141 | | cfdoba_z.sp |
-| cfdoba supply current (uA) | 264 | | cfdoba_z.sp |
+### Diode sum held at iset
 
-An earlier cfdoba_phase.sp read about 1 pF of Cz and a large phase lead. Its third copy of the cfdoba had the buffer outputs unloaded, and the figures did not agree with cfdoba_z.sp, so it was removed.
+The diodes share a source s, which a PMOS source (XMPS) feeds with 1.16 iset from the cell's own iset mirror. Two further copies of iset/8 leave s through the shift diodes XMSS and XMSV, so that D1 + D2 is 0.91 iset at every corner and temperature (the ratio sets B = 1 at code 16 with ib = iset). The push-pull currents are larger than the diodes can take, so the J sources XMJ1 and XMJ2 supply the rest into d1 and d2. Their common gate g hangs one Vsg below s on XMSS, which closes a common-mode loop: if the push-pull current rises, s falls, g falls and J supplies more. The quiescent parts of the two push-pull currents cancel in D1 - D2, which carries only the signal. A 0.6 pF cmim on s is the loop's dominant pole. s sits 0.37 V (slow) to 0.70 V (fast) below vdd, which is the headroom of the DAC outputs and of XMPS.
+
+The iset mirror is wide-swing cascoded with the diode taken at the cascode drain, and the s-source's diode XMPSD has its drain held at s by XMPSR, a copy of XMSS at the same density. XMPS and XMPSD therefore see the same Vsd, and D1 + D2 does not move with the supply.
+
+### Output pair in groups
+
+The pair is split into six groups of 0.15 um fingers at L = 0.4 um: 50 fingers for the offset group and 1, 2, 4, 8 and 16 for the bits. Each group has its own n-well and tail on its own DAC output, and each diode is 66 fingers of the same device. A group that is on runs at the diodes' current density, and a group that is off carries no current, so the pair's density does not change with the code. The group and diode fingers are equal, because narrow single devices for the low bits put B 0.5 % off the linear law at slow.
+
+The fourth half drives z through a PMOS cascode. The third half goes through a wide-swing cascoded NMOS mirror into z. That mirror and the push-pull copy mirror run in strong inversion (w=2u l=1.5u and w=8u l=1u), because their ratio errors go straight into B: at least-length sizes they gave 3.3 % and 1.5 % of sigma(B).
+
+### Disabled state
+
+A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is low the detector pulls pb, ps, s, g, vcp and a to vdd and vcn, b, dp and n3 to vss, so every source and cascode of the cell is off and its bias nodes sit at a rail (benches/review/cgcf_off.sp). The detector draws under 1 uA while nb is present.
+
+### Figures
+
+| figure (schematic) | tt | slow | fast | bench |
+|---|---|---|---|---|
+| B at code 16, ib = iset | 0.995 | 0.991 | 0.996 | blaw.sp |
+| B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.27 | 0.29 | 0.25 | blaw.sp |
+| B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.37 | 0.34 (ss) | 0.38 (ff) | btemp.sp |
+| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.72 | | | scripts/bsigma.py |
+| p-to-z lag at 2.5 MHz (deg) | 1.15 | 1.02 | 1.40 | cgcf_phase.sp |
+| Rp (ohm) | 814 | 824 | 859 | cgcf_phase.sp |
+| p offset from vcm (mV) | +9.8 | +21.5 | -18.2 | cfdoba_z.sp |
+| systematic z offset current, p at its own level (nA) | 88 | 43 | 191 | cfdoba_z.sp |
+| Rz with the buffer loaded (MOhm) | 724 | 179 | -224 | cfdoba_z.sp |
+| Cz with the buffer loaded (fF) | 8.1 | 8.0 | 8.3 | cfdoba_z.sp |
+| cgcf supply current, tails excluded (uA) | 132 | 116 | 152 | cgcf_phase.sp |
+| cfdoba supply current, tails excluded (uA) | 234 | 223 | 251 | cfdoba_z.sp |
+
+The lag at the crossing ff/bcs/125/3.0 is 1.41 deg. A negative Rz is a conductance of -4.5 nS, far below the 5 uS of R1.
+
+The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. Without the bias block's own spread, sigma(B) is 1.3 % for the cell and 0.5 % for the DAC.
 
 ## Open items
 
-- B law. B departs 12.4 % from the linear law taken relative to code 16 (blaw.sp, tt). Unit switching of the pair with the code would keep its current density constant.
-- Iq and temperature. Iq is set by the balance of NMOS and PMOS Vgs in the translinear loop, not by a ratio to iset, so B and the frequency move by about 20 % from -40 to 125 C (drift rows of the sign-off run).
-- Rp is about 1.2 kOhm against the 450 ohm budget.
-- p offset. p is set by NMOS against PMOS Vgs, so it moves with the process corner.
+- p-to-z lag. The cell lags 1.0 to 1.4 deg at 2.5 MHz against the 0.6 deg budget (the first cut lagged 0.71 deg at tt, with 28 uA in each diode). The diodes now carry about 8 uA each, the pair fingers add junction perimeter, and the strong-inversion mirrors add to the output path. A cmim lead capacitor across R1 in core can cancel what is left, as the architecture allows.
+- Rp is 814 to 889 ohm against the 450 ohm budget. The push-pull devices would need about 60 uA more between them, which the cfdoba budget does not hold.
+- p offset. p is set by NMOS against PMOS Vgs and moves from +21 mV (slow) to -33 mV (ff/bcs/125/3.0). In the loop it appears as output DC offset, for the offset servo to remove.
+- z offset. The systematic z offset current is 191 nA at fast, from the finite output resistance of the push-pull copy cascode.
 - Buffer. The cell draws about 100 uA after the fixes below (aim 60 to 80 uA), and its lag of 7 to 15 deg at 2.5 MHz cancels between I and Q only while every instance is alike.
 
 ## Design failures met
@@ -53,6 +77,8 @@ An earlier cfdoba_phase.sp read about 1 pF of Cz and a large phase lead. Its thi
 - cgcf start-up. Iq was 1.4 mA because XMP1 (w = 1 um, l = 2 um, n-well on vdd) lifted b to 3.16 V. XMP1 is now w = 4 um, l = 1 um with its n-well on b.
 - Reference pin. The nb node of the reference diode was not joined to the ibias pin, so the whole cell was unbiased (idd 39 uA). It is now joined.
 - Includes. Circuit files include nothing themselves, so each bench includes every file it needs.
-- First gain cell. The first cgcf lagged 10 deg at 2.5 MHz, put 1.6 to 5.5 uA of offset current out of z and followed the square root of ib. It was rebuilt as described above (doc/failures.rst).
+- First gain cell. The first cgcf lagged 10 deg at 2.5 MHz, put 1.6 to 5.5 uA of offset current out of z and followed the square root of ib. It was rebuilt with two signal nodes on each half (doc/failures.rst).
+- Second gain cell. B followed about the square root of ib (12.4 % off the linear law) and fell 20 % from -40 to 125 C, because the diodes carried the class-AB quiescent current and one pair took every code's tail. The diode sum is now held at a fixed fraction of iset and the pair is split into the DAC's groups.
+- s-source headroom. With XMPS at w=60u l=2u and the J sources at w=8u, s sat 0.80 V below vdd at fast and XMPSR left saturation at the hot crossings. Wider J sources and a longer, denser XMPS bring every device of the cell into saturation at slow and at the four crossings.
 - Buffer in the loop. With op at a rail the inverting output could not source the pair load and R2, which latched the loop; its source is now 50 uA. The follower had 33 deg of phase margin; its Miller capacitor is now 300 fF with a 4 kOhm nulling resistor.
 - z drift in the op bench. A 10 MOhm hold let z run to the rail on the z offset current. The op bench now holds z at vcm through an inductor.
