@@ -35,7 +35,7 @@ XMNBC ibias vcnd nbm vss sg13_hv_nmos w=4u l=1u       ; input cascode
 XMNV nv ibias vss vss sg13_hv_nmos w=0.8u l=8u        ; about 1 uA, half of XMNR
 XMPV nv nv vdd vdd sg13_hv_pmos w=2u l=2u             ; PMOS diode
 XMPV2 vcnd nv vdd vdd sg13_hv_pmos w=2u l=2u          ; 1:1 into the vcnd diode
-XMNVD vcnd vcnd vss vss sg13_hv_nmos w=0.4u l=16u      ; weak diode, vcnd one Vdsat above the mirror Vgs
+XMNVD vcnd vcnd vss vss sg13_hv_nmos w=0.4u l=16u     ; weak diode, vcnd one Vdsat above the mirror Vgs
 
 * 2 uA reference sink with its cascode
 XMNR nr ibias vss vss sg13_hv_nmos w=1.6u l=8u        ; 2 uA, one fifth of ibias, 13 um2
@@ -44,7 +44,7 @@ XMNRC pb vcnd nr vss sg13_hv_nmos w=1.6u l=1u         ; cascode, same Vds as the
 * wide-swing cascode gate: one dense diode puts the main devices near 0.2 V of Vsd
 XMNA na ibias vss vss sg13_hv_nmos w=0.8u l=8u        ; 1 uA, half of XMNR
 XMNAC pbc vcnd na vss sg13_hv_nmos w=0.8u l=1u        ; cascode
-XMPA pbc pbc vdd vdd sg13_hv_pmos w=1u l=2u         ; Vsg one cascode Vsg plus about 0.2 V
+XMPA pbc pbc vdd vdd sg13_hv_pmos w=1u l=2u           ; Vsg one cascode Vsg plus about 0.2 V
 
 * PMOS reference, eight units at 2 uA with the diode taken at the cascode drain
 XR1 pb pbc pb vdd dac_unit

@@ -82,4 +82,4 @@ As a result `vcm` falls to zero instead of floating up. Once ibias is present th
 ## Open points
 
 - The bias OTA loop's phase margin is read by benches/stab.sp in the sign-off run (schematic): 82.2 deg at tt, with unity gain at 10.9 MHz.
-- The DAC's share of sigma(B) is 0.5 % over 20 mismatch samples with the bias block and the cells held ideal (scripts/bsigma.py with the others' mismatch off). The common NMOS reference dominates it, and it moves both elements together.
+- The DAC's share of sigma(B) is 0.69 % over 20 mismatch samples with the mismatch of the bias block and the cells switched off (mm_ok=0). Much of it is the common NMOS reference, which moves both elements together. The bias block's iset and ibias outputs give 1.16 % on their own.

@@ -26,7 +26,7 @@ The input is the translinear class-AB loop of the first cut. XMN1 (a wide NMOS f
 
 ### Diode sum held at iset
 
-The diodes share a source s, which a PMOS source (XMPS) feeds with 1.16 iset from the cell's own iset mirror. Two further copies of iset/8 leave s through the shift diodes XMSS and XMSV, so that D1 + D2 is 0.91 iset at every corner and temperature (the ratio sets B = 1 at code 16 with ib = iset). The push-pull currents are larger than the diodes can take, so the J sources XMJ1 and XMJ2 supply the rest into d1 and d2. Their common gate g hangs one Vsg below s on XMSS, which closes a common-mode loop: if the push-pull current rises, s falls, g falls and J supplies more. The quiescent parts of the two push-pull currents cancel in D1 - D2, which carries only the signal. A 0.6 pF cmim on s is the loop's dominant pole. s sits 0.37 V (slow) to 0.70 V (fast) below vdd, which is the headroom of the DAC outputs and of XMPS.
+The diodes share a source s, which a PMOS source (XMPS) feeds with 1.16 iset from the cell's own iset mirror. Two further copies of iset/8 leave s through the shift diodes XMSS and XMSV, so that D1 + D2 is about 0.95 iset at every corner and temperature (the ratio sets B = 1 at code 16 with ib = iset). The push-pull currents are larger than the diodes can take, so the J sources XMJ1 and XMJ2 supply the rest into d1 and d2. Their common gate g hangs one Vsg below s on XMSS, which closes a common-mode loop: if the push-pull current rises, s falls, g falls and J supplies more. The quiescent parts of the two push-pull currents cancel in D1 - D2, which carries only the signal. A 0.6 pF cmim on s is the loop's dominant pole. s sits 0.37 V (slow) to 0.70 V (fast) below vdd, which is the headroom of the DAC outputs and of XMPS.
 
 The iset mirror is wide-swing cascoded with the diode taken at the cascode drain, and the s-source's diode XMPSD has its drain held at s by XMPSR, a copy of XMSS at the same density. XMPS and XMPSD therefore see the same Vsd, and D1 + D2 does not move with the supply.
 
@@ -44,10 +44,10 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 
 | figure (schematic) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| B at code 16, ib = iset | 0.995 | 0.991 | 0.996 | blaw.sp |
-| B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.27 | 0.29 | 0.25 | blaw.sp |
-| B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.37 | 0.34 (ss) | 0.38 (ff) | btemp.sp |
-| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.72 | | | scripts/bsigma.py |
+| B at code 16, ib = iset | 0.996 | 0.992 | 0.998 | blaw.sp |
+| B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.26 | 0.28 | 0.23 | blaw.sp |
+| B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.49 | 0.46 (ss) | 0.47 (ff) | btemp.sp |
+| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.60 | | | scripts/bsigma.py |
 | p-to-z lag at 2.5 MHz (deg) | 1.15 | 1.02 | 1.40 | cgcf_phase.sp |
 | Rp (ohm) | 814 | 824 | 859 | cgcf_phase.sp |
 | p offset from vcm (mV) | +9.8 | +21.5 | -18.2 | cfdoba_z.sp |
@@ -59,7 +59,7 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 
 The lag at the crossing ff/bcs/125/3.0 is 1.41 deg. A negative Rz is a conductance of -4.5 nS, far below the 5 uS of R1.
 
-The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. Without the bias block's own spread, sigma(B) is 1.3 % for the cell and 0.5 % for the DAC.
+The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. With the mismatch of the other blocks switched off (mm_ok=0), 20 samples give 1.18 % for the two cells, 0.69 % for the DAC and 1.16 % for the bias block's iset and ibias outputs.
 
 ## Open items
 
