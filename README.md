@@ -37,26 +37,26 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/quadrature.toml` on this revision, unless another run is named. "Open" rows stand in signoff/pending with their reason.
+Every figure below is from the schematic (no layout is drawn yet). The osc, trim, drift and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` on this revision, with the gain cell rebuilt for a linear B law. The stab, pn and osctrim rows are from the sign-off run of the first cut and have not been rerun. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 2.038 MHz | 2.084 MHz | 1.950 MHz | met |
-| I/Q phase error (osc) | 2 deg | 0.87 deg | 0.89 deg | 0.96 deg | met on the schematic; the extracted core is not drawn |
-| I/Q phase error, 30 mismatch samples (integ) | 2 deg | 1.38 deg worst | 16 samples give no reading | 1 sample gives no reading | open |
-| amplitude I / Q (osc) | 360 to 440 mVpp | 419 / 410 | 407 / 399 | 367 / 354 | Q open at fast |
-| THD, worst output (osc) | 1 % (stretch 0.3 %) | 0.91 % | 1.37 % | 2.08 % | open at slow and fast |
-| start-up to 90 % (osc) | 40 us | 0.5 us | 11.5 us | 0 us | met |
-| envelope ringing, last 20 us (osc) | 2 % | 2e-6 % | 3e-6 % | 0.023 % | met |
-| error after the one-step trim (trim) | 2 % | 1.02 % (code 15) | 2.42 % (code 20) | 4.26 % (code 9) | open |
+| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.958 MHz | 1.732 MHz | 2.188 MHz | met |
+| I/Q phase error (osc) | 2 deg | 1.21 deg | 0.97 deg | 1.66 deg | met on the schematic; the extracted core is not drawn |
+| I/Q phase error, 30 mismatch samples (integ) | 2 deg | no reading: the opened loop latches | | | open |
+| amplitude I / Q (osc) | 360 to 440 mVpp | 419 / 410 | 395 / 389 | 393 / 378 | met |
+| THD, worst output (osc) | 1 % (stretch 0.3 %) | 1.09 % | 2.17 % | 1.83 % | open |
+| settled within 10 % (osc) | 40 us | 15.3 us | 21.9 us | 25.6 us | met; the envelope peaks at 4.0 to 4.6 times its final value |
+| envelope ringing, last 20 us (osc) | 2 % | 2e-6 % | 2e-6 % | 0.004 % | met |
+| error after the one-step trim (trim) | 2 % | 0.66 % (code 17) | 1.09 % (code 26) | 0.65 % (code 9) | met |
 | drift with the code held (drift) | 4 % | 8.5 to 11.8 % | 5.3 to 14.6 % | 8.9 to 13.6 % | open |
-| power (osc) | 3 mW at tt | 2.90 mW | | | met |
+| power (osc) | 3 mW at tt | 2.71 mW | 2.36 mW | 3.11 mW | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
 | phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate, missed |
-| 2 MHz on vcm (osc) | 0.5 mV | 0.073 mV | 0.062 mV | 0.071 mV | met |
+| 2 MHz on vcm (osc) | 0.5 mV | 0.074 mV | 0.058 mV | 0.081 mV | met |
 | phase error at the trimmed code (osctrim) | 2 deg | 0.87 deg (code 15) | 0.88 deg (code 13) | 0.98 deg (code 18) | met |
 
-The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter and of the refgen loop. The buffer copy of vcm inside the A2 stage has a lighter load and was not run on its own, and the AGC loop is shown by the envelope's settling rather than by a loop-gain run. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. At tt the open-loop spot noise at 2 MHz is 595 nV/sqrt(Hz) on the I pair and 337 nV/sqrt(Hz) on the Q pair, of which R1's first segment alone gives 34 nV/sqrt(Hz), so the rppd resistors do make noise in that run.
+The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter and of the refgen loop. The buffer copy of vcm inside the A2 stage has a lighter load and was not run on its own, and the AGC loop is shown by the envelope's settling rather than by a loop-gain run. The trim row runs at 27 C and 3.3 V on each process corner, and the drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. At tt the open-loop spot noise at 2 MHz is 595 nV/sqrt(Hz) on the I pair and 337 nV/sqrt(Hz) on the Q pair, of which R1's first segment alone gives 34 nV/sqrt(Hz), so the rppd resistors do make noise in that run.
 
 ![Start-up and steady state at tt](doc/osc_tt.png)
 
