@@ -14,11 +14,11 @@ SPRY-QUADRATURE integrator AC benches, quadrature relation
 * bias, references and DAC at code 16, enabled
 Xbias vdd iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd 0 bias
 Xrefgen vref vcm vcmp vcmn ibias_ref vdd 0 refgen
-Xdac vdd 0 0 0 0 ibias_dac ib1 ib2 vdd 0 dac
+Xdac vdd 0 0 0 0 ibias_dac ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 vdd 0 dac
 RAGC ibias_agc 0 100k
 
 * one core for both integrators, joined or driven by switch resistors
-Xcore p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1 ib2 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
+Xcore p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
 RJOIN1 r1 z2 1e12
 RJOIN2 r2 outin 1e12
 RDRIVE1 r1 src1 1e12
