@@ -41,9 +41,9 @@ XMP1S b pb vdd vdd sg13_hv_pmos w=4u l=1u             ; 5 uA source
 * push-pull at p
 XMN2 d1 b p vss sg13_hv_nmos w=40u l=0.45u ng=4       ; least l for speed
 XMP2 dp a p p sg13_hv_pmos w=60u l=0.4u ng=4          ; well on p removes its body effect
-XMNPD dpc dp vss vss sg13_hv_nmos w=8u l=1u ng=2      ; cascoded diode, strong inversion for B matching
+XMNPD dpc dp vss vss sg13_hv_nmos w=5u l=1u ng=2      ; cascoded diode, strong inversion for B matching
 XMNPDC dp vcn dpc vss sg13_hv_nmos w=12u l=0.8u ng=2  ; cascode equalises Vds with the copy
-XMNPO dpo dp vss vss sg13_hv_nmos w=8u l=1u ng=2      ; 1:1 copy into D2
+XMNPO dpo dp vss vss sg13_hv_nmos w=5u l=1u ng=2      ; 1:1 copy into D2
 XMNPOC d2 vcn dpo vss sg13_hv_nmos w=12u l=0.8u ng=2  ; copy cascode
 
 * gain-cell diodes, 66 pair units each
@@ -65,11 +65,11 @@ XMP34 d3 d1 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16  ; bit 4
 XMP44 d4 d2 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16
 
 * z output: sources I4, sinks a cascoded copy of I3
-XMPC4 z vcp d4 vdd sg13_hv_pmos w=10u l=0.4u ng=2     ; cascode holds Rz above 6 MOhm
-XMP3C n3 vcp d3 vdd sg13_hv_pmos w=10u l=0.4u ng=2    ; same drain voltage on the other half
+XMPC4 z vcp d4 vdd sg13_hv_pmos w=10u l=0.4u ng=2      ; cascode holds Rz above 6 MOhm
+XMP3C n3 vcp d3 vdd sg13_hv_pmos w=10u l=0.4u ng=2     ; same drain voltage on the other half
 XMN3DC n3 vcn n3s vss sg13_hv_nmos w=4u l=1u          ; wide-swing cascoded diode
-XMN3D n3s n3 vss vss sg13_hv_nmos w=2u l=1.5u         ; strong inversion, its ratio error goes into B
-XMN3O z3s n3 vss vss sg13_hv_nmos w=2u l=1.5u         ; matched to XMN3D
+XMN3D n3s n3 vss vss sg13_hv_nmos w=1u l=1.5u         ; strong inversion, its ratio error goes into B
+XMN3O z3s n3 vss vss sg13_hv_nmos w=1u l=1.5u         ; matched to XMN3D
 XMN3OC z vcn z3s vss sg13_hv_nmos w=4u l=1u
 
 * nb detector: while nb is absent the weak pull-up wins and every bias node goes to its off rail
