@@ -98,7 +98,7 @@ Findings of the first review
      - vcm is 1.35 V, and the PMOS devices of the translinear loop have
        their wells on their sources.
      - scripts/op_margin.py at slow: as R4. benches/review/cgcf_phase.sp at
-       slow: Rp 824 Ohm (814 Ohm at tt, 889 Ohm at ff/bcs/125/3.0), against the 450 Ohm budget. The fast-hot 3.0 V crossing has not been run yet.
+       slow: Rp 829 Ohm (822 Ohm at tt, 910 Ohm at ff/bcs/125/3.0), against the 450 Ohm budget. The fast-hot 3.0 V crossing has not been run yet.
 
 Cases of the second review
 --------------------------
@@ -122,9 +122,9 @@ Cases of the second review
        sum is a fixed fraction of iset, held by J sources that take the
        rest of the class-AB current.
      - benches/review/blaw.sp, through the DAC: 0.26 % from the linear law
-       relative to code 16 at tt (0.28 % at slow, 0.23 % at fast).
-       benches/review/btemp.sp: B moves 0.46 to 0.49 % from -40 to 125 C at
-       each process corner. The trim and drift rows have not been rerun.
+       relative to code 16 at tt (0.28 % at slow, 0.25 % at fast).
+       benches/review/btemp.sp: B moves 0.44 to 0.51 % from -40 to 125 C at
+       each process corner. trim after the one-step rule: 0.66 % at tt, 1.09 % at slow and 0.65 % at fast.
    * - C2
      - With A2 fixed the opened loop's phase is nearly flat, so its zero
        crossing moves far with A2 and hides the error that integ should

@@ -32,8 +32,8 @@ Gain not linear in the code and not steady over temperature
    so its current density moved with the code in moderate inversion. The
    diodes' common source is now fed from iset, J sources take the rest of
    the push-pull current, and the pair is split into the DAC's six groups,
-   each on its own DAC output. B is 0.23 to 0.28 % off the linear law at
-   tt, slow and fast, and moves 0.46 to 0.49 % from -40 to 125 C at each
+   each on its own DAC output. B is 0.25 to 0.28 % off the linear law at
+   tt, slow and fast, and moves 0.44 to 0.51 % from -40 to 125 C at each
    process corner (benches/review/blaw.sp and btemp.sp).
 
 DAC reference cascodes out of saturation

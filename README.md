@@ -41,16 +41,16 @@ Every figure below is from the schematic (no layout is drawn yet). The osc, trim
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.958 MHz | 1.732 MHz | 2.188 MHz | met |
-| I/Q phase error (osc) | 2 deg | 1.21 deg | 0.97 deg | 1.66 deg | met on the schematic; the extracted core is not drawn |
+| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.959 MHz | 1.732 MHz | 2.190 MHz | met |
+| I/Q phase error (osc) | 2 deg | 1.17 deg | 0.92 deg | 1.61 deg | met on the schematic; the extracted core is not drawn |
 | I/Q phase error, 30 mismatch samples (integ) | 2 deg | no reading: the opened loop latches | | | open |
-| amplitude I / Q (osc) | 360 to 440 mVpp | 419 / 410 | 395 / 389 | 393 / 378 | met |
-| THD, worst output (osc) | 1 % (stretch 0.3 %) | 1.09 % | 2.17 % | 1.83 % | open |
-| settled within 10 % (osc) | 40 us | 15.3 us | 21.9 us | 25.6 us | met; the envelope peaks at 4.0 to 4.6 times its final value |
-| envelope ringing, last 20 us (osc) | 2 % | 2e-6 % | 2e-6 % | 0.004 % | met |
+| amplitude I / Q (osc) | 360 to 440 mVpp | 418 / 410 | 395 / 389 | 394 / 379 | met |
+| THD, worst output (osc) | 1 % (stretch 0.3 %) | 1.09 % | 2.18 % | 1.79 % | open |
+| settled within 10 % (osc) | 40 us | 15.3 us | 22.5 us | 25.6 us | met; the envelope peaks at 4.0 to 4.6 times its final value |
+| envelope ringing, last 20 us (osc) | 2 % | 3e-6 % | 2e-6 % | 0.004 % | met |
 | error after the one-step trim (trim) | 2 % | 0.66 % (code 17) | 1.09 % (code 26) | 0.65 % (code 9) | met |
 | drift with the code held (drift) | 4 % | 8.5 to 11.8 % | 5.3 to 14.6 % | 8.9 to 13.6 % | open |
-| power (osc) | 3 mW at tt | 2.71 mW | 2.36 mW | 3.11 mW | met |
+| power (osc) | 3 mW at tt | 2.70 mW | 2.36 mW | 3.11 mW | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
 | phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate, missed |
 | 2 MHz on vcm (osc) | 0.5 mV | 0.074 mV | 0.058 mV | 0.081 mV | met |

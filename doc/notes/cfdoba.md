@@ -34,7 +34,7 @@ The iset mirror is wide-swing cascoded with the diode taken at the cascode drain
 
 The pair is split into six groups of 0.15 um fingers at L = 0.4 um: 50 fingers for the offset group and 1, 2, 4, 8 and 16 for the bits. Each group has its own n-well and tail on its own DAC output, and each diode is 66 fingers of the same device. A group that is on runs at the diodes' current density, and a group that is off carries no current, so the pair's density does not change with the code. The group and diode fingers are equal, because narrow single devices for the low bits put B 0.5 % off the linear law at slow.
 
-The fourth half drives z through a PMOS cascode. The third half goes through a wide-swing cascoded NMOS mirror into z. That mirror and the push-pull copy mirror run in strong inversion (w=2u l=1.5u and w=8u l=1u), because their ratio errors go straight into B: at least-length sizes they gave 3.3 % and 1.5 % of sigma(B).
+The fourth half drives z through a PMOS cascode. The third half goes through a wide-swing cascoded NMOS mirror into z. That mirror and the push-pull copy mirror run in strong inversion (w=1u l=1.5u and w=5u l=1u), because their ratio errors go straight into B: at least-length sizes they gave 3.3 % and 1.5 % of sigma(B). For a given share of sigma(B) a stronger inversion also needs less gate area, so these sizes are faster than larger moderate-inversion mirrors.
 
 ### Disabled state
 
@@ -44,29 +44,29 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 
 | figure (schematic) | tt | slow | fast | bench |
 |---|---|---|---|---|
-| B at code 16, ib = iset | 0.996 | 0.992 | 0.998 | blaw.sp |
-| B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.26 | 0.28 | 0.23 | blaw.sp |
-| B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.49 | 0.46 (ss) | 0.47 (ff) | btemp.sp |
+| B at code 16, ib = iset | 0.997 | 0.992 | 0.999 | blaw.sp |
+| B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.26 | 0.28 | 0.25 | blaw.sp |
+| B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.50 | 0.44 (ss) | 0.51 (ff) | btemp.sp |
 | sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.60 | | | scripts/bsigma.py |
-| p-to-z lag at 2.5 MHz (deg) | 1.15 | 1.02 | 1.40 | cgcf_phase.sp |
-| Rp (ohm) | 814 | 824 | 859 | cgcf_phase.sp |
-| p offset from vcm (mV) | +9.8 | +21.5 | -18.2 | cfdoba_z.sp |
-| systematic z offset current, p at its own level (nA) | 88 | 43 | 191 | cfdoba_z.sp |
-| Rz with the buffer loaded (MOhm) | 724 | 179 | -224 | cfdoba_z.sp |
-| Cz with the buffer loaded (fF) | 8.1 | 8.0 | 8.3 | cfdoba_z.sp |
-| cgcf supply current, tails excluded (uA) | 132 | 116 | 152 | cgcf_phase.sp |
-| cfdoba supply current, tails excluded (uA) | 234 | 223 | 251 | cfdoba_z.sp |
+| p-to-z lag at 2.5 MHz (deg) | 1.09 | 0.96 | 1.34 | cgcf_phase.sp |
+| Rp (ohm) | 822 | 829 | 879 | cgcf_phase.sp |
+| p offset from vcm (mV) | +10.2 | +21.8 | -17.3 | cfdoba_z.sp |
+| systematic z offset current, p at its own level (nA) | 107 | 46 | 238 | cfdoba_z.sp |
+| Rz with the buffer loaded (MOhm) | 145 | 103 | 402 | cfdoba_z.sp |
+| Cz with the buffer loaded (fF) | 8.1 | 8.0 | 8.4 | cfdoba_z.sp |
+| cgcf supply current, tails excluded (uA) | 132 | 116 | 150 | cgcf_phase.sp |
+| cfdoba supply current, tails excluded (uA) | 233 | 223 | 249 | cfdoba_z.sp |
 
-The lag at the crossing ff/bcs/125/3.0 is 1.41 deg. A negative Rz is a conductance of -4.5 nS, far below the 5 uS of R1.
+The lag at the crossing ff/bcs/125/3.0 is 1.35 deg and Rp there is 910 ohm.
 
 The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. With the mismatch of the other blocks switched off (mm_ok=0), 20 samples give 1.18 % for the two cells, 0.69 % for the DAC and 1.16 % for the bias block's iset and ibias outputs.
 
 ## Open items
 
-- p-to-z lag. The cell lags 1.0 to 1.4 deg at 2.5 MHz against the 0.6 deg budget (the first cut lagged 0.71 deg at tt, with 28 uA in each diode). The diodes now carry about 8 uA each, the pair fingers add junction perimeter, and the strong-inversion mirrors add to the output path. A cmim lead capacitor across R1 in core can cancel what is left, as the architecture allows.
-- Rp is 814 to 889 ohm against the 450 ohm budget. The push-pull devices would need about 60 uA more between them, which the cfdoba budget does not hold.
+- p-to-z lag. The cell lags 0.96 to 1.35 deg at 2.5 MHz against the 0.6 deg budget (the first cut lagged 0.71 deg at tt, with 28 uA in each diode). The diodes now carry about 8 uA each, the pair fingers add junction perimeter, and the strong-inversion mirrors add to the output path. A cmim lead capacitor across R1 in core can cancel what is left, as the architecture allows.
+- Rp is 822 to 910 ohm against the 450 ohm budget. The push-pull devices would need about 60 uA more between them, which the cfdoba budget does not hold.
 - p offset. p is set by NMOS against PMOS Vgs and moves from +21 mV (slow) to -33 mV (ff/bcs/125/3.0). In the loop it appears as output DC offset, for the offset servo to remove.
-- z offset. The systematic z offset current is 191 nA at fast, from the finite output resistance of the push-pull copy cascode.
+- z offset. The systematic z offset current is 238 nA at fast (107 nA at tt), from the finite output resistance of the push-pull copy cascode.
 - Buffer. The cell draws about 100 uA after the fixes below (aim 60 to 80 uA), and its lag of 7 to 15 deg at 2.5 MHz cancels between I and Q only while every instance is alike.
 
 ## Design failures met
