@@ -27,6 +27,12 @@ XR1B r1a r1b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR1C r1b r1c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR1D r1c p1 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 
+* lead capacitor across R1
+* Its zero at 1/(2 pi R1 C) leads integrator 1 by about 0.8 deg at 2 MHz and
+* takes back most of the gain cell's delay. It tracks cap_cmim and rppd, not
+* the transistors, so the corners keep the delay's spread.
+XCLEAD r1 p1 cap_cmim w=5u l=5u                   ; about 40 fF, 0.8 deg of lead at 2 MHz
+
 * R2 from the far end r2 to p2
 XR2A r2 r2a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 XR2B r2a r2b vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
