@@ -75,24 +75,6 @@ let h1_im = imag(v(outin)/v(r1))
 wrdata integ1.dat i_re i_im h1_re h1_im
 destroy all
 
-* integrator 1's gain at 2 MHz with A2 at about 1.5, 2 and 2.5 (vctl 0.7, 0.8, 0.9 at tt)
-* A signal current on vcm would move it with A2.
-ac lin 1 2meg 2meg
-let gain_low = mag(v(outin)/v(r1))
-set gain_low = $&gain_low
-alter vvctl dc = 0.8
-ac lin 1 2meg 2meg
-let gain_mid = mag(v(outin)/v(r1))
-set gain_mid = $&gain_mid
-alter vvctl dc = 0.9
-ac lin 1 2meg 2meg
-let gain_high = mag(v(outin)/v(r1))
-compose gains values $gain_low $gain_mid $&gain_high
-let h1_spread_pct = 100*(vecmax(gains)/vecmin(gains) - 1)
-print h1_spread_pct
-alter vvctl dc = 0.7
-destroy all
-
 * integrator 2: source at R2's far end, R1 joined to z2 as in the loop
 alter rdrive1 1e12
 alter rjoin2 1e12

@@ -10,9 +10,10 @@ from .waveform import read_table, window
 OSC_DECK = corners.ROOT / "benches" / "osc.sp"
 TITLE = "SPRY-QUADRATURE whole circuit from the enable edge"
 
-# Frequency runs stop 60 us after the edge and read the last 20 us.
-FREQUENCY_STOP = 60e-6
-FREQUENCY_WINDOW = (osc.EDGE + 40e-6, osc.EDGE + 60e-6)
+# Frequency runs stop 45 us after the edge and read the last 15 us, after the
+# envelope has settled within 10 % (by 30 us at every corner).
+FREQUENCY_STOP = 45e-6
+FREQUENCY_WINDOW = (osc.EDGE + 30e-6, osc.EDGE + 45e-6)
 
 
 def environment():
@@ -65,7 +66,7 @@ def simulate(folder, header, netlist, code, stop=None, temp=None, vdd=None):
 
 
 def frequency(folder, header, netlist, code, temp=None, vdd=None):
-    """Steady frequency in Hz of a 60 us run at a code."""
+    """Steady frequency in Hz of a 45 us run at a code."""
     simulate(folder, header, netlist, code, FREQUENCY_STOP, temp, vdd)
     time, columns = read_table(Path(folder) / "osc.dat", ["v(outip)", "v(outin)"])
     steady_time, value = window(time, columns["v(outip)"] - columns["v(outin)"], *FREQUENCY_WINDOW)

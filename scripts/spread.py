@@ -3,8 +3,8 @@
 
 Usage: scripts/spread.py [WORKERS]
 Each of the 15 crossings of tt, ss, ff, sf and fs with typ, wcs and bcs
-passives runs at 27 C and 3.3 V: a 60 us run at code 16, the one-step trim,
-and a 60 us run at the trimmed code.
+passives runs at 27 C and 3.3 V: a 45 us run at code 16, the one-step trim,
+and a 45 us run at the trimmed code.
 """
 
 import sys
