@@ -1,53 +1,8 @@
-# A2 stage and AGC
+# AGC
 
-## A2 stage
+The A2 stage that the AGC drives is described in doc/notes/a2stage.md.
 
-The stage is a PMOS-input OTA with a mirror load. Its output current flows through a MOS equivalent resistor (`XRN` and `XRP`, about 55 kOhm) into a local copy of vcm made by one `buffer` cell (in = vcm, op = lv). The output node x sits at vcm and is buffered to w by an NMOS follower and then a PMOS follower. Because the hv NMOS and PMOS thresholds track closely at every corner, the two level shifts cancel. vctl drives its own degenerated NMOS (`XMC`, 19 kOhm rppd). Its current is mirrored eight times into the pair's tail, so vctl never sees the tail gate.
-
-The equivalent resistor is an NMOS in triode with its gate at vdd in parallel with a PMOS in triode with its gate at vss and its well at lv. Each device alone gives a current with a Vds² term of about 7 uA/V², and the two terms have opposite signs. The PMOS length trims the residue, and with it the HD2 of w. The OTA and the two followers have their own HD2, which changes with the tail current, so the null is placed where the loop settles (A2 about 1.7 at tt), not where the two devices cancel alone. HD2 of w matters as much as HD3, because the harmonic current through R3 reaches z2 almost undamped and shows up on the Q outputs.
-
-| device | size | reason |
-| --- | --- | --- |
-| XM1, XM2 | 6u/0.5u, 2.6 kOhm rppd each in the source | Degeneration keeps HD3 low and still lets the tail current set A2. |
-| XMT1..4 / XMPC | 4 x 8u/1u against 4u/1u | Gives the 1:8 tail mirror, with 0.53 V of headroom at slow. |
-| XMN1, XMN2 | 2u/0.5u | Short mirror devices keep the capacitance on x low enough for 300 MHz. |
-| XRN | 0.4u/4.2u, gate at vdd | About 12 uS at tt. Narrow, so that its gate area adds little to x. |
-| XRP | 0.4u/1.95u, gate at vss, well at lv | About 7 uS. The length sets the HD2 null. |
-| XMFN | 2u/0.45u, 10 uA | Its drain current also biases the PMOS rail (pb). |
-| XMFP | 5u/0.4u, 20 uA, body at w | Its Vsg cancels the Vgs of XMFN, which keeps w within 15 mV of vcm at tt. |
-
-Note that XRN's overdrive follows vdd, so Req falls by about 15 % from 3.0 V to 3.6 V. The AGC absorbs this, and the A2 range still covers 1.3 to 3.0 at every corner below.
-
-a2dummy repeats the input pair, the degeneration and the mirror load. Its tail is a fixed mirror from nb at about 22 uA. The input pair is unchanged, so a2dummy still matches the input load of a2stage.
-
-### Results (schematic, benches/review/a2_hd3.sp)
-
-The A2 values are the 2 MHz gain from z to w with 100 mV peak at z and 30 kOhm on w.
-
-| vctl (V) | A2 tt | A2 slow | A2 fast |
-| --- | --- | --- | --- |
-| 0.6 | 0.55 | 0.04 | 1.46 |
-| 0.7 | 1.36 | 0.66 | 2.00 |
-| 0.75 | 1.71 | 1.20 | 2.21 |
-| 0.8 | 2.00 | 1.66 | 2.40 |
-| 0.85 | 2.24 | 2.03 | 2.56 |
-| 0.9 | 2.45 | 2.34 | 2.69 |
-| 1.0 | 2.76 | 2.79 | 2.89 |
-| 1.1 | 2.98 | 3.08 | 3.01 |
-| 1.2 | 3.12 | 3.28 | 3.08 |
-| 1.4 | 3.26 | 3.47 | 3.10 |
-
-At fast, A2 falls below 1.3 for vctl under about 0.55 V, which the AGC can reach.
-
-| figure | tt | slow | fast |
-| --- | --- | --- | --- |
-| hd2_pct / hd3_pct at A2 near 1.7 | 0.12 / 0.45 (vctl 0.75) | 0.78 / 0.65 (vctl 0.8) | 0.24 / 0.60 (vctl 0.6) |
-| hd2_pct / hd3_pct at A2 near 2 | 0.53 / 0.21 (vctl 0.8) | 0.04 / 0.12 (vctl 0.85) | 0.92 / 0.35 (vctl 0.7) |
-| a2_bw_mhz (vctl 0.8) | 352 | 326 | 326 |
-
-## AGC
-
-The rectifier is four matched NMOS followers (40u/2.5u, 100 um2 each) on one 5 uA tail, so its source rs is a soft maximum of the four phases. The replica is the same four followers on an equal tail, with two gates at vcmp and two at vcmn. NMOS followers put both error OTA inputs near 0.6 V, where the PMOS input pair (5u/125u) has room, and vctl can swing from 0.1 V to about 1.2 V. The envelope filter is 160 kOhm rppd with 3 pF cap_cmim (330 kHz). The filtered rectifier drives the output-side gate, so vctl falls when the amplitude is above the target.
+The rectifier is four matched NMOS followers (40u/2.5u, 100 um2 each) on one 5 uA tail, so its source rs is a soft maximum of the four phases. The replica is the same four followers on an equal tail, with two gates at vcmp and two at vcmn. NMOS followers put both error OTA inputs near 0.6 V, where the PMOS input pair (5u/125u) has room, and vctl can swing from 0.1 V to about 1.2 V. The envelope filter is 53 kOhm rppd with 3 pF cap_cmim (1 MHz). The filtered rectifier drives the output-side gate, so vctl falls when the amplitude is above the target.
 
 The oscillator amplitude follows vctl almost statically. At tt, 13 mV of vctl moves the amplitude by about 300 mVpp, so the error OTA and the loop filter set the settling time.
 
@@ -55,25 +10,28 @@ The oscillator amplitude follows vctl almost statically. At tt, 13 mV of vctl mo
 | --- | --- | --- |
 | XMNO | 0.5u/4u from the 4u/2u reference | 0.6 uA tail. With the 250 mV error seen while the outputs clip, the OTA gives about 0.2 uA, so cz falls at 25 mV/us. |
 | XME1, XME2 | 5u/125u | The long pair gives 0.85 uS at 0.6 uA and a wide linear range, so the loop settles without slewing hard. |
-| XRZ | 0.5u x 480u rppd, 250 kOhm | Zero at 80 kHz, below crossover, for phase margin. |
-| XCL | 73u x 73u cap_cmim, 8 pF | Sets the integrator with the OTA gm. |
+| XRF, XCF | 0.5u x 100u rppd, 53 kOhm, with 3 pF | Envelope filter at 1 MHz, little lag at the loop crossover. |
+| XRZ | 0.5u x 480u rppd, 250 kOhm | Sets the crossover with the OTA gm. |
+| XCL | 126u x 126u cap_cmim, 24 pF | Zero near 27 kHz, a third of the least crossover (fast). |
 | XMCR, XRCR | 2u/1u with 19 kOhm rppd | Copy of the A2 control device, so the clamp follows its threshold. |
-| XMKS | 0.57u/2u from the 4u/2u reference | Ik of about 2.3 uA (narrow-width effect included). Sets the clamp. |
+| XMKS | 1.6u/2u from the 4u/2u reference | Ik of about 4.6 uA. Sets the clamp. |
 | XMCX | 2u/1u | Passes only the excess of the copied current into rf. |
 | XMA1, XMA2, XMB1, XMB2 | 20u/2u each on a 0.6 uA tail | Weak inversion, so that a 6:5 current ratio is a threshold of nUT ln 1.2, about 6 mV. |
 | XMAL1 : XMAL2, XMBL1 : XMBL2 | 5u/4u : 6u/4u | Place the attack and boost thresholds at about +6 mV and -6 mV of rf - rp. |
-| XMAD : XMAS | 6u/4u : 2u/4u | Attack sink of at most 0.1 uA on vctl. |
+| XMAD : XMAS | 6u/4u : 2u/4u | Attack sink of at most 0.1 uA on the loop capacitor. |
 | XMBN, XMBP, XMBS | 2u/4u | Boost of about 0.1 uA into cz at zero amplitude. |
-| XMPR, XRPR | 12u/1u with 3.2 kOhm rppd | Six copies of the control device in width for the preset. |
+| XMPR, XRPR | 8u/1u with 4.8 kOhm rppd | Four copies of the control device in width for the preset. |
 | XRP1 | 0.5u x 400u rppd, 213 kOhm | Feeds about 12 uA into XMPR, only while en is low. |
 
 ### Clamp, attack and boost
 
 The loop filter is an integrator, so while the amplitude is low it winds vctl up, and the first cut reached 1.0 V at fast and tt where the loop settles near 0.62 and 0.72 V. A copy of the A2 control device (XMCR, XRCR) now carries the current that vctl would set in the A2 stage. Its mirror (XMCD, XMCM) is compared with Ik from XMKS at node cx. While the copied current is below Ik, cx sits near vss and XMCX is reverse biased, so nothing leaks into rf or vctl. Above Ik, the excess flows through XMCX into rf and lifts it to the replica level, and the error OTA stops integrating. The clamp therefore stops the wind-up without a device on vctl, whose leakage through the 0.85 uS OTA would become an amplitude offset.
 
-A second PMOS pair in weak inversion reads the same rf and rp and is split into two halves on one 0.6 uA tail. In the attack half, the rf-side current is mirrored 6:5 against the rp side, and only the excess flows into XMAD. Once rf is about 6 mV above rp (1.1 times the target amplitude), XMAS sinks up to 0.1 uA from vctl. The current is drawn through XRZ, so it lowers vctl at once and discharges the loop capacitor as well. In the boost half the roles are swapped. Once rf is about 6 mV below rp (0.9 times the target), XMBS sources about 0.1 uA into cz, which lifts vctl at 12 mV/us at tt against 3.5 mV/us from the error OTA alone. The clamp also ends the boost, because it lifts rf above the boost threshold. Within 0.9 to 1.1 times the target, all three paths are off (XMCX reverse biased, the gates of XMAS and XMBS at their rails), and the small-signal loop and its phase margin are those of the first cut. No new loop-gain figure was taken, and the settled ring is below 0.01 % at every corner.
+A second PMOS pair in weak inversion reads the same rf and rp and is split into two halves on one 0.6 uA tail. In the attack half, the rf-side current is mirrored 6:5 against the rp side, and only the excess flows into XMAD. Once rf is about 6 mV above rp (1.1 times the target amplitude), XMAS sinks up to 0.1 uA from the loop capacitor. In the boost half the roles are swapped. Once rf is about 6 mV below rp (0.9 times the target), XMBS sources about 0.1 uA into cz, which lifts vctl at 12 mV/us at tt against 3.5 mV/us from the error OTA alone. The clamp also ends the boost, because it lifts rf above the boost threshold. Within 0.9 to 1.1 times the target, all three paths are off (XMCX reverse biased, the gates of XMAS and XMBS at their rails), and the small-signal loop and its phase margin are those of the first cut. No new loop-gain figure was taken, and the settled ring is below 0.01 % at every corner.
 
-While en is low, a PMOS switch feeds XRP1 into six width copies of the control device (XMPR, XRPR), and an NMOS switch connects that node to vctl. vctl starts where the A2 control device carries one sixth of the reset current, which tracks its threshold as the clamp does. The reset also holds ibias, rs and rp at vss and po at vdd, so every mirror is off, and it pulls cx to vss, so the clamp copy does not charge rf while the preset holds vctl.
+While en is low, a PMOS switch feeds XRP1 into six width copies of the control device (XMPR, XRPR), and an NMOS switch connects that node to vctl. vctl starts where the A2 control device carries a quarter of the reset current, which tracks its threshold as the clamp does. The reset also holds ibias, rs and rp at vss and po at vdd, so every mirror is off, and it pulls cx to vss, so the clamp copy does not charge rf while the preset holds vctl.
+
+With the first-cut A2 stage, six preset copies and a 0.57u XMKS the levels were:
 
 | level | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -81,12 +39,24 @@ While en is low, a PMOS switch feeds XRP1 into six width copies of the control d
 | clamp vctl, rf - rp at -6 mV (V) | 0.772 | 0.89 | 0.633 |
 | settled vctl (V) | 0.721 | 0.777 | 0.614 |
 
+### Tuning to the A2 stage of this revision
+
+The A2 stage of this revision settles at a higher control current than the first cut's (about 1.9 uA at slow, 2.6 uA at tt and 4.0 uA at fast), so the first clamp (0.772 V at tt) lay below the settled vctl and the loop never started at tt and fast. With XMKS widened to 1.6u and four preset copies, the levels are those below (benches run at zero amplitude; the settled vctl is read from the integ bench's oscillation point).
+
+| level | tt | slow | fast |
+| --- | --- | --- | --- |
+| preset vctl (V) | 0.877 | 0.922 | 0.812 |
+| clamp vctl, rf - rp at -6 mV (V) | 0.898 | 0.988 | 0.785 |
+| settled vctl (V) | 0.791 | 0.840 | 0.757 |
+
+With those levels the loop still ran in a limit cycle at tt and fast, the envelope swinging between 20 and 1600 mVpp with a period of 6 to 9 us. The crossover of the linear loop (about 130 kHz at tt and 75 kHz at fast, where A2 moves least with vctl) sat near the 80 kHz zero and below the 330 kHz envelope filter, for a phase margin near 35 deg at tt and 30 deg at fast. The loop capacitor is now 24 pF (zero near 27 kHz) and the envelope filter 1 MHz, which gives about 65 deg at every corner by the same estimate, and the attack now sinks from the loop capacitor rather than through XRZ, where its 0.1 uA stepped vctl by 25 mV. The 8 MHz ripple that the faster filter passes raised the worst THD from 0.25 to about 0.5 % at tt.
+
 ### Retuning for a new A2 stage
 
 The clamp must sit above the settled vctl at every corner, by about 20 mV at fast and 50 mV at tt, so that the loop starts with an A2 excess of 0.1 to 0.3.
 
 - Clamp: XMCR and XRCR must be copies of XMC and XRC of a2stage. The clamp is the vctl at which that device carries Ik, and Ik is set by the width of XMKS against XMNREF alone. Raise XMKS to raise the clamp. Check the result with a DC sweep of vctl at zero amplitude and read where rf - rp crosses -6 mV.
-- Preset: vctl in reset is where XMC carries 1/6 of the XRP1 current. The ratio is the width of XMPR and XRPR against XMC and XRC. Set it so that the preset lies within about 30 mV of the clamp.
+- Preset: vctl in reset is where XMC carries 1/4 of the XRP1 current. The ratio is the width of XMPR and XRPR against XMC and XRC. Set it so that the preset lies within about 30 mV of the clamp.
 
 The clamp follows the threshold of the control device but not the temperature coefficient of A2 at a given control current. The loop settles at about 1.1 uA of control current at slow, 1.45 uA at tt and 1.7 uA at fast, so one Ik puts the clamp 17 mV above the settled vctl at fast and about 110 mV above it at slow.
 
@@ -104,7 +74,7 @@ In the loop the clamp copy carries the settled control current twice (diode and 
 
 Over 30 mismatch samples at tt (`signoff sim signoff/quadrature.toml agc --corner tt --samples 30`) the settled amplitude spans 406.5 to 428.5 mVpp with a sigma of 4.78 mVpp, or 1.15 % (3.4 % at 3 sigma), and the zero-amplitude margin spans 33.9 to 37.2 mV. The bench compares rf with rp directly, so the figure holds the rectifier and replica offset alone, against a budget of 2 % at 3 sigma. With the first tails (2u/2u) the sigma was 8.91 mVpp (2.1 %). Making both tails 6u/6u halved it, and the rest comes from the followers.
 
-### Results (schematic, `signoff sim signoff/quadrature.toml osc`, from the enable edge)
+### Results before that tuning (schematic, `signoff sim signoff/quadrature.toml osc`, first-cut A2 stage)
 
 | figure | tt | slow | fast |
 | --- | --- | --- | --- |
