@@ -152,6 +152,148 @@ Cases of the second review
        picks, with its own rows for phase, amplitude, THD and start-up.
      - osctrim at tt: code 15, 0.87 deg, 418 and 410 mVpp, THD 0.91 %, t90 0.5 us (slow: code 13, 0.88 deg; fast: code 18, 0.98 deg).
 
+Findings of the revision after the first cut
+--------------------------------------------
+
+D1 to D8 come from the first cut's sign-off run, an independent sine fit of
+its osc runs and runs at three crossings. E1 to E4 come from a reviewer of the
+revised plan. F1 was found while the revision was built. Figures are from the
+schematic, from ``signoff sim`` runs of the named bench at tt, slow and fast
+on the revision that carries this table, unless a block bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - B follows about the square root of ib (12.4 % off the linear law) and
+       falls with the class-AB quiescent current over temperature: drift 5.3
+       to 14.6 %, trim 4.3 % at fast.
+     - high
+     - Diode sum held at a fixed fraction of iset by J sources that take the
+       push-pull currents above it, and the output pair split into the DAC's
+       groups of 50, 1, 2, 4, 8 and 16 fingers with a tail each (doc/notes/cfdoba.md).
+     - benches/review/blaw.sp over 32 codes: worst 0.26, 0.28 and 0.25 %
+       from (50 + code)/66 B(16) at tt, slow and fast. benches/review/btemp.sp,
+       -40 to 125 C at code 16: 0.50, 0.44 and 0.51 %. scripts/bsigma.py,
+       30 samples: sigma(B) 1.60 %. trim and drift rows: TRIMDRIFT
+   * - D2
+     - Up to 88 mV of differential DC offset on the I pair (fast), and the
+       AGC settled 10 % low there.
+     - medium
+     - Offset servo on each pair (circuits/servo.spice), crossed between the
+       integrators as F1 explains, with its crossover near 15 kHz and a
+       follower pole near 150 kHz, so the 2 MHz ripple it feeds back is in
+       quadrature with the loss axis.
+     - osc offsets: I -1.0, -0.7 and -1.7 mV, Q 1.2, 1.2 and 0.7 mV at tt,
+       slow and fast. Row pair_offset (servo bench, 30 samples at each
+       corner): worst 7.3 mV against 20 mV. stab: servo loop 80 deg of phase
+       margin at 18 kHz. The servo's own loss on integrator 1 reads 0.02 deg
+       (benches/review/servo.sp).
+   * - D3
+     - Mostly HD2 on every output, 0.9 % at tt, 2.1 % at fast, from w2
+       through R3 into z2.
+     - high
+     - The MOS equivalent resistor is replaced by a 40 kOhm rppd load into a
+       light local vcm copy, A2 is set by the tail alone, and the output
+       follower is a matched level-shift pair (doc/notes/a2stage.md).
+     - osc thd_pct: 0.52, 0.54 and 0.67 % at tt, slow and fast (the 1 %
+       row holds; the 0.3 % stretch row does not). benches/review/a2_hd3.sp:
+       HD2 + HD3 of w at 200 mV peak is 0.23 to 0.34 % at A2 of 2.1 and
+       above, but 0.44 to 1.49 % at A2 of 1.5, so the 0.25 % budget is
+       missed below the settled A2.
+   * - D4
+     - Envelope clipped at four times its final value for 10 to 35 us while
+       t90 read 0 us.
+     - high
+     - t90 is now the time after which the envelope stays within 10 % of its
+       final value, and osc prints the peak. The AGC has a wind-up clamp, a
+       tracking preset, an attack sink and a boost source on its loop
+       capacitor, and a 24 pF loop capacitor with a 1 MHz envelope filter
+       for about 65 deg of phase margin (doc/notes/agc.md).
+     - osc t90_us: 27.1, 15.9 and 13.9 us; ring 0.006, 0.006 and 0.015 %.
+       The peak envelope is still 4.1 to 4.6 times final (aim 1.5): the burst
+       comes from vcm and the bias blocks starting, before the AGC acts.
+   * - D5
+     - integ gave no reading in 16 of 30 slow samples (opened loop latched).
+     - high
+     - Two AC benches on one core, R1's far end on a pin of its own, each integrator with its z held by an
+       inductor, and the oscillation point solved from both.
+     - INTEG
+   * - D6
+     - 2.90 mW at tt; buffers about 100 uA each; Rp 1.2 kOhm.
+     - medium
+     - The A2 stage's local vcm copy is a 16 uA follower in place of a whole
+       buffer cell. A smaller output buffer was tried and dropped (doc/failures.rst).
+     - osc power_mw at tt: 2.52 mW. Rp is 822 to 910 Ohm
+       (benches/review/cgcf_phase.sp), against the 450 Ohm budget, still open.
+   * - D7
+     - Floating nodes with en low, operating point by transient fallback,
+       204 to 352 s per 100 us run.
+     - medium
+     - Pull-downs on every bias line, a bias-absent detector in the gain cell,
+       the A2 stage and each servo, and defined reset levels in the agc.
+     - The operating point with en low still falls back to a transient one,
+       which finishes without error (doc/failures.rst). One 100 us osc run at
+       tt took 349 s of CPU on one thread with the machine partly loaded, so
+       the 3 minute aim is missed; about half the transistors are DAC units.
+   * - D8
+     - Bias and DAC reference cascodes 0.12 to 0.19 V out of saturation at
+       slow.
+     - medium
+     - Wide-swing cascode bias in the bias block (one diode at five times
+       the mains' density), and the DAC's reference rebuilt with the gain
+       cell.
+     - benches/review/bias.sp: main devices 0.13 to 0.24 V and cascodes 0.10
+       to 0.56 V above saturation at tt, slow, fast and the crossings.
+   * - E1
+     - A fixed preset that starts every corner overshoots far, because the
+       AGC's proportional gain is small.
+     - high
+     - As D4.
+     - As D4, and scripts/en_toggle.py at slow and fast (doc/notes/agc.md).
+   * - E2
+     - The offset budget missed a factor of 2, and threshold mismatch alone
+       gives about 26 mV across a pair.
+     - medium
+     - As D2.
+     - As D2.
+   * - E3
+     - Whole-circuit runs at 204 to 352 s make CI too long once the core is
+       extracted.
+     - medium
+     - Not yet fixed: the DAC units dominate the device count. The extracted
+       core is not drawn yet, so no extracted run has been timed.
+     - CITIME
+   * - E4
+     - How integ is computed decides whether the buffer lags and A2 enter the
+       figure.
+     - medium
+     - phase_err_deg is the lead of the Q pair over z2 against the I pair
+       over R1's far end, less 90 deg, at the solved oscillation point.
+     - tests/test_openloop.py: a known lag on either buffer moves the figure
+       by exactly that lag, in both directions (passes).
+   * - F1
+     - A servo that senses its own pair and injects at its own z cannot null
+       that pair's offset: each integrator's input offset comes out at the
+       other integrator's output, so the DC gain from z1 to the I pair is
+       nearly zero.
+     - medium
+     - The I pair's servo injects at z2 and the Q pair's at z1, with inputs
+       crossed so that both loops are negative.
+     - osc at tt: offsets of 88 mV class disappear (I -1.0 mV, Q 1.2 mV).
+   * - F2
+     - The gain cell's delay put 1.21 deg at tt and 1.71 deg at fast into the
+       whole circuit, close to the 2 deg row before mismatch.
+     - medium
+     - A 40 fF cmim lead capacitor across R1 (core), as the plan allows.
+     - osc phase_err_deg: 0.39, 0.06 and 0.93 deg at tt, slow and fast.
+
 Cases that the reviewers left open
 ----------------------------------
 

@@ -16,9 +16,12 @@ An AGC compares a four-follower rectifier of the outputs with a replica of itsel
                                                         ^      |    +> b-2 = outqn
                                                         +- R3 <+-- w2 = A2 v(z2)
 
-   iref -> bias -> iset = vref/Rset        code -> dac -> ib = (50 + code) iu      B = ib/iset
+   iref -> bias -> iset = vref/Rset        code -> dac -> group tails of 50, 1, 2, 4, 8, 16 units
    vref -> refgen -> vcm, vcm +/- d        outip outin outqp outqn -> agc -> vctl -> A2
+   outip - outin -> servo -> z2            outqp - outqn -> servo -> z1
 ```
+
+Each gain cell's output pair is split into the DAC's groups, each with its own tail, and its diodes carry a fixed fraction of iset, so B = (50 + code)/66 times its code-16 value at any inversion level and over temperature. A slow servo on each output pair removes its DC offset. Because each integrator's input offset comes out at the other integrator's output, the I pair's servo corrects at z2 and the Q pair's at z1. A 40 fF lead capacitor across R1 takes back most of the gain cell's delay.
 
 ## Ports
 
@@ -82,6 +85,8 @@ Other targets:
 | `make signoff` | `signoff run signoff/quadrature.toml`, every row at every corner |
 | `make review` | the block benches of the design review at tt, and the restart after en toggles |
 | `make review-slow` | the block operating points and the saturation margin of every transistor at the slow corner |
+| `make crossings` | each block's shortest bench and osc at the four crossings of the ranges |
+| `make spread` | the untrimmed frequency at code 16 and the trim over tt, ss, ff, sf and fs with typ, wcs and bcs passives |
 | `make benchmark` | CPU time of one 100 us whole-circuit run on one thread |
 | `make plot` | doc/osc_tt.png from a `make run` |
 
@@ -93,7 +98,7 @@ Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to grou
 |---|---|
 | circuits/ | one block a file, hand-written SPICE with the reason for each size beside the device |
 | benches/ | the sign-off benches (plain ngspice decks and their post scripts) and benches/review/, the block benches |
-| oscillator/ | measurement and trim code (frequency, I/Q phase, amplitude, THD, envelope, trim rule, opened-loop reading) |
+| oscillator/ | measurement and trim code (frequency, I/Q phase, amplitude, THD, envelope, trim rule, the oscillation point of the integrator benches) |
 | tests/ | pytest cases of the measurement code; inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design failures, block notes and the start-up plot |
