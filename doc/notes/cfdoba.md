@@ -47,7 +47,7 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 | B at code 16, ib = iset | 0.997 | 0.992 | 0.999 | blaw.sp |
 | B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.26 | 0.28 | 0.25 | blaw.sp |
 | B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.50 | 0.44 (ss) | 0.51 (ff) | btemp.sp |
-| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.60 | | | scripts/bsigma.py |
+| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.49 | | | scripts/bsigma.py |
 | p-to-z lag at 2.5 MHz (deg) | 1.09 | 0.96 | 1.34 | cgcf_phase.sp |
 | Rp (ohm) | 822 | 829 | 879 | cgcf_phase.sp |
 | p offset from vcm (mV) | +10.2 | +21.8 | -17.3 | cfdoba_z.sp |
@@ -59,7 +59,7 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 
 The lag at the crossing ff/bcs/125/3.0 is 1.35 deg and Rp there is 910 ohm.
 
-The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. With the mismatch of the other blocks switched off (mm_ok=0), 20 samples give 1.18 % for the two cells, 0.69 % for the DAC and 1.16 % for the bias block's iset and ibias outputs.
+The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. With the mismatch of the other blocks switched off (mm_ok=0), 20 samples give 1.00 % for the two cells, 0.69 % for the DAC and 1.16 % for the bias block's iset and ibias outputs.
 
 ## Open items
 
