@@ -48,7 +48,7 @@ Every figure below is from the schematic (no layout is drawn yet). The osc, trim
 | THD, worst output (osc) | 1 % (stretch 0.3 %) | 1.09 % | 2.18 % | 1.79 % | open |
 | settled within 10 % (osc) | 40 us | 15.3 us | 22.5 us | 25.6 us | met; the envelope peaks at 4.0 to 4.6 times its final value |
 | envelope ringing, last 20 us (osc) | 2 % | 3e-6 % | 2e-6 % | 0.004 % | met |
-| error after the one-step trim (trim) | 2 % | 0.66 % (code 17) | 1.09 % (code 26) | 0.65 % (code 9) | met |
+| error after the one-step trim (trim) | 2 % | 0.61 % (code 17) | 1.08 % (code 26) | 0.74 % (code 9) | met |
 | drift with the code held (drift) | 4 % | 8.5 to 11.8 % | 5.3 to 14.6 % | 8.9 to 13.6 % | open |
 | power (osc) | 3 mW at tt | 2.70 mW | 2.36 mW | 3.11 mW | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
