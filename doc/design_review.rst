@@ -124,7 +124,7 @@ Cases of the second review
      - benches/review/blaw.sp, through the DAC: 0.26 % from the linear law
        relative to code 16 at tt (0.28 % at slow, 0.25 % at fast).
        benches/review/btemp.sp: B moves 0.44 to 0.51 % from -40 to 125 C at
-       each process corner. trim after the one-step rule: 0.61 % at tt, 1.08 % at slow and 0.74 % at fast.
+       each process corner. trim after the one-step rule: 0.61 % at tt, 1.08 % at slow and 0.74 % at fast; drift with the code held 0.19 to 3.88 % at tt, 0.24 to 3.76 % at slow and 1.35 to 4.23 % at fast (was 5.3 to 14.6 %).
    * - C2
      - With A2 fixed the opened loop's phase is nearly flat, so its zero
        crossing moves far with A2 and hides the error that integ should

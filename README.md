@@ -49,7 +49,7 @@ Every figure below is from the schematic (no layout is drawn yet). The osc, trim
 | settled within 10 % (osc) | 40 us | 15.3 us | 22.5 us | 25.6 us | met; the envelope peaks at 4.0 to 4.6 times its final value |
 | envelope ringing, last 20 us (osc) | 2 % | 3e-6 % | 2e-6 % | 0.004 % | met |
 | error after the one-step trim (trim) | 2 % | 0.61 % (code 17) | 1.08 % (code 26) | 0.74 % (code 9) | met |
-| drift with the code held (drift) | 4 % | 8.5 to 11.8 % | 5.3 to 14.6 % | 8.9 to 13.6 % | open |
+| drift with the code held (drift) | 4 % | 0.19 to 3.88 % | 0.24 to 3.76 % | 1.35 to 4.23 % | open at fast, 125 C and 3.0 V |
 | power (osc) | 3 mW at tt | 2.70 mW | 2.36 mW | 3.11 mW | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
 | phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate, missed |
