@@ -56,7 +56,7 @@ Findings of the first review
      - vctl sets a current in its own degenerated device, which a 1:8 mirror
        copies into the tail. The input pair is degenerated.
      - scripts/op_margin.py at slow (all 604 transistors, from a transient):
-       every transistor of the signal path is saturated; the least margins are the OTA tails of refgen and bias (0.02 to 0.03 V). Apart from switches, logic and the triode devices of the A2 stage's equivalent resistor, the cascodes on the diode side of the bias references are out of saturation by 0.17 to 0.19 V and must be resized. The DAC's were resized with the gain cell; at code 31 every gain-cell and DAC device is saturated at slow, ss/bcs/-40/3.0 and ff/bcs/125/3.0, the least margin 0.04 V. At ff/wcs/125/3.6 the cfdoba output mirror's diode cascode reads -0.18 V at the end of the 20 us run, because the envelope is still several times its final value and n3 swings from 0.37 to 1.15 V; benches/review/cfdoba_op.sp at that crossing gives it 0.11 V.
+       every transistor of the signal path is saturated; the least margins are the OTA tails of refgen and bias (0.02 to 0.03 V). Apart from switches, logic and the triode devices of the A2 stage's equivalent resistor, the cascodes on the diode side of the bias references are out of saturation by 0.17 to 0.19 V and must be resized. The DAC's were resized with the gain cell; at code 31 every gain-cell and DAC device is saturated at slow, ss/bcs/-40/3.0 and ff/bcs/125/3.0, the least margin 0.05 V. At ff/wcs/125/3.6 the bcva's output mirror reads -0.08 V at the end of the 20 us run, because the envelope is still several times its final value and the mirror's current swings with it (n3 from 0.37 to 1.15 V); benches/review/cfdoba_op.sp at that crossing gives it 0.09 V.
        benches/review/a2_hd3.sp: HD2 0.12 % and HD3 0.45 % at the settled A2 of about 1.7. osc thd at tt: 0.91 % worst output (1.37 % at slow and 2.08 % at fast, listed in signoff/pending).
    * - R5
      - A2's own lag makes R3 look like about 106 fF on z2, and a z1 dummy of
