@@ -79,6 +79,6 @@ The blaw bench drives the cell through the real DAC, with the other element's ou
 - Includes. Circuit files include nothing themselves, so each bench includes every file it needs.
 - First gain cell. The first cgcf lagged 10 deg at 2.5 MHz, put 1.6 to 5.5 uA of offset current out of z and followed the square root of ib. It was rebuilt with two signal nodes on each half (doc/failures.rst).
 - Second gain cell. B followed about the square root of ib (12.4 % off the linear law) and fell 20 % from -40 to 125 C, because the diodes carried the class-AB quiescent current and one pair took every code's tail. The diode sum is now held at a fixed fraction of iset and the pair is split into the DAC's groups.
-- s-source headroom. With XMPS at w=60u l=2u and the J sources at w=8u, s sat 0.80 V below vdd at fast and XMPSR left saturation at the hot crossings. Wider J sources and a longer, denser XMPS bring every device of the cell into saturation at slow and at the four crossings.
+- s-source headroom. With XMPS at w=60u l=2u and the J sources at w=8u, s sat 0.80 V below vdd at fast and XMPSR left saturation at the hot crossings. Wider J sources and a longer, denser XMPS bring every device of the cell into saturation at slow and at the four crossings (cfdoba_op.sp at code 31).
 - Buffer in the loop. With op at a rail the inverting output could not source the pair load and R2, which latched the loop; its source is now 50 uA. The follower had 33 deg of phase margin; its Miller capacitor is now 300 fF with a 4 kOhm nulling resistor.
 - z drift in the op bench. A 10 MOhm hold let z run to the rail on the z offset current. The op bench now holds z at vcm through an inductor.
