@@ -47,7 +47,7 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 | B at code 16, ib = iset | 0.997 | 0.992 | 0.999 | blaw.sp |
 | B law, worst of codes 0 to 31 against (50 + code)/66 B(16) (%) | 0.26 | 0.28 | 0.25 | blaw.sp |
 | B drift from -40 to 125 C at code 16, ib/iset held (%) | 0.50 | 0.44 (ss) | 0.51 (ff) | btemp.sp |
-| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.60 | | | scripts/bsigma.py |
+| sigma(B), 30 samples, both elements, with bias and DAC (%) | 1.49 | | | scripts/bsigma.py |
 | p-to-z lag at 2.5 MHz (deg) | 1.09 | 0.96 | 1.34 | cgcf_phase.sp |
 | Rp (ohm) | 822 | 829 | 879 | cgcf_phase.sp |
 | p offset from vcm (mV) | +10.2 | +21.8 | -17.3 | cfdoba_z.sp |
@@ -59,7 +59,7 @@ A weak pull-up against a 2.5 uA sink from nb detects a missing nb. While en is l
 
 The lag at the crossing ff/bcs/125/3.0 is 1.35 deg and Rp there is 910 ohm.
 
-The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. With the mismatch of the other blocks switched off (mm_ok=0), 20 samples give 1.18 % for the two cells, 0.69 % for the DAC and 1.16 % for the bias block's iset and ibias outputs.
+The blaw bench drives the cell through the real DAC, with the other element's outputs on matching loads, and reads B at 10 kHz for every code. The btemp bench holds ib/iset and steps the temperature inside one run. bsigma.py runs the bias block, the DAC and both cells with the kit's mismatch sections, one seed a sample. With the mismatch of the other blocks switched off (mm_ok=0), 20 samples give 1.00 % for the two cells, 0.69 % for the DAC and 1.16 % for the bias block's iset and ibias outputs.
 
 ## Open items
 
@@ -79,6 +79,6 @@ The blaw bench drives the cell through the real DAC, with the other element's ou
 - Includes. Circuit files include nothing themselves, so each bench includes every file it needs.
 - First gain cell. The first cgcf lagged 10 deg at 2.5 MHz, put 1.6 to 5.5 uA of offset current out of z and followed the square root of ib. It was rebuilt with two signal nodes on each half (doc/failures.rst).
 - Second gain cell. B followed about the square root of ib (12.4 % off the linear law) and fell 20 % from -40 to 125 C, because the diodes carried the class-AB quiescent current and one pair took every code's tail. The diode sum is now held at a fixed fraction of iset and the pair is split into the DAC's groups.
-- s-source headroom. With XMPS at w=60u l=2u and the J sources at w=8u, s sat 0.80 V below vdd at fast and XMPSR left saturation at the hot crossings. Wider J sources and a longer, denser XMPS bring every device of the cell into saturation at slow and at the four crossings.
+- s-source headroom. With XMPS at w=60u l=2u and the J sources at w=8u, s sat 0.80 V below vdd at fast and XMPSR left saturation at the hot crossings. Wider J sources and a longer, denser XMPS bring every device of the cell into saturation at slow and at the four crossings (cfdoba_op.sp at code 31).
 - Buffer in the loop. With op at a rail the inverting output could not source the pair load and R2, which latched the loop; its source is now 50 uA. The follower had 33 deg of phase margin; its Miller capacitor is now 300 fF with a 4 kOhm nulling resistor.
 - z drift in the op bench. A 10 MOhm hold let z run to the rail on the z offset current. The op bench now holds z at vcm through an inductor.
