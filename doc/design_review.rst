@@ -181,7 +181,7 @@ on the revision that carries this table, unless a block bench is named.
      - benches/review/blaw.sp over 32 codes: worst 0.26, 0.28 and 0.25 %
        from (50 + code)/66 B(16) at tt, slow and fast. benches/review/btemp.sp,
        -40 to 125 C at code 16: 0.50, 0.44 and 0.51 %. scripts/bsigma.py,
-       30 samples: sigma(B) 1.60 %. trim and drift rows: TRIMDRIFT
+       30 samples: sigma(B) 1.60 %. trim: 0.22 to 0.34 % off 2 MHz at the three corners. drift: 1.2 to 2.3 % at 125 C, but the loop latches at -40 C and 3.6 V (doc/failures.rst), so the row stays open.
    * - D2
      - Up to 88 mV of differential DC offset on the I pair (fast), and the
        AGC settled 10 % low there.
@@ -224,7 +224,13 @@ on the revision that carries this table, unless a block bench is named.
      - high
      - Two AC benches on one core, R1's far end on a pin of its own, each integrator with its z held by an
        inductor, and the oscillation point solved from both.
-     - INTEG
+     - integ, 30 samples: worst 0.55 deg at slow and 1.60 deg at fast, every
+       sample reading; nominal 0.40 deg at tt. I/Q ratio 1.024 to 1.061, sigma
+       0.8 % (slow) and 0.6 % (fast). tests/test_openloop.py holds the
+       synthetic cases (passes). Integrator 1's gain at 2 MHz moved 0.14,
+       0.15 and 0.07 % between A2 of about 1.5, 2 and 2.5 at tt, slow and
+       fast (an integ variant of this revision before those lines were taken
+       out to save CI time).
    * - D6
      - 2.90 mW at tt; buffers about 100 uA each; Rp 1.2 kOhm.
      - medium
@@ -269,7 +275,9 @@ on the revision that carries this table, unless a block bench is named.
      - medium
      - Not yet fixed: the DAC units dominate the device count. The extracted
        core is not drawn yet, so no extracted run has been timed.
-     - CITIME
+     - Frequency runs now stop at 45 us and integ makes three AC runs a
+       sample. Each integ operating point needs gmin stepping, about 10 s of
+       CPU. The CI wall time of this revision is printed by .ci/run.
    * - E4
      - How integ is computed decides whether the buffer lags and A2 enter the
        figure.

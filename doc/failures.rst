@@ -108,5 +108,30 @@ Smaller output buffer raised its distortion
    load. The change was taken back, and the power is to come from the A2
    stage's local vcm copy instead.
 
+Loop latched at -40 C and 3.6 V
+   In the drift runs of this revision the whole circuit at tt, -40 C and
+   3.6 V settled with the I pair at -1.34 V and no oscillation, the slow
+   process stopped with a timestep error there, and the fast process
+   oscillated for less than two periods. The same circuit starts at the slow
+   corner (ss, -40 C, 3.0 V) and at 125 C on every process. The cause has not
+   been traced yet. The first cut's latch of the same kind came from the
+   inverting buffer output that could not source its load with op at a rail,
+   and the higher supply at -40 C raises the AGC's preset and clamp currents,
+   so both are the first places to look. The drift row stays open.
+
+AGC limit cycle with the rebuilt A2 stage
+   With the A2 stage of this revision and the first loop filter (8 pF, zero
+   at 80 kHz, envelope filter at 330 kHz) the envelope swung between 20 and
+   1600 mVpp at tt and fast with a period of 6 to 9 us, and at first did not
+   start at all because the clamp lay below the settled vctl. The loop's
+   crossover sat near its zero, for a phase margin near 30 deg. The clamp and
+   preset were raised, the loop capacitor went to 24 pF, the envelope filter
+   to 1 MHz and the attack onto the loop capacitor (doc/notes/agc.md).
+
+Gain-cell delay in the whole circuit
+   The rebuilt gain cell lags 0.96 to 1.35 deg at 2.5 MHz, and the whole
+   circuit read 1.21 deg of phase error at tt and 1.71 deg at fast. A 40 fF
+   cmim lead capacitor across R1 brings it to 0.39 and 0.93 deg.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.

@@ -40,30 +40,34 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The osc, trim, drift and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` on this revision, with the gain cell rebuilt for a linear B law. The stab, pn and osctrim rows are from the sign-off run of the first cut and have not been rerun. "Open" rows stand in signoff/pending with their reason.
+Every figure below is from the schematic, because no layout is drawn yet. The osc, osctrim, trim, drift and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at slow and fast, and its nominal point at tt). The stab row is from `signoff sim ... stab` at each corner with the first-cut gain cell, and the pn row from the first cut's sign-off run; neither has been rerun since. The CI run of this revision gives every figure again. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.959 MHz | 1.732 MHz | 2.190 MHz | met |
-| I/Q phase error (osc) | 2 deg | 1.17 deg | 0.92 deg | 1.61 deg | met on the schematic; the extracted core is not drawn |
-| I/Q phase error, 30 mismatch samples (integ) | 2 deg | no reading: the opened loop latches | | | open |
-| amplitude I / Q (osc) | 360 to 440 mVpp | 418 / 410 | 395 / 389 | 394 / 379 | met |
-| THD, worst output (osc) | 1 % (stretch 0.3 %) | 1.09 % | 2.18 % | 1.79 % | open |
-| settled within 10 % (osc) | 40 us | 15.3 us | 22.5 us | 25.6 us | met; the envelope peaks at 4.0 to 4.6 times its final value |
-| envelope ringing, last 20 us (osc) | 2 % | 3e-6 % | 2e-6 % | 0.004 % | met |
-| error after the one-step trim (trim) | 2 % | 0.61 % (code 17) | 1.08 % (code 26) | 0.74 % (code 9) | met |
-| drift with the code held (drift) | 4 % | 0.19 to 3.88 % | 0.24 to 3.76 % | 1.35 to 4.23 % | open at fast, 125 C and 3.0 V |
-| power (osc) | 3 mW at tt | 2.70 mW | 2.36 mW | 3.11 mW | met |
+| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.920 MHz | 1.700 MHz | 2.163 MHz | met |
+| I/Q phase error (osc) | 2 deg | 0.39 deg | 0.06 deg | 0.93 deg | met on the schematic; the extracted core is not drawn |
+| I/Q phase error, 30 mismatch samples (integ) | 2 deg | 0.40 deg at the nominal point | 0.55 deg worst | 1.60 deg worst | met |
+| I/Q amplitude ratio, 30 samples (integ) | reported | 1.039 nominal | 1.024 to 1.052 | 1.037 to 1.061 | sigma 0.8 and 0.6 % |
+| amplitude I / Q (osc) | 360 to 440 mVpp | 416 / 402 | 419 / 406 | 409 / 391 | met |
+| THD, worst output (osc) | 1 % (stretch 0.3 %) | 0.52 % | 0.54 % | 0.67 % | met; stretch missed |
+| settled within 10 % (osc) | 40 us | 27.1 us | 15.9 us | 13.9 us | met; the envelope peaks at 4.1 to 4.6 times its final value |
+| envelope ringing, last 20 us (osc) | 2 % | 0.006 % | 0.006 % | 0.015 % | met |
+| pair DC offset I / Q (osc) | 20 mV | -1.0 / 1.2 mV | -0.7 / 1.2 mV | -1.7 / 0.7 mV | met; 7.3 mV worst of 30 samples on the servo bench |
+| error after the one-step trim (trim, osctrim) | 2 % | 0.25 % (code 19) | 0.34 % (code 28) | 0.22 % (code 10) | met |
+| drift with the code held (drift) | 4 % | 1.2 to 1.6 % at 125 C; latched at -40 C, 3.6 V | 1.9 to 2.3 % at 125 C; no run at -40 C | 0.55 % at -40 C, 3.0 V; 1.3 to 1.6 % at 125 C; no oscillation at -40 C, 3.6 V | open: the loop latches cold at 3.6 V |
+| power (osc) | 3 mW at tt | 2.52 mW | 2.17 mW | 2.96 mW | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
-| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate, missed |
-| 2 MHz on vcm (osc) | 0.5 mV | 0.074 mV | 0.058 mV | 0.081 mV | met |
-| phase error at the trimmed code (osctrim) | 2 deg | 0.87 deg (code 15) | 0.88 deg (code 13) | 0.98 deg (code 18) | met |
+| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate of the first cut, missed |
+| 2 MHz on vcm (osc) | 0.5 mV | 0.19 mV | 0.15 mV | 0.23 mV | met |
+| phase error at the trimmed code (osctrim) | 2 deg | 0.41 deg (code 19) | 0.09 deg (code 28) | 0.87 deg (code 11) | met |
 
-The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter and of the refgen loop. The buffer copy of vcm inside the A2 stage has a lighter load and was not run on its own, and the AGC loop is shown by the envelope's settling rather than by a loop-gain run. The trim row runs at 27 C and 3.3 V on each process corner, and the drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. At tt the open-loop spot noise at 2 MHz is 595 nV/sqrt(Hz) on the I pair and 337 nV/sqrt(Hz) on the Q pair, of which R1's first segment alone gives 34 nV/sqrt(Hz), so the rppd resistors do make noise in that run.
+The trim row at tt is taken from the osctrim run (code 19, 2.005 MHz), because the trim run itself timed out on an overloaded machine; the CI run gives it on its own. osctrim picks code 11 at fast where trim picks code 10, because its code-16 run differs in length from trim's. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The pn bench still opens the loop at R2 with its DC point closed through an inductor, and with the rebuilt gain cell that operating point looks latched (R1's noise reads near zero), so its figure is not trusted on this revision.
+
+The untrimmed spread over process and passives (`make spread`) and the crossings (`make crossings`) are built as make targets but have not been run on this revision.
 
 ![Start-up and steady state at tt](doc/osc_tt.png)
 
-The plot is made by `scripts/plot_osc.py` from the osc run at tt of the sign-off run above. One 100 us osc run at tt took 204 s of CPU on one thread on an idle machine (measured with `time`, on the revision before the AGC was settled and rshunt was added), and 352 s on this revision with `make benchmark` while a sign-off run loaded all eight cores. The aim is 3 minutes, so the run is over it.
+The plot is made by `scripts/plot_osc.py` from an osc run at tt of the first cut and has not been remade. One 100 us osc run at tt took 349 s of CPU on one thread on this revision before the gain cell was rebuilt (measured in a script with resource usage, with two runs at once), against an aim of 3 minutes. About half of the transistors are DAC units.
 
 Not built yet, and listed in signoff/pending: the drawn core and its extraction, the Verilog-A model, the trim-search logic with its flow, and the four planted faults.
 
