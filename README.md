@@ -40,7 +40,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 ## Results
 
-Every figure below is from the schematic, because no layout is drawn yet. The osc, osctrim, trim, drift and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at slow and fast, and its nominal point at tt). The stab row is from `signoff sim ... stab` at each corner with the first-cut gain cell, and the pn row from the first cut's sign-off run; neither has been rerun since. The drift row is from the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF OPEN, 2265 s on 8 cores), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
+Every figure below is from the schematic, because no layout is drawn yet. The osc, osctrim, trim and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at slow and fast, and its nominal point at tt). The stab row is from `signoff sim ... stab` at each corner with the first-cut gain cell, and the pn row from the first cut's sign-off run; neither has been rerun since. The drift row is from the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF OPEN, 2265 s on 8 cores), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
