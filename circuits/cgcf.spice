@@ -54,15 +54,15 @@ XMD2 d2 d2 s s sg13_hv_pmos w=9.9u l=0.4u ng=66       ; matched to XMD1
 XMP3O d3 d1 t50 t50 sg13_hv_pmos w=7.5u l=0.4u ng=50  ; offset group, 50 units
 XMP4O d4 d2 t50 t50 sg13_hv_pmos w=7.5u l=0.4u ng=50  ; fourth half
 XMP30 d3 d1 t1 t1 sg13_hv_pmos w=0.15u l=0.4u ng=1    ; bit 0, one unit
-XMP40 d4 d2 t1 t1 sg13_hv_pmos w=0.15u l=0.4u ng=1
+XMP40 d4 d2 t1 t1 sg13_hv_pmos w=0.15u l=0.4u ng=1        ; matched to XMP30
 XMP31 d3 d1 t2 t2 sg13_hv_pmos w=0.3u l=0.4u ng=2     ; bit 1
-XMP41 d4 d2 t2 t2 sg13_hv_pmos w=0.3u l=0.4u ng=2
+XMP41 d4 d2 t2 t2 sg13_hv_pmos w=0.3u l=0.4u ng=2         ; matched to XMP31
 XMP32 d3 d1 t4 t4 sg13_hv_pmos w=0.6u l=0.4u ng=4     ; bit 2
-XMP42 d4 d2 t4 t4 sg13_hv_pmos w=0.6u l=0.4u ng=4
+XMP42 d4 d2 t4 t4 sg13_hv_pmos w=0.6u l=0.4u ng=4         ; matched to XMP32
 XMP33 d3 d1 t8 t8 sg13_hv_pmos w=1.2u l=0.4u ng=8     ; bit 3
-XMP43 d4 d2 t8 t8 sg13_hv_pmos w=1.2u l=0.4u ng=8
+XMP43 d4 d2 t8 t8 sg13_hv_pmos w=1.2u l=0.4u ng=8         ; matched to XMP33
 XMP34 d3 d1 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16  ; bit 4
-XMP44 d4 d2 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16
+XMP44 d4 d2 t16 t16 sg13_hv_pmos w=2.4u l=0.4u ng=16      ; matched to XMP34
 
 * z output: sources I4, sinks a cascoded copy of I3
 XMPC4 z vcp d4 vdd sg13_hv_pmos w=10u l=0.4u ng=2      ; cascode holds Rz above 6 MOhm
@@ -70,7 +70,7 @@ XMP3C n3 vcp d3 vdd sg13_hv_pmos w=10u l=0.4u ng=2     ; same drain voltage on t
 XMN3DC n3 vcn n3s vss sg13_hv_nmos w=4u l=1u          ; wide-swing cascoded diode
 XMN3D n3s n3 vss vss sg13_hv_nmos w=1u l=1.5u         ; strong inversion, its ratio error goes into B
 XMN3O z3s n3 vss vss sg13_hv_nmos w=1u l=1.5u         ; matched to XMN3D
-XMN3OC z vcn z3s vss sg13_hv_nmos w=4u l=1u
+XMN3OC z vcn z3s vss sg13_hv_nmos w=4u l=1u         ; output cascode, matched to XMN3DC
 
 * nb detector: while nb is absent the weak pull-up wins and every bias node goes to its off rail
 XMPW off vss vdd vdd sg13_hv_pmos w=0.5u l=40u        ; weak pull-up, under 1 uA
