@@ -71,10 +71,10 @@ while code < 32
     let gu[9] = i(vb2)/4
     let gu[10] = i(vb3)/8
     let gu[11] = i(vb4)/16
-    let mg[0] = abs(@n.xdut.xr1.xmc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xr1.xmc.nsg13_hv_pmos[vdss])
-    let mg[1] = abs(@n.xdut.xr1.xmp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xr1.xmp.nsg13_hv_pmos[vdss])
-    let mg[2] = abs(@n.xdut.xu1_01.xmp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xu1_01.xmp.nsg13_hv_pmos[vdss])
-    let mg[3] = abs(@n.xdut.xu1_01.xmc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xu1_01.xmc.nsg13_hv_pmos[vdss])
+    let mg[0] = abs(@n.xdut.xmcr.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmcr.nsg13_hv_pmos[vdss])
+    let mg[1] = abs(@n.xdut.xmpr.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpr.nsg13_hv_pmos[vdss])
+    let mg[2] = abs(@n.xdut.xmp1o.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmp1o.nsg13_hv_pmos[vdss])
+    let mg[3] = abs(@n.xdut.xmc1o.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmc1o.nsg13_hv_pmos[vdss])
     let mg[4] = abs(@n.xdut.xmnrc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmnrc.nsg13_hv_nmos[vdss])
     let mg[5] = abs(@n.xdut.xmnr.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmnr.nsg13_hv_nmos[vdss])
     let mg[6] = abs(@n.xdut.xmnbc.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmnbc.nsg13_hv_nmos[vdss])
