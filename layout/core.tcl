@@ -1,0 +1,514 @@
+# Oscillator core layout
+
+set layout_dir [file dirname [file normalize [info script]]]
+set out_dir [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/gds"}]
+
+drc off
+snap internal
+units microns
+
+namespace eval row {
+    variable cell ""
+    variable pins {}
+    variable tracks {}
+    variable order {}
+    variable ports {}
+    variable wide {vdd 0.6 vss 0.6}
+    variable y 0
+    variable xmax 0
+    variable margin 1.6
+    variable gap 1.4
+}
+
+# Round to the 5 nm grid
+proc row::q {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc row::rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc row::via {type x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc row::width {net} {
+    variable wide
+    if {[dict exists $wide $net]} {return [dict get $wide $net]}
+    return 0.3
+}
+
+proc row::fail {message} {
+    puts stderr "core.tcl: $message"
+    quit -noprompt
+    exit 1
+}
+
+# Start a cell drawn as rows of devices between track channels
+proc row::begin {name order ports} {
+    variable cell $name
+    variable pins {}
+    variable tracks {}
+    variable y 0
+    variable xmax 0
+    set row::order $order
+    set row::ports $ports
+    load $name -silent
+    foreach net $ports {
+        if {[lsearch -exact $order $net] < 0} {fail "$name: port $net has no place in the net order"}
+    }
+}
+
+# Nets that a device takes down to the lower channel and up to the upper one
+proc row::sides {spec} {
+    lassign $spec kind name nets params
+    switch $kind {
+        nmos - pmos {
+            lassign $nets d g s b
+            return [list [list $d $s $b] [list $g]]
+        }
+        res {
+            lassign $nets r1 r2
+            return [list [list $r2 vss] [list $r1]]
+        }
+        cap {
+            lassign $nets c1 c2
+            return [list [list $c2] [list $c1]]
+        }
+    }
+    fail "unknown device kind $kind"
+}
+
+# Lay out one channel of tracks from y upwards, in the cell's net order
+proc row::channel {id nets} {
+    variable order
+    variable tracks
+    variable margin
+    variable y
+    set used {}
+    foreach net $order {
+        if {[lsearch -exact $nets $net] >= 0} {lappend used $net}
+    }
+    foreach net $nets {
+        if {[lsearch -exact $order $net] < 0} {fail "$row::cell: net $net is not in the net order"}
+    }
+    set top [expr {$y + $margin}]
+    set last 0
+    foreach net $used {
+        set w [width $net]
+        set ty [expr {$top + ($last + $w) / 2.0 + ($last > 0 ? 0.42 : 0)}]
+        dict set tracks $id $net $ty
+        set top $ty
+        set last $w
+    }
+    set y [expr {$top + $last / 2.0 + $margin}]
+}
+
+proc row::track {id net} {
+    variable tracks
+    if {![dict exists $tracks $id $net]} {fail "$row::cell: no track for $net in channel $id"}
+    return [dict get $tracks $id $net]
+}
+
+proc row::pin {net x y dir kind channel} {
+    variable pins
+    lappend pins [list $net $x $y $dir $kind $channel]
+}
+
+# Place one generator device with its box's lower left at x y; returns its right edge
+proc row::place {spec x y lower upper} {
+    lassign $spec kind name nets params
+    set p [dict merge {nf 1} $params]
+    set w [dict get $p w]
+    set l [dict get $p l]
+    set nf [dict get $p nf]
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    switch $kind {
+        nmos - pmos {
+            set finger [expr {$w / $nf}]
+            # Gate straps on metal1 at both ends keep pSD and the ring clear of the
+            # gate; vias on the lower half of the strips leave metal2 free at the top.
+            magic::gencell sg13g2::sg13_hv_$kind $name w [q $finger] l $l nf $nf \
+                guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc +50 viadrn +50
+        }
+        res {
+            magic::gencell sg13g2::rppd $name w $w l $l bar 0
+        }
+        cap {
+            magic::gencell sg13g2::cap_cmim $name w $w l $l
+        }
+    }
+    select cell $name
+    move to [q $x]um [q $y]um
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set ox [expr {($x1 + $x2) / 2.0}]
+    set oy [expr {($y1 + $y2) / 2.0}]
+
+    switch $kind {
+        nmos - pmos {
+            lassign $nets d g s b
+            set fw [expr {$w / $nf}]
+            set pitch [expr {$l + 0.38}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set sx [expr {$ox + ($k - $nf / 2.0) * $pitch}]
+                set net [expr {$k % 2 == 0 ? $d : $s}]
+                pin $net $sx $oy down m2 $lower
+            }
+            set gx [expr {$ox + (int($nf / 2) + 0.5 - $nf / 2.0) * $pitch}]
+            set gy [expr {$oy + $fw / 2.0 + 0.22}]
+            rect via1 [expr {$gx - 0.145}] [expr {$gy - 0.105}] [expr {$gx + 0.145}] [expr {$gy + 0.105}]
+            pin $g $gx $gy up m2 $upper
+            set bx [expr {$ox - ($nf / 2.0) * $pitch - 0.51}]
+            set by [expr {$oy - $fw / 2.0 - 0.59}]
+            via via1 $bx $by
+            pin $b $bx $by down m2 $lower
+        }
+        res {
+            lassign $nets r1 r2
+            set py [expr {$l / 2.0 + 0.28}]
+            pin $r1 $ox [expr {$oy + $py}] up m2 $upper
+            pin $r2 $ox [expr {$oy - $py}] down m2 $lower
+            set bx [expr {$ox - $w / 2.0 - 0.56}]
+            set by [expr {$oy - $l / 2.0 - 0.99}]
+            via via1 $bx $by
+            pin vss $bx $by down m2 $lower
+        }
+        cap {
+            lassign $nets c1 c2
+            pin $c1 $ox [expr {$oy + $l / 2.0 - 1.2}] up m6 $upper
+            pin $c2 $ox [expr {$oy - $l / 2.0 + 1.0}] down m5 $lower
+        }
+    }
+    return [list $x2 $y2]
+}
+
+# Draw one row of devices with a channel below and above it
+proc row::devices {id specs} {
+    variable y
+    variable gap
+    variable xmax
+    set down {}
+    set up {}
+    foreach spec $specs {
+        lassign [sides $spec] d u
+        foreach net $d {if {[lsearch -exact $down $net] < 0} {lappend down $net}}
+        foreach net $u {if {[lsearch -exact $up $net] < 0} {lappend up $net}}
+    }
+    channel ${id}.lower $down
+    set base $y
+    set x 0
+    set top $base
+    foreach spec $specs {
+        lassign [place $spec $x $base ${id}.lower ${id}.upper] x2 y2
+        set x [expr {$x2 + $gap}]
+        if {$y2 > $top} {set top $y2}
+    }
+    if {$x > $xmax} {set xmax $x}
+    set y $top
+    channel ${id}.upper $up
+}
+
+# Connect every pin to its track, join each net's tracks on a metal4 column, and bring ports out
+proc row::finish {} {
+    variable pins
+    variable tracks
+    variable order
+    variable ports
+    variable xmax
+    variable y
+    variable margin
+    variable cell
+
+    # extents of each net's track
+    set span [dict create]
+    foreach p $pins {
+        lassign $p net x py dir kind channel
+        set ty [track $channel $net]
+        switch $kind {
+            m2 {
+                if {$dir eq "down"} {
+                    rect m2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] $py
+                } else {
+                    rect m2 [expr {$x - 0.15}] $py [expr {$x + 0.15}] [expr {$ty + 0.15}]
+                }
+                via via2 $x $ty
+            }
+            m6 {
+                rect m6 [expr {$x - 0.82}] $py [expr {$x + 0.82}] [expr {$ty + 0.82}]
+                via via5 $x $ty 0.62
+                via via4 $x $ty 0.4
+                via via3 $x $ty 0.4
+            }
+            m5 {
+                rect m5 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] $py
+                via via4 $x $ty 0.4
+                via via3 $x $ty 0.4
+            }
+        }
+        set key [list $channel $net]
+        if {[dict exists $span $key]} {
+            lassign [dict get $span $key] lo hi
+            if {$x < $lo} {set lo $x}
+            if {$x > $hi} {set hi $x}
+            dict set span $key [list $lo $hi]
+        } else {
+            dict set span $key [list $x $x]
+        }
+    }
+
+    # one column for each net on two channels or more, and for each port
+    set count [dict create]
+    dict for {key value} $span {
+        set net [lindex $key 1]
+        dict incr count $net
+    }
+    set columns {}
+    foreach net $order {
+        set n [expr {[dict exists $count $net] ? [dict get $count $net] : 0}]
+        if {$n > 1 || [lsearch -exact $ports $net] >= 0} {lappend columns $net}
+    }
+    set column_x [dict create]
+    set cx [expr {$xmax + 1.0}]
+    foreach net $columns {
+        set w [expr {max([width $net], 0.3)}]
+        set cx [expr {$cx + $w / 2.0}]
+        dict set column_x $net $cx
+        set cx [expr {$cx + $w / 2.0 + 0.5}]
+    }
+    set right [expr {$cx + 1.0}]
+
+    # port rows above the last channel
+    set port_y [dict create]
+    set py [expr {$y + $margin}]
+    set last 0
+    foreach net $ports {
+        set w [width $net]
+        set py [expr {$py + ($last + $w) / 2.0 + ($last > 0 ? 0.42 : 0)}]
+        dict set port_y $net $py
+        set last $w
+    }
+    set y [expr {$py + $last / 2.0 + $margin}]
+
+    # tracks
+    set column_span [dict create]
+    dict for {key value} $span {
+        lassign $key channel net
+        lassign $value lo hi
+        set ty [track $channel $net]
+        if {[dict exists $column_x $net]} {
+            set hi [dict get $column_x $net]
+            via via3 $hi $ty
+            dict lappend column_span $net $ty
+        }
+        set h [expr {[width $net] / 2.0}]
+        rect m3 [expr {$lo - 0.15}] [expr {$ty - $h}] [expr {$hi + 0.15}] [expr {$ty + $h}]
+    }
+
+    # ports
+    foreach net $ports {
+        set cx [dict get $column_x $net]
+        set ty [dict get $port_y $net]
+        set h [expr {[width $net] / 2.0}]
+        via via3 $cx $ty
+        rect m3 [expr {$cx - 0.15}] [expr {$ty - $h}] $right [expr {$ty + $h}]
+        dict lappend column_span $net $ty
+        box values [q [expr {$right - 0.3}]]um [q [expr {$ty - $h}]]um [q $right]um [q [expr {$ty + $h}]]um
+        label $net c m3
+        select area label
+        port make
+        select clear
+    }
+
+    # columns
+    dict for {net ys} $column_span {
+        set cx [dict get $column_x $net]
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [tcl::mathfunc::max {*}$ys]
+        set h [expr {max([width $net], 0.3) / 2.0}]
+        rect m4 [expr {$cx - $h}] [expr {$lo - 0.15}] [expr {$cx + $h}] [expr {$hi + 0.15}]
+    }
+
+    # nets left with one pin point at a slip in the tables
+    dict for {net n} $count {
+        if {$n == 1 && [lsearch -exact $ports $net] < 0} {
+            set k 0
+            foreach p $pins {if {[lindex $p 0] eq $net} {incr k}}
+            if {$k < 2} {fail "$cell: net $net has a single pin"}
+        }
+    }
+    set ::block($cell) [dict create right $right top $y ports $port_y]
+}
+
+
+# A2 gain stage
+proc draw_a2stage {} {
+    row::begin a2stage {
+        vdd pb pc tail vt lv w s1 s2 z vcm d1 x sn y yl lvi nv kb n1 n2 sc rc1 rl1 rl2 rl3 dis vctl nb vss
+    } {z w vcm vctl nb vdd vss}
+
+    # sources from vdd
+    row::devices p {
+        {pmos XMEP {dis vss vdd vdd} {w 0.5 l 20}}
+        {pmos XMPB {pb pb vdd vdd} {w 4 l 1}}
+        {pmos XMPC {pc pc vdd vdd} {w 12 l 1 nf 2}}
+        {pmos XMT1 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMT2 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMT3 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMT4 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMKP {kb pc vdd vdd} {w 1 l 1}}
+        {pmos XMLS {lv pb vdd vdd} {w 12 l 1 nf 2}}
+        {pmos XMVT {vt pb vdd vdd} {w 1 l 1}}
+        {pmos XMOS {w pb vdd vdd} {w 16 l 1 nf 4}}
+    }
+
+    # pair, followers and servo pair, each in its own well
+    row::devices q {
+        {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
+        {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
+        {pmos XMD {sn sn x w} {w 4 l 0.5}}
+        {pmos XMO1 {y sn w w} {w 4 l 0.5}}
+        {pmos XML1 {yl lvi lv lv} {w 4 l 0.5}}
+        {pmos XMV1 {nv vcm vt vt} {w 1 l 10}}
+        {pmos XMV2 {lvi lv vt vt} {w 1 l 10}}
+    }
+
+    # mirrors, sinks and switches
+    row::devices n {
+        {nmos XMEN {dis nb vss vss} {w 1 l 2}}
+        {nmos XMB1 {pb nb vss vss} {w 2 l 2}}
+        {nmos XMC {pc vctl sc vss} {w 2 l 1}}
+        {nmos XMKB {kb kb vss vss} {w 0.5 l 12}}
+        {nmos XMK1 {d1 kb n1 vss} {w 2 l 0.5}}
+        {nmos XMN1 {n1 d1 vss vss} {w 8 l 1 nf 2}}
+        {nmos XMN2 {n2 d1 vss vss} {w 8 l 1 nf 2}}
+        {nmos XMK2 {x kb n2 vss} {w 2 l 0.5}}
+        {nmos XMLY {yl nb vss vss} {w 1 l 2}}
+        {nmos XML2 {lv yl vss vss} {w 4 l 0.5}}
+        {nmos XMVD {nv nv vss vss} {w 1 l 4}}
+        {nmos XMVM {lvi nv vss vss} {w 1 l 4}}
+        {nmos XMDS {sn nb vss vss} {w 4 l 8}}
+        {nmos XMDC {d1 nb vss vss} {w 4 l 8}}
+        {nmos XMOY {y nb vss vss} {w 4 l 8}}
+        {nmos XMO2 {w y vss vss} {w 10 l 0.5 nf 2}}
+        {nmos XMS1 {lvi dis vss vss} {w 1 l 0.45}}
+        {nmos XMS2 {yl dis vss vss} {w 1 l 0.45}}
+        {nmos XMS3 {lv dis vss vss} {w 1 l 0.45}}
+        {nmos XMS4 {y dis vss vss} {w 1 l 0.45}}
+    }
+
+    # XRC and XRL are split into equal series segments to keep the row low
+    row::devices r {
+        {res XRS1 {tail s1} {w 0.5 l 2}}
+        {res XRS2 {tail s2} {w 0.5 l 2}}
+        {res XRCA {sc rc1} {w 0.5 l 19}}
+        {res XRCB {rc1 vss} {w 0.5 l 19}}
+        {res XRLA {x rl1} {w 0.5 l 20}}
+        {res XRLB {rl1 rl2} {w 0.5 l 20}}
+        {res XRLC {rl2 rl3} {w 0.5 l 20}}
+        {res XRLD {rl3 lv} {w 0.5 l 20}}
+        {cap XCV {lvi vss} {w 20 l 20}}
+    }
+    row::finish
+}
+
+# Copy of the A2 stage's input load, for z1
+proc draw_a2dummy {} {
+    row::begin a2dummy {vdd pd tail s1 s2 z vcm d1 x nb vss} {z vcm nb vdd vss}
+    row::devices p {
+        {pmos XMPD {pd pd vdd vdd} {w 4 l 1}}
+        {pmos XMT1 {tail pd vdd vdd} {w 16 l 1 nf 4}}
+        {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
+        {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
+    }
+    row::devices n {
+        {nmos XMNB {pd nb vss vss} {w 2.8 l 2}}
+        {nmos XMN1 {d1 d1 vss vss} {w 8 l 1 nf 2}}
+        {nmos XMN2 {x x vss vss} {w 8 l 1 nf 2}}
+        {res XRS1 {tail s1} {w 0.5 l 2}}
+        {res XRS2 {tail s2} {w 0.5 l 2}}
+    }
+    row::finish
+}
+
+# Output offset servo
+proc draw_servo {} {
+    row::begin servo {
+        vdd pb t1 t2 t3 ina inb vcm d1 a d3 g d5 out off nb vss
+    } {ina inb out vcm nb vdd vss}
+    row::devices p {
+        {pmos XMPB {pb pb vdd vdd} {w 2 l 4}}
+        {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 4}}
+        {pmos XMT2 {t2 pb vdd vdd} {w 1 l 4}}
+        {pmos XMT3 {t3 pb vdd vdd} {w 2 l 4}}
+        {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
+    }
+    row::devices q {
+        {pmos XM1 {d1 ina t1 t1} {w 2 l 20}}
+        {pmos XM2 {a inb t1 t1} {w 2 l 20}}
+        {pmos XM3 {d3 a t2 t2} {w 1 l 10}}
+        {pmos XM4 {g g t2 t2} {w 1 l 10}}
+        {pmos XM5 {d5 g t3 t3} {w 1 l 8}}
+        {pmos XM6 {out vcm t3 t3} {w 1 l 8}}
+    }
+    row::devices n {
+        {nmos XMNB {pb nb vss vss} {w 1 l 4}}
+        {nmos XML1 {d1 d1 vss vss} {w 2 l 16}}
+        {nmos XML2 {a d1 vss vss} {w 2 l 16}}
+        {nmos XML3 {d3 d3 vss vss} {w 1 l 8}}
+        {nmos XML4 {g d3 vss vss} {w 1 l 8}}
+        {nmos XML5 {d5 d5 vss vss} {w 1 l 8}}
+        {nmos XML6 {out d5 vss vss} {w 1 l 8}}
+        {nmos XMNS {off nb vss vss} {w 2 l 4}}
+        {nmos XMDA {a off vss vss} {w 0.5 l 1}}
+        {nmos XMDG {g off vss vss} {w 0.5 l 1}}
+        {nmos XMDZ {out off vss vss} {w 0.5 l 1}}
+    }
+    row::devices c {
+        {cap XCI {a vss} {w 25.8 l 25.8}}
+        {cap XCPA {g vss} {w 18.25 l 18.25}}
+        {cap XCPB {g vss} {w 18.25 l 18.25}}
+        {cap XCPC {g vss} {w 18.25 l 18.25}}
+        {cap XCPD {g vss} {w 18.25 l 18.25}}
+    }
+    row::finish
+}
+
+# R1 to R3 interdigitated, C1 and C2 in common centroid, the lead capacitor and both nb diodes
+proc draw_passives {} {
+    row::begin passives {
+        r1 r1a r1b r1c p1 r2 r2a r2b r2c p2 w2 r3a r3b r3c z2 z1 ibias_cf ibias_bc vss
+    } {r1 p1 r2 p2 w2 z1 z2 ibias_cf ibias_bc vss}
+    row::devices r {
+        {res XR1A {r1 r1a} {w 1 l 28.92}}
+        {res XR2A {r2 r2a} {w 1 l 28.92}}
+        {res XR3A {w2 r3a} {w 1 l 28.92}}
+        {res XR1B {r1a r1b} {w 1 l 28.92}}
+        {res XR2B {r2a r2b} {w 1 l 28.92}}
+        {res XR3B {r3a r3b} {w 1 l 28.92}}
+        {res XR1C {r1b r1c} {w 1 l 28.92}}
+        {res XR2C {r2b r2c} {w 1 l 28.92}}
+        {res XR3C {r3b r3c} {w 1 l 28.92}}
+        {res XR1D {r1c p1} {w 1 l 28.92}}
+        {res XR2D {r2c p2} {w 1 l 28.92}}
+        {res XR3D {r3c z2} {w 1 l 28.92}}
+        {cap XCLEAD {r1 p1} {w 5 l 5}}
+        {nmos XMNREF1 {ibias_cf ibias_cf vss vss} {w 4 l 2}}
+        {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
+    }
+    row::devices c {
+        {cap XC1A {z1 vss} {w 20.4 l 20.4}}
+        {cap XC2A {z2 vss} {w 20.4 l 20.4}}
+        {cap XC2B {z2 vss} {w 20.4 l 20.4}}
+        {cap XC1B {z1 vss} {w 20.4 l 20.4}}
+        {cap XC2C {z2 vss} {w 20.4 l 20.4}}
+        {cap XC1C {z1 vss} {w 20.4 l 20.4}}
+        {cap XC1D {z1 vss} {w 20.4 l 20.4}}
+        {cap XC2D {z2 vss} {w 20.4 l 20.4}}
+    }
+    row::finish
+}
