@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 RUN := build/run
 
-.PHONY: deps run test signoff review review-slow crossings benchmark spread plot clean
+.PHONY: deps run test signoff review review-slow crossings benchmark spread plot layout clean
 
 # Python packages that the measurement code imports
 deps:
@@ -48,6 +48,13 @@ spread: deps
 # start-up envelope and steady-state waveforms at tt
 plot: run
 	$(PYTHON) scripts/plot_osc.py $(RUN)/osc-tt/osc.dat doc/osc_tt.png
+
+# drawn core from the Magic script, with EXTBlock added over the rppd bodies
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+	$(PYTHON_EXE) scripts/extblock.py build/gds/core.gds
 
 clean:
 	rm -rf build

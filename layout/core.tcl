@@ -1,7 +1,7 @@
 # Oscillator core layout
 
 set layout_dir [file dirname [file normalize [info script]]]
-set out_dir [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/gds"}]
+set out_dir build/gds
 
 drc off
 snap internal
@@ -512,3 +512,197 @@ proc draw_passives {} {
     }
     row::finish
 }
+
+namespace eval top {
+    variable columns {}
+    variable column_x [dict create]
+    variable column_y [dict create]
+    variable placed {}
+}
+
+# Ports of a cell as net -> {x y layer}, read from its labels
+proc top::labels {cell} {
+    set result [dict create]
+    load $cell -silent
+    select top cell
+    set bbox [box values]
+    select area labels
+    foreach text [setlabel text] position [setlabel box] {
+        lassign $position x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        # row cells bring ports out on metal3 at the right edge, the gain
+        # cells on metal4 at the top edge
+        if {[info exists ::block($cell)]} {
+            set layer metal3
+        } elseif {abs($y - [lindex $bbox 3]) < 0.5} {
+            set layer metal4
+        } else {
+            row::fail "$cell: port $text is not on the top edge"
+        }
+        dict set result $text [list $x $y $layer]
+    }
+    select clear
+    return [list $bbox $result]
+}
+
+# Place a cell with its lower left corner at x y; returns its pins in core nets
+proc top::place {cell name x y netmap} {
+    lassign [labels $cell] bbox found
+    load core -silent
+    lassign $bbox x1 y1 x2 y2
+    set ox [expr {$x - $x1}]
+    set oy [expr {$y - $y1}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [row::q $ox]um [row::q $oy]um
+    identify $name
+    set pins {}
+    dict for {port value} $found {
+        lassign $value px py layer
+        if {![dict exists $netmap $port]} {row::fail "$name: port $port of $cell has no net"}
+        lappend pins [list [dict get $netmap $port] [expr {$ox + $px}] [expr {$oy + $py}] $layer]
+    }
+    foreach port [dict keys $netmap] {
+        if {![dict exists $found $port]} {row::fail "$name: $cell has no port $port"}
+    }
+    return [list [expr {$ox + $x2}] [expr {$oy + $y2}] $pins]
+}
+
+# Join a pin to its net's column on metal3; a metal4 pin on a cell's top
+# edge first rises to its own row above the cell
+proc top::connect {pin rise} {
+    variable column_x
+    variable column_y
+    lassign $pin net x y layer
+    if {![dict exists $column_x $net]} {row::fail "core: net $net has no column"}
+    set cx [dict get $column_x $net]
+    set h [expr {[row::width $net] / 2.0}]
+    switch $layer {
+        metal3 {
+            row::rect m3 [expr {$x - 0.15}] [expr {$y - $h}] $cx [expr {$y + $h}]
+        }
+        metal4 {
+            row::rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$rise + 0.15}]
+            row::via via3 $x $rise
+            set y $rise
+            row::rect m3 [expr {$x - 0.15}] [expr {$y - $h}] $cx [expr {$y + $h}]
+        }
+        default {row::fail "core: pin of $net on $layer"}
+    }
+    row::via via3 $cx $y
+    dict lappend column_y $net $y
+}
+
+proc draw_core {} {
+    # column order on the right of the stack
+    set nets {
+        vss vdd vcm ibias_cf ibias_bc iset1 iset2 vctl
+        z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn
+        ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
+    }
+    set ports {
+        p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4
+        ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
+    }
+    set supply {vdd vdd vss vss}
+
+    # blocks from the bottom up
+    set stack [list \
+        [list passives passives [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
+            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
+        [list a2dummy dummy [dict merge $supply {z z1 vcm vcm nb ibias_cf}]] \
+        [list servo servo_q [dict merge $supply {ina outqp inb outqn out z1 vcm vcm nb ibias_cf}]] \
+        [list cgcf gain1 [dict merge $supply {p p1 z z1 vcm vcm t50 ib1o t1 ib1b0 t2 ib1b1
+            t4 ib1b2 t8 ib1b3 t16 ib1b4 iset iset1 nb ibias_cf}]] \
+        [list buffer buffer1 [dict merge $supply {in z1 vcm vcm op outip on outin nb ibias_cf}]] \
+        [list cgcf gain2 [dict merge $supply {p p2 z z2 vcm vcm t50 ib2o t1 ib2b0 t2 ib2b1
+            t4 ib2b2 t8 ib2b3 t16 ib2b4 iset iset2 nb ibias_bc}]] \
+        [list a2stage a2 [dict merge $supply {z z2 w w2 vcm vcm vctl vctl nb ibias_bc}]] \
+        [list buffer buffer2 [dict merge $supply {in z2 vcm vcm op outqp on outqn nb ibias_bc}]] \
+        [list servo servo_i [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
+    ]
+
+    load core -silent
+    set y 0
+    set right 0
+    set blocks {}
+    foreach entry $stack {
+        lassign $entry cell name netmap
+        lassign [top::place $cell $name 0 $y $netmap] x2 y2 pins
+        set rise [expr {$y2 + 1.5}]
+        set rows {}
+        foreach pin $pins {
+            if {[lindex $pin 3] eq "metal4"} {
+                lappend rows $rise
+                set rise [expr {$rise + 1.0}]
+            } else {
+                lappend rows {}
+            }
+        }
+        lappend blocks [list $pins $rows]
+        if {$x2 > $right} {set right $x2}
+        set y [expr {max($y2, $rise) + 4.0}]
+    }
+
+    # one metal4 column for each net
+    set cx [expr {$right + 3.0}]
+    foreach net $nets {
+        set w [expr {max([row::width $net], 0.3)}]
+        set cx [expr {$cx + $w / 2.0}]
+        dict set top::column_x $net $cx
+        set cx [expr {$cx + $w / 2.0 + 0.5}]
+    }
+    set edge [expr {$cx + 1.0}]
+
+    foreach block $blocks {
+        lassign $block pins rows
+        foreach pin $pins rise $rows {
+            top::connect $pin $rise
+        }
+    }
+
+    # ports on metal3 at the right edge, above the stack
+    set py [expr {$y + 1.0}]
+    foreach net $ports {
+        set h [expr {[row::width $net] / 2.0}]
+        set py [expr {$py + $h}]
+        set cx [dict get $top::column_x $net]
+        row::via via3 $cx $py
+        row::rect m3 [expr {$cx - 0.15}] [expr {$py - $h}] $edge [expr {$py + $h}]
+        dict lappend top::column_y $net $py
+        box values [row::q [expr {$edge - 0.3}]]um [row::q [expr {$py - $h}]]um [row::q $edge]um [row::q [expr {$py + $h}]]um
+        label $net c m3
+        select area label
+        port make
+        select clear
+        set py [expr {$py + $h + 0.42 + 0.15}]
+    }
+
+    dict for {net ys} $top::column_y {
+        set cx [dict get $top::column_x $net]
+        set h [expr {max([row::width $net], 0.3) / 2.0}]
+        row::rect m4 [expr {$cx - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$cx + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+    foreach net $nets {
+        if {![dict exists $top::column_y $net]} {row::fail "core: net $net joins nothing"}
+    }
+    puts "core: [format %.1f $edge] x [format %.1f $py] um"
+}
+
+# Draw every cell, then the top
+source [file join $layout_dir core_gain.tcl]
+draw_passives
+draw_a2dummy
+draw_servo
+draw_a2stage
+draw_cgcf
+draw_buffer
+draw_core
+
+load core -silent
+select top cell
+file mkdir $out_dir
+gds write [file join $out_dir core.gds]
+puts "core: wrote [file join $out_dir core.gds]"
+quit -noprompt
