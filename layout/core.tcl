@@ -546,89 +546,77 @@ proc top::labels {cell} {
     return [list $bbox $result]
 }
 
-# Place a cell with its lower left corner at x y; returns its pins in core nets
-proc top::place {cell name x y netmap} {
+# Place a cell with the lower left corner of its box at x y, mirrored left
+# to right on the right-hand side; returns its box and its pins in core nets
+proc top::place {cell name x y netmap flip} {
     lassign [labels $cell] bbox found
     load core -silent
     lassign $bbox x1 y1 x2 y2
-    set ox [expr {$x - $x1}]
     set oy [expr {$y - $y1}]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [row::q $ox]um [row::q $oy]um
+    if {$flip} {
+        set ox [expr {$x + $x2}]
+        getcell $cell h child 0 0 parent [row::q $ox]um [row::q $oy]um
+        set sign -1.0
+    } else {
+        set ox [expr {$x - $x1}]
+        getcell $cell child 0 0 parent [row::q $ox]um [row::q $oy]um
+        set sign 1.0
+    }
     identify $name
     set pins {}
     dict for {port value} $found {
         lassign $value px py layer
         if {![dict exists $netmap $port]} {row::fail "$name: port $port of $cell has no net"}
-        lappend pins [list [dict get $netmap $port] [expr {$ox + $px}] [expr {$oy + $py}] $layer]
+        lappend pins [list [dict get $netmap $port] [expr {$ox + $sign * $px}] [expr {$oy + $py}] $layer]
     }
     foreach port [dict keys $netmap] {
         if {![dict exists $found $port]} {row::fail "$name: $cell has no port $port"}
     }
-    return [list [expr {$ox + $x2}] [expr {$oy + $y2}] $pins]
+    set width [expr {$x2 - $x1}]
+    return [list [expr {$x + $width}] [expr {$y + $y2 - $y1}] $pins]
 }
 
-# Join a pin to its net's column on metal3; a metal4 pin on a cell's top
-# edge first rises to its own row above the cell
-proc top::connect {pin rise} {
+# Join a pin to its net's column. A metal4 pin on a cell's top edge first
+# rises to its own row above the cell. Left-hand pins run on metal3; the
+# right-hand side turns onto metal5 just before the columns, so that the two
+# sides never meet where their runs overlap.
+proc top::connect {pin rise side jog} {
     variable column_x
     variable column_y
     lassign $pin net x y layer
     if {![dict exists $column_x $net]} {row::fail "core: net $net has no column"}
     set cx [dict get $column_x $net]
     set h [expr {[row::width $net] / 2.0}]
-    switch $layer {
-        metal3 {
-            row::rect m3 [expr {$x - 0.15}] [expr {$y - $h}] $cx [expr {$y + $h}]
-        }
-        metal4 {
-            row::rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$rise + 0.15}]
-            row::via via3 $x $rise
-            set y $rise
-            row::rect m3 [expr {$x - 0.15}] [expr {$y - $h}] $cx [expr {$y + $h}]
-        }
-        default {row::fail "core: pin of $net on $layer"}
+    if {$layer eq "metal4"} {
+        row::rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$rise + 0.15}]
+        row::via via3 $x $rise
+        set y $rise
+    } elseif {$layer ne "metal3"} {
+        row::fail "core: pin of $net on $layer"
     }
-    row::via via3 $cx $y
+    if {$side eq "left"} {
+        set lo [expr {min($x - 0.15, $cx)}]
+        set hi [expr {max($x + 0.15, $cx)}]
+        row::rect m3 $lo [expr {$y - $h}] $hi [expr {$y + $h}]
+        row::via via3 $cx $y
+    } else {
+        row::rect m3 [expr {$jog - 0.2}] [expr {$y - $h}] [expr {max($x + 0.15, $jog)}] [expr {$y + $h}]
+        row::via via3 $jog $y 0.4
+        row::via via4 $jog $y 0.4
+        row::rect m5 [expr {$cx - 0.2}] [expr {$y - $h}] [expr {$jog + 0.2}] [expr {$y + $h}]
+        row::via via4 $cx $y 0.4
+    }
     dict lappend column_y $net $y
 }
 
-proc draw_core {} {
-    # column order on the right of the stack
-    set nets {
-        vss vdd vcm ibias_cf ibias_bc iset1 iset2 vctl
-        z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn
-        ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
-    }
-    set ports {
-        p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4
-        ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
-    }
-    set supply {vdd vdd vss vss}
-
-    # blocks from the bottom up
-    set stack [list \
-        [list passives passives [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
-            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
-        [list a2dummy dummy [dict merge $supply {z z1 vcm vcm nb ibias_cf}]] \
-        [list servo servo_q [dict merge $supply {ina outqp inb outqn out z1 vcm vcm nb ibias_cf}]] \
-        [list cgcf gain1 [dict merge $supply {p p1 z z1 vcm vcm t50 ib1o t1 ib1b0 t2 ib1b1
-            t4 ib1b2 t8 ib1b3 t16 ib1b4 iset iset1 nb ibias_cf}]] \
-        [list buffer buffer1 [dict merge $supply {in z1 vcm vcm op outip on outin nb ibias_cf}]] \
-        [list cgcf gain2 [dict merge $supply {p p2 z z2 vcm vcm t50 ib2o t1 ib2b0 t2 ib2b1
-            t4 ib2b2 t8 ib2b3 t16 ib2b4 iset iset2 nb ibias_bc}]] \
-        [list a2stage a2 [dict merge $supply {z z2 w w2 vcm vcm vctl vctl nb ibias_bc}]] \
-        [list buffer buffer2 [dict merge $supply {in z2 vcm vcm op outqp on outqn nb ibias_bc}]] \
-        [list servo servo_i [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
-    ]
-
-    load core -silent
+# Stack one side's cells from the bottom up and return their pins
+proc top::stack {entries x flip} {
     set y 0
-    set right 0
     set blocks {}
-    foreach entry $stack {
+    foreach entry $entries {
         lassign $entry cell name netmap
-        lassign [top::place $cell $name 0 $y $netmap] x2 y2 pins
+        lassign [place $cell $name $x $y $netmap $flip] x2 y2 pins
         set rise [expr {$y2 + 1.5}]
         set rows {}
         foreach pin $pins {
@@ -640,29 +628,78 @@ proc draw_core {} {
             }
         }
         lappend blocks [list $pins $rows]
-        if {$x2 > $right} {set right $x2}
         set y [expr {max($y2, $rise) + 4.0}]
     }
+    return [list $y $blocks]
+}
 
-    # one metal4 column for each net
-    set cx [expr {$right + 3.0}]
+# Element 1, its servo, the z1 dummy and the passives on the left; element 2
+# and its servo mirrored on the right; a metal4 column for each net between
+proc draw_core {} {
+    set nets {
+        vss vdd vcm ibias_cf ibias_bc iset1 iset2 vctl
+        z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn
+        ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
+    }
+    set ports {
+        p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4
+        ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
+    }
+    set supply {vdd vdd vss vss}
+
+    set left [list \
+        [list passives passives [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
+            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
+        [list a2dummy dummy [dict merge $supply {z z1 vcm vcm nb ibias_cf}]] \
+        [list servo servo_q [dict merge $supply {ina outqp inb outqn out z1 vcm vcm nb ibias_cf}]] \
+        [list cgcf gain1 [dict merge $supply {p p1 z z1 vcm vcm t50 ib1o t1 ib1b0 t2 ib1b1
+            t4 ib1b2 t8 ib1b3 t16 ib1b4 iset iset1 nb ibias_cf}]] \
+        [list buffer buffer1 [dict merge $supply {in z1 vcm vcm op outip on outin nb ibias_cf}]] \
+    ]
+    set right [list \
+        [list a2stage a2 [dict merge $supply {z z2 w w2 vcm vcm vctl vctl nb ibias_bc}]] \
+        [list cgcf gain2 [dict merge $supply {p p2 z z2 vcm vcm t50 ib2o t1 ib2b0 t2 ib2b1
+            t4 ib2b2 t8 ib2b3 t16 ib2b4 iset iset2 nb ibias_bc}]] \
+        [list buffer buffer2 [dict merge $supply {in z2 vcm vcm op outqp on outqn nb ibias_bc}]] \
+        [list servo servo_i [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
+    ]
+
+    # widths of both sides from the cells' boxes
+    set width(left) 0
+    set width(right) 0
+    foreach side {left right} {
+        foreach entry [set $side] {
+            lassign [lindex [top::labels [lindex $entry 0]] 0] x1 y1 x2 y2
+            set width($side) [expr {max($width($side), $x2 - $x1)}]
+        }
+    }
+    load core -silent
+
+    # columns
+    set cx [expr {$width(left) + 3.0}]
     foreach net $nets {
         set w [expr {max([row::width $net], 0.3)}]
         set cx [expr {$cx + $w / 2.0}]
         dict set top::column_x $net $cx
         set cx [expr {$cx + $w / 2.0 + 0.5}]
     }
-    set edge [expr {$cx + 1.0}]
+    set xright [expr {$cx + 2.5}]
+    set edge [expr {$xright + $width(right) + 1.0}]
 
-    foreach block $blocks {
-        lassign $block pins rows
-        foreach pin $pins rise $rows {
-            top::connect $pin $rise
+    lassign [top::stack $left 0 0] yleft blocks
+    lassign [top::stack $right $xright 1] yright more
+    set jog [expr {$xright - 1.25}]
+    foreach side {left right} list [list $blocks $more] {
+        foreach block $list {
+            lassign $block pins rows
+            foreach pin $pins rise $rows {
+                top::connect $pin $rise $side $jog
+            }
         }
     }
 
-    # ports on metal3 at the right edge, above the stack
-    set py [expr {$y + 1.0}]
+    # ports on metal3 at the right edge, above both sides
+    set py [expr {max($yleft, $yright) + 1.0}]
     foreach net $ports {
         set h [expr {[row::width $net] / 2.0}]
         set py [expr {$py + $h}]
