@@ -387,6 +387,12 @@ proc draw_a2stage {} {
         {nmos XMN1 {n1 d1 vss vss} {w 8 l 1 nf 2}}
         {nmos XMN2 {n2 d1 vss vss} {w 8 l 1 nf 2}}
         {nmos XMK2 {x kb n2 vss} {w 2 l 0.5}}
+        {nmos XMS1 {lvi dis vss vss} {w 1 l 0.45}}
+        {nmos XMS2 {yl dis vss vss} {w 1 l 0.45}}
+        {nmos XMS3 {lv dis vss vss} {w 1 l 0.45}}
+        {nmos XMS4 {y dis vss vss} {w 1 l 0.45}}
+    }
+    row::devices m {
         {nmos XMLY {yl nb vss vss} {w 1 l 2}}
         {nmos XML2 {lv yl vss vss} {w 4 l 0.5}}
         {nmos XMVD {nv nv vss vss} {w 1 l 4}}
@@ -395,10 +401,6 @@ proc draw_a2stage {} {
         {nmos XMDC {d1 nb vss vss} {w 4 l 8}}
         {nmos XMOY {y nb vss vss} {w 4 l 8}}
         {nmos XMO2 {w y vss vss} {w 10 l 0.5 nf 2}}
-        {nmos XMS1 {lvi dis vss vss} {w 1 l 0.45}}
-        {nmos XMS2 {yl dis vss vss} {w 1 l 0.45}}
-        {nmos XMS3 {lv dis vss vss} {w 1 l 0.45}}
-        {nmos XMS4 {y dis vss vss} {w 1 l 0.45}}
     }
 
     # XRC and XRL are split into equal series segments to keep the row low
@@ -452,6 +454,8 @@ proc draw_servo {} {
         {pmos XM2 {a inb t1 t1} {w 2 l 20}}
         {pmos XM3 {d3 a t2 t2} {w 1 l 10}}
         {pmos XM4 {g g t2 t2} {w 1 l 10}}
+    }
+    row::devices t {
         {pmos XM5 {d5 g t3 t3} {w 1 l 8}}
         {pmos XM6 {out vcm t3 t3} {w 1 l 8}}
     }
@@ -459,19 +463,26 @@ proc draw_servo {} {
         {nmos XMNB {pb nb vss vss} {w 1 l 4}}
         {nmos XML1 {d1 d1 vss vss} {w 2 l 16}}
         {nmos XML2 {a d1 vss vss} {w 2 l 16}}
+    }
+    row::devices o {
         {nmos XML3 {d3 d3 vss vss} {w 1 l 8}}
         {nmos XML4 {g d3 vss vss} {w 1 l 8}}
         {nmos XML5 {d5 d5 vss vss} {w 1 l 8}}
         {nmos XML6 {out d5 vss vss} {w 1 l 8}}
+    }
+    row::devices m {
         {nmos XMNS {off nb vss vss} {w 2 l 4}}
         {nmos XMDA {a off vss vss} {w 0.5 l 1}}
         {nmos XMDG {g off vss vss} {w 0.5 l 1}}
         {nmos XMDZ {out off vss vss} {w 0.5 l 1}}
     }
+    # the generator stops at 30 um, so XCP is four equal units in parallel
     row::devices c {
         {cap XCI {a vss} {w 25.8 l 25.8}}
         {cap XCPA {g vss} {w 18.25 l 18.25}}
         {cap XCPB {g vss} {w 18.25 l 18.25}}
+    }
+    row::devices d {
         {cap XCPC {g vss} {w 18.25 l 18.25}}
         {cap XCPD {g vss} {w 18.25 l 18.25}}
     }
@@ -505,6 +516,8 @@ proc draw_passives {} {
         {cap XC2A {z2 vss} {w 20.4 l 20.4}}
         {cap XC2B {z2 vss} {w 20.4 l 20.4}}
         {cap XC1B {z1 vss} {w 20.4 l 20.4}}
+    }
+    row::devices d {
         {cap XC2C {z2 vss} {w 20.4 l 20.4}}
         {cap XC1C {z1 vss} {w 20.4 l 20.4}}
         {cap XC1D {z1 vss} {w 20.4 l 20.4}}
