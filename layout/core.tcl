@@ -649,11 +649,14 @@ proc top::stack {entries x flip} {
 # Element 1, its servo, the z1 dummy and the passives on the left; element 2
 # and its servo mirrored on the right; a metal4 column for each net between
 proc draw_core {} {
+    # Signal columns alternate with quiet ones and keep wider gaps, because
+    # the columns run the full height and couple along all of it.
     set nets {
-        vss vdd vcm ibias_cf ibias_bc iset1 iset2 vctl
-        z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn
-        ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
+        vss z1 vdd p1 vcm r1 ibias_cf z2 ibias_bc p2 iset1 r2 iset2 w2 vctl
+        outip ib1o outin ib1b0 outqp ib1b1 outqn ib1b2 ib1b3 ib1b4
+        ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
     }
+    set signals {z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn}
     set ports {
         p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4
         ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
@@ -692,9 +695,10 @@ proc draw_core {} {
     set cx [expr {$width(left) + 3.0}]
     foreach net $nets {
         set w [expr {max([row::width $net], 0.3)}]
-        set cx [expr {$cx + $w / 2.0}]
+        set space [expr {[lsearch -exact $signals $net] >= 0 ? 1.5 : 0.5}]
+        set cx [expr {$cx + $w / 2.0 + $space - 0.5}]
         dict set top::column_x $net $cx
-        set cx [expr {$cx + $w / 2.0 + 0.5}]
+        set cx [expr {$cx + $w / 2.0 + $space}]
     }
     set xright [expr {$cx + 2.5}]
     set edge [expr {$xright + $width(right) + 1.0}]
