@@ -531,6 +531,14 @@ namespace eval top {
     variable column_x [dict create]
     variable column_y [dict create]
     variable placed {}
+    variable supply_width 4.0
+}
+
+# Width of a top-level column or port row; the supplies run the full height
+proc top::width {net} {
+    variable supply_width
+    if {$net in {vdd vss}} {return $supply_width}
+    return [expr {max([row::width $net], 0.3)}]
 }
 
 # Ports of a cell as net -> {x y layer}, read from its labels
@@ -694,7 +702,7 @@ proc draw_core {} {
     # columns
     set cx [expr {$width(left) + 3.0}]
     foreach net $nets {
-        set w [expr {max([row::width $net], 0.3)}]
+        set w [top::width $net]
         set space [expr {[lsearch -exact $signals $net] >= 0 ? 1.5 : 0.5}]
         set cx [expr {$cx + $w / 2.0 + $space - 0.5}]
         dict set top::column_x $net $cx
@@ -718,7 +726,7 @@ proc draw_core {} {
     # ports on metal3 at the right edge, above both sides
     set py [expr {max($yleft, $yright) + 1.0}]
     foreach net $ports {
-        set h [expr {[row::width $net] / 2.0}]
+        set h [expr {[top::width $net] / 2.0}]
         set py [expr {$py + $h}]
         set cx [dict get $top::column_x $net]
         row::via via3 $cx $py
@@ -734,7 +742,7 @@ proc draw_core {} {
 
     dict for {net ys} $top::column_y {
         set cx [dict get $top::column_x $net]
-        set h [expr {max([row::width $net], 0.3) / 2.0}]
+        set h [expr {[top::width $net] / 2.0}]
         row::rect m4 [expr {$cx - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
             [expr {$cx + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
     }
