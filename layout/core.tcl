@@ -25,22 +25,26 @@ proc row::q {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
 
+# Paint a rectangle given in um
 proc row::rect {layer x1 y1 x2 y2} {
     box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     paint $layer
 }
 
+# Paint a via of a given size centred on x y
 proc row::via {type x y {size 0.3}} {
     set h [expr {$size / 2.0}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Give the supplies wider tracks
 proc row::width {net} {
     variable wide
     if {[dict exists $wide $net]} {return [dict get $wide $net]}
     return 0.3
 }
 
+# Stop the run, so that no GDS is written
 proc row::fail {message} {
     puts stderr "core.tcl: $message"
     quit -noprompt
@@ -62,7 +66,7 @@ proc row::begin {name order ports} {
     }
 }
 
-# Nets that a device takes down to the lower channel and up to the upper one
+# List the nets that a device takes down to the lower channel and up to the upper one
 proc row::sides {spec} {
     lassign $spec kind name nets params
     switch $kind {
@@ -107,18 +111,21 @@ proc row::channel {id nets} {
     set y [expr {$top + $last / 2.0 + $margin}]
 }
 
+# Look up a track's height
 proc row::track {id net} {
     variable tracks
     if {![dict exists $tracks $id $net]} {fail "$row::cell: no track for $net in channel $id"}
     return [dict get $tracks $id $net]
 }
 
+# Record a terminal for the wiring pass
 proc row::pin {net x y dir kind channel} {
     variable pins
     lappend pins [list $net $x $y $dir $kind $channel]
 }
 
-# Place one generator device with its box's lower left at x y; returns its right edge
+# Place one generator device with its box's lower left at x y and record its
+# terminals; returns the box's upper right corner
 proc row::place {spec x y lower upper} {
     lassign $spec kind name nets params
     set p [dict merge {nf 1} $params]
@@ -224,7 +231,7 @@ proc row::finish {} {
     variable margin
     variable cell
 
-    # extents of each net's track
+    # run each terminal to its track and find each track's extent
     set span [dict create]
     foreach p $pins {
         lassign $p net x py dir kind channel
@@ -261,7 +268,7 @@ proc row::finish {} {
         }
     }
 
-    # one column for each net on two channels or more, and for each port
+    # give a column to each net on two channels or more, and to each port
     set count [dict create]
     dict for {key value} $span {
         set net [lindex $key 1]
@@ -282,7 +289,7 @@ proc row::finish {} {
     }
     set right [expr {$cx + 1.0}]
 
-    # port rows above the last channel
+    # stack the port rows above the last channel
     set port_y [dict create]
     set py [expr {$y + $margin}]
     set last 0
@@ -294,7 +301,7 @@ proc row::finish {} {
     }
     set y [expr {$py + $last / 2.0 + $margin}]
 
-    # tracks
+    # draw the tracks
     set column_span [dict create]
     dict for {key value} $span {
         lassign $key channel net
@@ -309,7 +316,7 @@ proc row::finish {} {
         rect m3 [expr {$lo - 0.15}] [expr {$ty - $h}] [expr {$hi + 0.15}] [expr {$ty + $h}]
     }
 
-    # ports
+    # bring the ports out to the right edge
     foreach net $ports {
         set cx [dict get $column_x $net]
         set ty [dict get $port_y $net]
@@ -324,7 +331,7 @@ proc row::finish {} {
         select clear
     }
 
-    # columns
+    # draw the columns
     dict for {net ys} $column_span {
         set cx [dict get $column_x $net]
         set lo [tcl::mathfunc::min {*}$ys]
@@ -333,7 +340,7 @@ proc row::finish {} {
         rect m4 [expr {$cx - $h}] [expr {$lo - 0.15}] [expr {$cx + $h}] [expr {$hi + 0.15}]
     }
 
-    # nets left with one pin point at a slip in the tables
+    # refuse a net with a single terminal, a slip in the device tables
     dict for {net n} $count {
         if {$n == 1 && [lsearch -exact $ports $net] < 0} {
             set k 0
@@ -421,12 +428,16 @@ proc draw_a2stage {} {
 # Copy of the A2 stage's input load, for z1
 proc draw_a2dummy {} {
     row::begin a2dummy {vdd pd tail s1 s2 z vcm d1 x nb vss} {z vcm nb vdd vss}
+
+    # tail mirror and the pair in their own wells
     row::devices p {
         {pmos XMPD {pd pd vdd vdd} {w 4 l 1}}
         {pmos XMT1 {tail pd vdd vdd} {w 16 l 1 nf 4}}
         {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
         {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
     }
+
+    # bias, diode loads and the degeneration
     row::devices n {
         {nmos XMNB {pd nb vss vss} {w 2.8 l 2}}
         {nmos XMN1 {d1 d1 vss vss} {w 8 l 1 nf 2}}
@@ -442,6 +453,8 @@ proc draw_servo {} {
     row::begin servo {
         vdd pb t1 t2 t3 ina inb vcm d1 a d3 g d5 out off nb vss
     } {ina inb out vcm nb vdd vss}
+
+    # PMOS reference, tails and the weak pull-up
     row::devices p {
         {pmos XMPB {pb pb vdd vdd} {w 2 l 4}}
         {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 4}}
@@ -449,34 +462,45 @@ proc draw_servo {} {
         {pmos XMT3 {t3 pb vdd vdd} {w 2 l 4}}
         {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
     }
+
+    # integrator pair and follower, each pair in a well on its tail
     row::devices q {
         {pmos XM1 {d1 ina t1 t1} {w 2 l 20}}
         {pmos XM2 {a inb t1 t1} {w 2 l 20}}
         {pmos XM3 {d3 a t2 t2} {w 1 l 10}}
         {pmos XM4 {g g t2 t2} {w 1 l 10}}
     }
+
+    # transconductor pair
     row::devices t {
         {pmos XM5 {d5 g t3 t3} {w 1 l 8}}
         {pmos XM6 {out vcm t3 t3} {w 1 l 8}}
     }
+
+    # NMOS mirrors
     row::devices n {
         {nmos XMNB {pb nb vss vss} {w 1 l 4}}
         {nmos XML1 {d1 d1 vss vss} {w 2 l 16}}
         {nmos XML2 {a d1 vss vss} {w 2 l 16}}
     }
+
     row::devices o {
         {nmos XML3 {d3 d3 vss vss} {w 1 l 8}}
         {nmos XML4 {g d3 vss vss} {w 1 l 8}}
         {nmos XML5 {d5 d5 vss vss} {w 1 l 8}}
         {nmos XML6 {out d5 vss vss} {w 1 l 8}}
     }
+
+    # disable sink and clamps
     row::devices m {
         {nmos XMNS {off nb vss vss} {w 2 l 4}}
         {nmos XMDA {a off vss vss} {w 0.5 l 1}}
         {nmos XMDG {g off vss vss} {w 0.5 l 1}}
         {nmos XMDZ {out off vss vss} {w 0.5 l 1}}
     }
-    # the generator stops at 30 um, so XCP is four equal units in parallel
+
+    # integrating and follower capacitors; the generator stops at 30 um, so
+    # XCP is four equal units in parallel
     row::devices c {
         {cap XCI {a vss} {w 25.8 l 25.8}}
         {cap XCPA {g vss} {w 18.25 l 18.25}}
@@ -494,6 +518,8 @@ proc draw_passives {} {
     row::begin passives {
         r1 r1a r1b r1c p1 r2 r2a r2b r2c p2 w2 r3a r3b r3c z2 z1 ibias_cf ibias_bc vss
     } {r1 p1 r2 p2 w2 z1 z2 ibias_cf ibias_bc vss}
+
+    # R1, R2 and R3 segments in turn
     row::devices r {
         {res XR1A {r1 r1a} {w 1 l 28.92}}
         {res XR2A {r2 r2a} {w 1 l 28.92}}
@@ -511,6 +537,8 @@ proc draw_passives {} {
         {nmos XMNREF1 {ibias_cf ibias_cf vss vss} {w 4 l 2}}
         {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
     }
+
+    # C1 and C2 as ABBA over BAAB
     row::devices c {
         {cap XC1A {z1 vss} {w 20.4 l 20.4}}
         {cap XC2A {z2 vss} {w 20.4 l 20.4}}
