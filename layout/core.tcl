@@ -560,6 +560,7 @@ namespace eval top {
     variable column_y [dict create]
     variable placed {}
     variable supply_width 4.0
+    variable order {}
 }
 
 # Width of a top-level column or port row; the supplies run the full height
@@ -659,6 +660,12 @@ proc top::connect {pin rise side jog} {
     dict lappend column_y $net $y
 }
 
+# Sort pins in column order, so that rows above a cell alternate like the columns
+proc top::rank {a b} {
+    variable order
+    return [expr {[lsearch -exact $order [lindex $a 0]] - [lsearch -exact $order [lindex $b 0]]}]
+}
+
 # Stack one side's cells from the bottom up and return their pins
 proc top::stack {entries x flip} {
     set y 0
@@ -666,6 +673,7 @@ proc top::stack {entries x flip} {
     foreach entry $entries {
         lassign $entry cell name netmap
         lassign [place $cell $name $x $y $netmap $flip] x2 y2 pins
+        set pins [lsort -command top::rank $pins]
         set rise [expr {$y2 + 1.5}]
         set rows {}
         foreach pin $pins {
@@ -693,6 +701,7 @@ proc draw_core {} {
         ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
     }
     set signals {z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn}
+    set top::order $nets
     set ports {
         p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4
         ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
