@@ -14,10 +14,11 @@ namespace eval row {
     variable order {}
     variable ports {}
     variable wide {vdd 0.6 vss 0.6}
+    variable spaced {}
     variable y 0
     variable xmax 0
     variable margin 1.6
-    variable gap 1.4
+    variable spacing 1.4
 }
 
 # Round to the 5 nm grid
@@ -51,9 +52,16 @@ proc row::fail {message} {
     exit 1
 }
 
+# Give high-impedance nets wider gaps to their neighbours
+proc row::gap {net} {
+    variable spaced
+    return [expr {$net in $spaced ? 1.5 : 0.42}]
+}
+
 # Start a cell drawn as rows of devices between track channels
-proc row::begin {name order ports} {
+proc row::begin {name order ports {spaced {}}} {
     variable cell $name
+    set row::spaced $spaced
     variable pins {}
     variable tracks {}
     variable y 0
@@ -101,12 +109,15 @@ proc row::channel {id nets} {
     }
     set top [expr {$y + $margin}]
     set last 0
+    set previous ""
     foreach net $used {
         set w [width $net]
-        set ty [expr {$top + ($last + $w) / 2.0 + ($last > 0 ? 0.42 : 0)}]
+        set space [expr {$previous eq "" ? 0 : max([gap $net], [gap $previous])}]
+        set ty [expr {$top + ($last + $w) / 2.0 + $space}]
         dict set tracks $id $net $ty
         set top $ty
         set last $w
+        set previous $net
     }
     set y [expr {$top + $last / 2.0 + $margin}]
 }
@@ -195,10 +206,10 @@ proc row::place {spec x y lower upper} {
 }
 
 # Draw one row of devices with a channel below and above it
-proc row::devices {id specs} {
+proc row::devices {id specs {gap ""}} {
     variable y
-    variable gap
     variable xmax
+    if {$gap eq ""} {set gap $row::spacing}
     set down {}
     set up {}
     foreach spec $specs {
@@ -283,9 +294,10 @@ proc row::finish {} {
     set cx [expr {$xmax + 1.0}]
     foreach net $columns {
         set w [expr {max([width $net], 0.3)}]
-        set cx [expr {$cx + $w / 2.0}]
+        set space [expr {[gap $net] > 1.0 ? 1.5 : 0.5}]
+        set cx [expr {$cx + $w / 2.0 + $space - 0.5}]
         dict set column_x $net $cx
-        set cx [expr {$cx + $w / 2.0 + 0.5}]
+        set cx [expr {$cx + $w / 2.0 + $space}]
     }
     set right [expr {$cx + 1.0}]
 
@@ -516,8 +528,8 @@ proc draw_servo {} {
 # R1 to R3 interdigitated, C1 and C2 in common centroid, the lead capacitor and both nb diodes
 proc draw_passives {} {
     row::begin passives {
-        r1 r1a r1b r1c p1 r2 r2a r2b r2c p2 w2 r3a r3b r3c z2 z1 ibias_cf ibias_bc vss
-    } {r1 p1 r2 p2 w2 z1 z2 ibias_cf ibias_bc vss}
+        r1 r1a r1b r1c p1 ibias_cf r2 r2a r2b r2c p2 ibias_bc w2 r3a r3b r3c z2 vss z1
+    } {r1 p1 r2 p2 w2 z1 z2 ibias_cf ibias_bc vss} {z1 z2 p1 p2}
 
     # R1, R2 and R3 segments in turn
     row::devices r {
@@ -538,19 +550,19 @@ proc draw_passives {} {
         {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
     }
 
-    # C1 and C2 as ABBA over BAAB
+    # C1 and C2 as ABBA over BAAB, spaced to keep the top plates of z1 and z2 apart
     row::devices c {
         {cap XC1A {z1 vss} {w 20.4 l 20.4}}
         {cap XC2A {z2 vss} {w 20.4 l 20.4}}
         {cap XC2B {z2 vss} {w 20.4 l 20.4}}
         {cap XC1B {z1 vss} {w 20.4 l 20.4}}
-    }
+    } 4.0
     row::devices d {
         {cap XC2C {z2 vss} {w 20.4 l 20.4}}
         {cap XC1C {z1 vss} {w 20.4 l 20.4}}
         {cap XC1D {z1 vss} {w 20.4 l 20.4}}
         {cap XC2D {z2 vss} {w 20.4 l 20.4}}
-    }
+    } 4.0
     row::finish
 }
 
@@ -694,9 +706,10 @@ proc top::stack {entries x flip} {
 # and its servo mirrored on the right; a metal4 column for each net between
 proc draw_core {} {
     # Signal columns alternate with quiet ones and keep wider gaps, because
-    # the columns run the full height and couple along all of it.
+    # the columns run the full height and couple along all of it. The
+    # supplies flank z1 and z2.
     set nets {
-        vss z1 vdd p1 vcm r1 ibias_cf z2 ibias_bc p2 iset1 r2 iset2 w2 vctl
+        vcm p1 vdd z1 vss z2 ibias_bc p2 iset1 r1 iset2 r2 ibias_cf w2 vctl
         outip ib1o outin ib1b0 outqp ib1b1 outqn ib1b2 ib1b3 ib1b4
         ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
     }
@@ -760,10 +773,12 @@ proc draw_core {} {
         }
     }
 
-    # ports on metal3 at the right edge, above both sides
+    # ports on metal3 at the right edge, above both sides, in column order
     set py [expr {max($yleft, $yright) + 1.0}]
-    foreach net $ports {
+    foreach net [lsort -command top::rank [lmap net $ports {list $net}]] {
+        set net [lindex $net 0]
         set h [expr {[top::width $net] / 2.0}]
+        if {$net in $signals} {set py [expr {$py + 1.0}]}
         set py [expr {$py + $h}]
         set cx [dict get $top::column_x $net]
         row::via via3 $cx $py
@@ -775,6 +790,7 @@ proc draw_core {} {
         port make
         select clear
         set py [expr {$py + $h + 0.42 + 0.15}]
+        if {$net in $signals} {set py [expr {$py + 1.0}]}
     }
 
     dict for {net ys} $top::column_y {
