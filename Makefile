@@ -50,11 +50,12 @@ plot: run
 	$(PYTHON) scripts/plot_osc.py $(RUN)/osc-tt/osc.dat doc/osc_tt.png
 
 # drawn core from the Magic script, with EXTBlock added over the rppd bodies
-layout:
+layout: deps
 	mkdir -p build/gds
 	rm -f build/gds/core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-	$(PYTHON_EXE) scripts/extblock.py build/gds/core.gds
+	$(PYTHON) scripts/extblock.py build/gds/core.gds
+	$(PYTHON) scripts/layout_rules.py build/gds/core.gds core
 
 clean:
 	rm -rf build
