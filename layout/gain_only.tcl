@@ -1,0 +1,20 @@
+# Gain cell and buffer alone
+
+set here [file dirname [file normalize [info script]]]
+source $here/core_gain.tcl
+set gds [file join [file dirname $here] build gds]
+file mkdir $gds
+
+foreach cell {buffer} {
+    puts "drawing $cell"
+    if {[catch {draw_$cell} message]} {
+        puts stderr "draw_$cell failed: $::errorInfo"
+        quit -noprompt
+    }
+    load $cell -silent
+    select top cell
+    gds write [file join $gds $cell.gds]
+    puts [exec $::env(PYTHON_EXE) [file join $here extblock.py] [file join $gds $cell.gds]]
+    puts "wrote [file join $gds $cell.gds]"
+}
+quit -noprompt
