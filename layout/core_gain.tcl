@@ -6,7 +6,7 @@ namespace eval gain {
     # routing fabric: M2 stubs, M3 channel tracks, M4 trunks
     variable track_pitch 0.6
     variable track_width 0.3
-    variable trunk_pitch 0.8
+    variable trunk_pitch 0.7
     variable trunk_width 0.3
 
     # guard rings and wells
@@ -103,7 +103,7 @@ proc gain::mos_pitch {w l} {
 #   {name nmos|pmos w_finger l nf {d g s} ?gap?}
 # or {gap dx}. Nets in the row are reached by stubs: sources and
 # drains downwards, gates upwards.
-proc gain::row {devices} {
+proc gain::row {devices {gap ""}} {
     variable plan
     variable dev
     set r [llength $plan(rows)]
@@ -144,7 +144,7 @@ proc gain::row {devices} {
         set x [+ $x $width]
         lappend names $name
     }
-    lappend plan(rows) [dict create names $names width $x height $height]
+    lappend plan(rows) [dict create names $names width $x height $height gap $gap]
 }
 
 # Declare a guard ring around a set of devices; kind n draws a ptap ring on
@@ -204,6 +204,11 @@ proc gain::place_mos {name x y} {
         set xc [+ $ox $cx0 [* $k $p]]
         if {$k % 2 == 0} {set net $nd} else {set net $ns}
         lappend terms [list $net $xc $ydiff down $r]
+        # the generator's contact pad on a narrow finger is under the
+        # least Metal1 area, so it is lengthened
+        if {$w < 0.3} {
+            paint m1 [- $xc 0.15] [- $ydiff 0.16] [+ $xc 0.15] [+ $ydiff 0.16]
+        }
     }
     # gate, reached at the first finger
     set xg [+ $ox $cx0 [/ $p 2.0]]
@@ -307,13 +312,14 @@ proc gain::place_cap {name w l top bottom x y} {
     return [list $x $y [+ $x $hx $hx 3.4] [+ $y $hy $hy]]
 }
 
-# Lay out the planned rows at y0 and wire them
-#   order:  dict channel -> list of nets, bottom track first (optional)
-#   trunks: list of nets that get a Metal4 trunk, left to right from the
-#           right; every net in more than one channel must be listed
+# Lay out the planned rows and wire them. Each channel holds the gate
+# tracks of the row below it under the source and drain tracks of the row
+# above it, so stubs from the two rows never overlap; a net on both sides
+# gets a track on each, joined by its trunk.
+#   trunks: nets that may get a Metal4 trunk, left to right from the right
 #   ports:  port names in order
 #   caps:   list of {name w l top bottom} placed below the rows
-proc gain::finish {order trunks ports caps} {
+proc gain::finish {trunks ports caps} {
     variable plan
     variable dev
     variable terms
@@ -358,19 +364,9 @@ proc gain::finish {order trunks ports caps} {
         lappend high($r) $net
     }
     for {set k 0} {$k <= $nrows} {incr k} {
-        set low($k) [lsort -unique $low($k)]
-        set high($k) [lsort -unique $high($k)]
-        if {[dict exists $order $k]} {
-            set typed [dict get $order $k]
-            foreach net [concat $low($k) $high($k)] {
-                if {[lsearch -exact $typed $net] < 0} {
-                    error "channel $k: net $net has no track in the table"
-                }
-            }
-            set tracks($k) $typed
-        } else {
-            set tracks($k) [concat $low($k) $high($k)]
-        }
+        set tracks($k) {}
+        foreach net [lsort -unique $low($k)] {lappend tracks($k) L:$net}
+        foreach net [lsort -unique $high($k)] {lappend tracks($k) H:$net}
     }
 
     # row heights and channel heights give every row's base
@@ -382,7 +378,12 @@ proc gain::finish {order trunks ports caps} {
         set top($r) [+ $y $h]
         set k [+ $r 1]
         set need [+ [* [llength $tracks($k)] $track_pitch] 3.4]
-        set y [+ $top($r) [max $band_gap $need]]
+        set least $band_gap
+        if {$k < $nrows} {
+            set next [dict get [lindex $plan(rows) $k] gap]
+            if {$next ne ""} {set least $next}
+        }
+        set y [+ $top($r) [max $least $need]]
     }
     set ytop [+ $top([- $nrows 1]) 2.2 [* [llength $tracks($nrows)] $track_pitch]]
 
@@ -407,6 +408,11 @@ proc gain::finish {order trunks ports caps} {
             set ytrack($k,$net) [snap [+ $first [* $i $track_pitch]]]
             incr i
         }
+    }
+
+    if {[info exists ::gain_debug]} {
+        for {set r 0} {$r < $nrows} {incr r} {puts "row $r base $base($r) top $top($r)"}
+        foreach key [lsort [array names ytrack]] {puts "track $key $ytrack($key)"}
     }
 
     # devices
@@ -456,9 +462,30 @@ proc gain::finish {order trunks ports caps} {
         set xmax [max $xmax $capx]
     }
 
-    # trunk x positions, left of everything
+    # trunks where a net has more than one track, or is a port or a plate
+    set chans [dict create]
+    foreach term $terms {
+        lassign $term net x yt dir r
+        switch $dir {
+            down - ring - rdown {set k $r,H}
+            default {set k [+ $r 1],L}
+        }
+        dict set chans $net $k 1
+    }
+    set needed {}
+    foreach net [dict keys $chans] {
+        if {[dict size [dict get $chans $net]] > 1} {lappend needed $net}
+    }
+    foreach d $direct {lappend needed [lindex $d 0]}
+    set needed [lsort -unique [concat $needed $ports]]
+    foreach net $needed {
+        if {[lsearch -exact $trunks $net] < 0} {
+            error "net $net needs a trunk"
+        }
+    }
     set i 0
     foreach net $trunks {
+        if {[lsearch -exact $needed $net] < 0} continue
         set xtrunk($net) [snap [- $xmin 1.5 [* $i $trunk_pitch]]]
         incr i
     }
@@ -467,32 +494,29 @@ proc gain::finish {order trunks ports caps} {
     foreach term $terms {
         lassign $term net x yt dir r
         switch $dir {
-            down - ring {set k $r}
-            rdown {set k $r}
-            up {set k [+ $r 1]}
-            rup {set k [+ $r 1]}
+            down - ring - rdown {set key $r,H:$net}
+            default {set key [+ $r 1],L:$net}
         }
-        set yk $ytrack($k,$net)
+        set yk $ytrack($key)
         paint m2 [- $x 0.1] $yt [+ $x 0.1] $yk
         via 2 $x $yk
-        lappend reach($k,$net) $x
+        lappend reach($key) $x
     }
 
     # channel tracks, run to the trunk where there is one
     set hw [/ $track_width 2.0]
     foreach key [array names reach] {
-        lassign [split $key ,] k net
+        set net [lindex [split $key :] 1]
+        set yk $ytrack($key)
         set xs $reach($key)
         if {[info exists xtrunk($net)]} {
             lappend xs $xtrunk($net)
-            via 3 $xtrunk($net) $ytrack($k,$net)
-            lappend trunky($net) $ytrack($k,$net)
-        } elseif {[llength [array names reach *,$net]] > 1} {
-            error "net $net is in more than one channel and has no trunk"
+            via 3 $xtrunk($net) $yk
+            lappend trunky($net) $yk
         }
         set x1 [min {*}$xs]
         set x2 [max {*}$xs]
-        paint m3 [- $x1 $hw] [- $ytrack($k,$net) $hw] [+ $x2 $hw] [+ $ytrack($k,$net) $hw]
+        paint m3 [- $x1 $hw] [- $yk $hw] [+ $x2 $hw] [+ $yk $hw]
     }
 
     # capacitor plates join their trunks on Metal3
@@ -507,7 +531,7 @@ proc gain::finish {order trunks ports caps} {
 
     # trunks; port trunks reach the top edge
     set hw [/ $trunk_width 2.0]
-    foreach net $trunks {
+    foreach net [array names xtrunk] {
         if {![info exists trunky($net)]} {error "trunk $net joins nothing"}
         set ys $trunky($net)
         if {[lsearch -exact $ports $net] >= 0} {lappend ys $ytop}
@@ -591,6 +615,195 @@ proc draw_buffer {} {
         {XRC2 rppd 1 8 1 {o2 c2} 1.5}
     }
 
-    gain::finish {} {in vcm op on nb vdd vss pb m1 o1 m2 o2 t1 t2 x c1 c2} \
+    gain::finish {in vcm op on nb vdd vss pb m1 o1 m2 o2 t1 t2 x c1 c2} \
         {in vcm op on nb vdd vss} {{XCC1 14 14 c1 op} {XCC2 10 10 c2 on}}
+}
+
+#-------------------------------------------------------------------
+# Controlled-gain current follower
+#-------------------------------------------------------------------
+
+# Alternate two devices across a row of units; pattern is a string of A and
+# B, and every unit is nf fingers of the same narrow width. A shorted dummy
+# on the well net closes each end.
+proc gain::pair_row {prefix pattern w l nf netsa netsb well} {
+    set row [list [list ${prefix}_dl pmos $w $l 1 [list $well $well $well]]]
+    set count(A) 0
+    set count(B) 0
+    foreach unit [split $pattern ""] {
+        incr count($unit)
+        if {$unit eq "A"} {set nets $netsa} else {set nets $netsb}
+        lappend row [list ${prefix}_$unit$count($unit) pmos $w $l $nf $nets]
+    }
+    lappend row [list ${prefix}_dr pmos $w $l 1 [list $well $well $well]]
+    return $row
+}
+
+# Names of the devices in a list of row entries
+proc gain::names {rows} {
+    set result {}
+    foreach d $rows {
+        if {[lindex $d 0] ne "gap"} {lappend result [lindex $d 0]}
+    }
+    return $result
+}
+
+proc draw_cgcf {} {
+    gain::begin cgcf
+
+    # iset mirror, common centroid across two rows, with its cascodes
+    set mirror1 {
+        {XMNSC_1 nmos 9.3 8 1 {nsc iset vss}}
+        {XMNSET_1 nmos 8 8 1 {ns iset vss}}
+        {XMNSS_1 nmos 1 8 1 {nss iset vss}}
+        {XMNSV_1 nmos 1 8 1 {nsv iset vss}}
+        {XMNSETC nmos 4 1 4 {iset vcn ns}}
+        {XMNSCC nmos 4.65 1 4 {ps vcn nsc}}
+        {XMNSSC nmos 2 1 1 {g vcn nss}}
+        {XMNSVC nmos 2 1 1 {vcp vcn nsv}}
+    }
+    gain::row $mirror1
+    gain::ring n vss [gain::names $mirror1]
+
+    set mirror2 {
+        {XMNSV_2 nmos 1 8 1 {nsv iset vss}}
+        {XMNSS_2 nmos 1 8 1 {nss iset vss}}
+        {XMNSET_2 nmos 8 8 1 {ns iset vss}}
+        {XMNSC_2 nmos 9.3 8 1 {nsc iset vss}}
+        {XMNCN nmos 1 12 1 {vcn vcn vss}}
+        {XMNBP nmos 2 2 1 {pb nb vss}}
+        {XMN1S nmos 2 2 1 {a nb vss}}
+    }
+    gain::row $mirror2
+    gain::ring n vss [gain::names $mirror2]
+
+    # push-pull device, its copy mirror and the z output mirror
+    set pushpull {
+        {XMN1 nmos 5 0.45 4 {vdd vcm a}}
+        {XMN2 nmos 5 0.45 8 {d1 b p}}
+        {XMNPD_1 nmos 2.5 1 1 {dpc dp vss}}
+        {XMNPO_1 nmos 2.5 1 1 {dpo dp vss}}
+        {XMNPO_2 nmos 2.5 1 1 {dpo dp vss}}
+        {XMNPD_2 nmos 2.5 1 1 {dpc dp vss}}
+        {XMNPDC_1 nmos 6 0.8 1 {dp vcn dpc}}
+        {XMNPOC_1 nmos 6 0.8 1 {d2 vcn dpo}}
+        {XMNPOC_2 nmos 6 0.8 1 {d2 vcn dpo}}
+        {XMNPDC_2 nmos 6 0.8 1 {dp vcn dpc}}
+    }
+    gain::row $pushpull
+    gain::ring n vss [gain::names $pushpull]
+
+    set output {
+        {XMN3D_1 nmos 0.5 1.5 1 {n3s n3 vss}}
+        {XMN3O_1 nmos 0.5 1.5 1 {z3s n3 vss}}
+        {XMN3O_2 nmos 0.5 1.5 1 {z3s n3 vss}}
+        {XMN3D_2 nmos 0.5 1.5 1 {n3s n3 vss}}
+        {XMN3DC nmos 4 1 1 {n3 vcn n3s}}
+        {XMN3OC nmos 4 1 1 {z vcn z3s}}
+        {XMNW nmos 1 2 1 {off nb vss}}
+        {XMNO nmos 1 0.45 1 {on off vss}}
+        {XMNDB nmos 1 0.45 1 {b off vss}}
+        {XMNDN nmos 1 0.45 1 {vcn off vss}}
+        {XMNDP nmos 1 0.45 1 {dp off vss}}
+        {XMNDZ nmos 1 0.45 1 {n3 off vss}}
+    }
+    gain::row $output
+    gain::ring n vss [gain::names $output]
+
+    # s source and its replica, common centroid
+    set source {
+        {XMPSD_1 pmos 7.5 4 2 {x ps vdd}}
+        {XMPS_1 pmos 7.5 4 2 {s ps vdd}}
+        {XMPS_2 pmos 7.5 4 2 {s ps vdd}}
+        {XMPSD_2 pmos 7.5 4 2 {x ps vdd}}
+    }
+    gain::row $source
+    gain::ring p vdd [gain::names $source]
+
+    # J sources, references, output cascodes and the pull-ups
+    set jsource {
+        {XMJ1_1 pmos 5 2 1 {d1 g vdd}}
+        {XMJ2_1 pmos 5 2 1 {d2 g vdd}}
+        {XMJ2_2 pmos 5 2 1 {d2 g vdd}}
+        {XMJ1_2 pmos 5 2 1 {d1 g vdd}}
+        {XMPBP pmos 4 1 1 {pb pb vdd}}
+        {XMPCN pmos 2 1 1 {vcn pb vdd}}
+        {XMP1S pmos 4 1 1 {b pb vdd}}
+        {XMPC4 pmos 5 0.4 2 {z vcp d4}}
+        {XMP3C pmos 5 0.4 2 {n3 vcp d3}}
+        {XMPO pmos 1 0.4 1 {on off vdd}}
+        {XMPUB pmos 1 0.4 1 {pb on vdd}}
+        {XMPUP pmos 1 0.4 1 {ps on vdd}}
+        {XMPUS pmos 1 0.4 1 {s on vdd}}
+        {XMPUG pmos 1 0.4 1 {g on vdd}}
+        {XMPUC pmos 1 0.4 1 {vcp on vdd}}
+        {XMPUA pmos 1 0.4 1 {a on vdd}}
+    }
+    gain::row $jsource
+    gain::ring p vdd [gain::names $jsource]
+
+    set pullup {
+        {XMPW pmos 0.5 40 1 {off vss vdd}}
+    }
+    gain::row $pullup
+    gain::ring p vdd {XMPW}
+
+    # devices with their own wells: replica, follower, push-pull, t1 pair
+    gain::row [list \
+        {XMPSR pmos 5 1 4 {ps g x}} \
+        {XMP1 pmos 0.9 0.4 1 {vss vcm b} 5.0} \
+        {XMP2 pmos 7.5 0.4 8 {dp a p} 5.0} \
+        {gap 5.0} \
+        {*}[gain::pair_row XMP3t1 AB 0.15 0.4 1 {d3 d1 t1} {d4 d2 t1} t1]]
+    gain::ring p x {XMPSR}
+    gain::ring p b {XMP1}
+    gain::ring p p {XMP2}
+    gain::ring p t1 {XMP3t1_dl XMP3t1_A1 XMP3t1_B1 XMP3t1_dr}
+
+    # t2, t4 and t8 pairs
+    set t2 [gain::pair_row XMP3t2 ABBA 0.15 0.4 1 {d3 d1 t2} {d4 d2 t2} t2]
+    set t4 [gain::pair_row XMP3t4 ABBA 0.15 0.4 2 {d3 d1 t4} {d4 d2 t4} t4]
+    set t8 [gain::pair_row XMP3t8 ABBA 0.15 0.4 4 {d3 d1 t8} {d4 d2 t8} t8]
+    gain::row [concat $t2 {{gap 5.0}} $t4 {{gap 5.0}} $t8]
+    gain::ring p t2 [gain::names $t2]
+    gain::ring p t4 [gain::names $t4]
+    gain::ring p t8 [gain::names $t8]
+
+    # gain-cell diodes, 2 x 66 fingers in four rows, and the shift diodes
+    set diodes {}
+    set index 0
+    foreach pattern {ABABABABABA BABABABABAB BABABABABAB ABABABABABA} {
+        incr index
+        set row [gain::pair_row XMD$index $pattern 0.15 0.4 3 {d1 d1 s} {d2 d2 s} s]
+        if {$index == 1} {
+            lappend row {XMSS pmos 2 1 1 {s g g}} {XMSV pmos 0.6 3 1 {s vcp vcp}}
+        }
+        if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
+        set diodes [concat $diodes [gain::names $row]]
+    }
+    gain::ring p s $diodes
+
+    # output pair: t50 in four rows, t16 beside its lower two
+    set t50 {}
+    set t16 {}
+    set index 0
+    foreach pattern {ABABA BABAB BABAB ABABA} pattern16 {ABBA BAAB {} {}} {
+        incr index
+        set row [gain::pair_row XMP3t50_$index $pattern 0.15 0.4 5 {d3 d1 t50} {d4 d2 t50} t50]
+        set t50 [concat $t50 [gain::names $row]]
+        if {$pattern16 ne ""} {
+            set row16 [gain::pair_row XMP3t16_$index $pattern16 0.15 0.4 4 {d3 d1 t16} {d4 d2 t16} t16]
+            set t16 [concat $t16 [gain::names $row16]]
+            set row [concat $row {{gap 5.0}} $row16]
+        }
+        if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
+    }
+    gain::ring p t50 $t50
+    gain::ring p t16 $t16
+
+    gain::finish {
+        p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
+        s g d1 d2 d3 d4 vcn vcp pb ps x a b dp dpc dpo n3 n3s z3s off on
+        ns nsc nss nsv
+    } {p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss} {{XCS 20 20 s vdd}}
 }

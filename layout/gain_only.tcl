@@ -5,7 +5,7 @@ source $here/core_gain.tcl
 set gds [file join [file dirname $here] build gds]
 file mkdir $gds
 
-foreach cell {buffer} {
+foreach cell {cgcf buffer} {
     puts "drawing $cell"
     if {[catch {draw_$cell} message]} {
         puts stderr "draw_$cell failed: $::errorInfo"
