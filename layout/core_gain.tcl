@@ -280,11 +280,11 @@ proc gain::draw_ring {kind x1 y1 x2 y2} {
     return [list $ox1 $oy1 $ox2 $oy2]
 }
 
-# Place a MIM capacitor with its Metal5 plate's lower left at x y. The top
-# plate leaves on TopMetal1 to the right and comes down to Metal4; the
-# bottom plate goes down to Metal4 at its lower left corner.
+# Place a MIM capacitor with its Metal5 plate's lower left at x y. Both
+# plates leave to the left on Metal5, which nothing else uses: the bottom
+# plate by a strap near its lower edge, the top plate by a TopMetal1 strap
+# and a TopVia1 onto a Metal5 island.
 proc gain::place_cap {name w l top bottom x y} {
-    variable plan
     variable direct
     set cell [devcell cap_cmim w $w l $l doports 1]
     # the plate is drawn 0.6 um beyond the MIM, centred on the origin
@@ -295,21 +295,15 @@ proc gain::place_cap {name w l top bottom x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
     identify $name
-    # top plate strap on TopMetal1 and a TopVia1 onto a Metal5 island
-    set sx1 [- [+ $x $hx $hx] 3.0]
-    set sx2 [+ $x $hx $hx 3.4]
-    paint m6 $sx1 [- $oy 1.0] $sx2 [+ $oy 1.0]
-    set vx [- $sx2 1.0]
+    # top plate
+    paint m6 [- $x 3.4] [- $oy 1.0] [+ $x 3.0] [+ $oy 1.0]
+    set vx [- $x 2.4]
     paint m5 [- $vx 0.5] [- $oy 0.5] [+ $vx 0.5] [+ $oy 0.5]
     paint via5 [- $vx 0.31] [- $oy 0.31] [+ $vx 0.31] [+ $oy 0.31]
-    via 4 $vx $oy
     lappend direct [list $top $vx $oy]
     # bottom plate
-    set bx [+ $x 0.3]
-    set by [+ $y 0.3]
-    via 4 $bx $by
-    lappend direct [list $bottom $bx $by]
-    return [list $x $y [+ $x $hx $hx 3.4] [+ $y $hy $hy]]
+    set by [+ $y 0.6]
+    lappend direct [list $bottom $x $by]
 }
 
 # Lay out the planned rows and wire them. Each channel holds the gate
@@ -318,7 +312,7 @@ proc gain::place_cap {name w l top bottom x y} {
 # gets a track on each, joined by its trunk.
 #   trunks: nets that may get a Metal4 trunk, left to right from the right
 #   ports:  port names in order
-#   caps:   list of {name w l top bottom} placed below the rows
+#   caps:   list of {name w l top bottom row dy}, placed right of a row
 proc gain::finish {trunks ports caps} {
     variable plan
     variable dev
@@ -452,14 +446,11 @@ proc gain::finish {trunks ports caps} {
         lappend terms [list $net $tx $ty ring $r]
     }
 
-    # capacitors below the bottom channel
-    set capx 0.0
+    # capacitors right of a row, raised by dy
     foreach cap $caps {
-        lassign $cap name w l ctop cbottom
-        set h [+ $l 1.2]
-        set box [place_cap $name $w $l $ctop $cbottom $capx [- -2.0 $h]]
-        set capx [+ [lindex $box 2] 2.0]
-        set xmax [max $xmax $capx]
+        lassign $cap name w l ctop cbottom r dy
+        set x [+ [dict get [lindex $plan(rows) $r] width] 5.0]
+        place_cap $name $w $l $ctop $cbottom $x [+ $base($r) $dy]
     }
 
     # trunks where a net has more than one track, or is a port or a plate
@@ -519,13 +510,12 @@ proc gain::finish {trunks ports caps} {
         paint m3 [- $x1 $hw] [- $yk $hw] [+ $x2 $hw] [+ $yk $hw]
     }
 
-    # capacitor plates join their trunks on Metal3
+    # capacitor plates join their trunks on Metal5
     foreach d $direct {
         lassign $d net x yd
         if {![info exists xtrunk($net)]} {error "capacitor net $net has no trunk"}
-        via 3 $x $yd
-        via 3 $xtrunk($net) $yd
-        paint m3 $xtrunk($net) [- $yd $hw] $x [+ $yd $hw]
+        via 4 $xtrunk($net) $yd
+        paint m5 $xtrunk($net) [- $yd 0.2] $x [+ $yd 0.2]
         lappend trunky($net) $yd
     }
 
@@ -616,7 +606,7 @@ proc draw_buffer {} {
     }
 
     gain::finish {in vcm op on nb vdd vss pb m1 o1 m2 o2 t1 t2 x c1 c2} \
-        {in vcm op on nb vdd vss} {{XCC1 14 14 c1 op} {XCC2 10 10 c2 on}}
+        {in vcm op on nb vdd vss} {{XCC1 14 14 c1 op 2 0} {XCC2 10 10 c2 on 2 17.0}}
 }
 
 #-------------------------------------------------------------------
@@ -662,9 +652,6 @@ proc draw_cgcf {} {
         {XMNSSC nmos 2 1 1 {g vcn nss}}
         {XMNSVC nmos 2 1 1 {vcp vcn nsv}}
     }
-    gain::row $mirror1
-    gain::ring n vss [gain::names $mirror1]
-
     set mirror2 {
         {XMNSV_2 nmos 1 8 1 {nsv iset vss}}
         {XMNSS_2 nmos 1 8 1 {nss iset vss}}
@@ -674,8 +661,6 @@ proc draw_cgcf {} {
         {XMNBP nmos 2 2 1 {pb nb vss}}
         {XMN1S nmos 2 2 1 {a nb vss}}
     }
-    gain::row $mirror2
-    gain::ring n vss [gain::names $mirror2]
 
     # push-pull device, its copy mirror and the z output mirror
     set pushpull {
@@ -690,9 +675,6 @@ proc draw_cgcf {} {
         {XMNPOC_2 nmos 6 0.8 1 {d2 vcn dpo}}
         {XMNPDC_2 nmos 6 0.8 1 {dp vcn dpc}}
     }
-    gain::row $pushpull
-    gain::ring n vss [gain::names $pushpull]
-
     set output {
         {XMN3D_1 nmos 0.5 1.5 1 {n3s n3 vss}}
         {XMN3O_1 nmos 0.5 1.5 1 {z3s n3 vss}}
@@ -707,20 +689,20 @@ proc draw_cgcf {} {
         {XMNDP nmos 1 0.45 1 {dp off vss}}
         {XMNDZ nmos 1 0.45 1 {n3 off vss}}
     }
-    gain::row $output
-    gain::ring n vss [gain::names $output]
+    gain::row [concat $mirror1 {{gap 2.5}} $pushpull]
+    gain::row [concat $mirror2 {{gap 2.5}} $output]
+    foreach group [list $mirror1 $pushpull $mirror2 $output] {
+        gain::ring n vss [gain::names $group]
+    }
 
-    # s source and its replica, common centroid
+    # s source and its replica in common centroid; J sources, references,
+    # output cascodes and the pull-ups
     set source {
         {XMPSD_1 pmos 7.5 4 2 {x ps vdd}}
         {XMPS_1 pmos 7.5 4 2 {s ps vdd}}
         {XMPS_2 pmos 7.5 4 2 {s ps vdd}}
         {XMPSD_2 pmos 7.5 4 2 {x ps vdd}}
     }
-    gain::row $source
-    gain::ring p vdd [gain::names $source]
-
-    # J sources, references, output cascodes and the pull-ups
     set jsource {
         {XMJ1_1 pmos 5 2 1 {d1 g vdd}}
         {XMJ2_1 pmos 5 2 1 {d2 g vdd}}
@@ -739,71 +721,70 @@ proc draw_cgcf {} {
         {XMPUC pmos 1 0.4 1 {vcp on vdd}}
         {XMPUA pmos 1 0.4 1 {a on vdd}}
     }
-    gain::row $jsource
+    gain::row [concat $source {{gap 5.0}} $jsource]
+    gain::ring p vdd [gain::names $source]
     gain::ring p vdd [gain::names $jsource]
 
-    set pullup {
+    # weak pull-up, then the devices with wells of their own: replica,
+    # follower, push-pull, shift diodes and the t1 pair
+    set t1 [gain::pair_row XMP3t1 AB 0.15 0.4 1 {d3 d1 t1} {d4 d2 t1} t1]
+    gain::row [concat {
         {XMPW pmos 0.5 40 1 {off vss vdd}}
-    }
-    gain::row $pullup
+        {XMPSR pmos 5 1 4 {ps g x} 5.0}
+        {XMP1 pmos 0.9 0.4 1 {vss vcm b} 5.0}
+        {XMP2 pmos 7.5 0.4 8 {dp a p} 5.0}
+        {XMSS pmos 2 1 1 {s g g} 5.0}
+        {XMSV pmos 0.6 3 1 {s vcp vcp}}
+        {gap 5.0}} $t1]
     gain::ring p vdd {XMPW}
-
-    # devices with their own wells: replica, follower, push-pull, t1 pair
-    gain::row [list \
-        {XMPSR pmos 5 1 4 {ps g x}} \
-        {XMP1 pmos 0.9 0.4 1 {vss vcm b} 5.0} \
-        {XMP2 pmos 7.5 0.4 8 {dp a p} 5.0} \
-        {gap 5.0} \
-        {*}[gain::pair_row XMP3t1 AB 0.15 0.4 1 {d3 d1 t1} {d4 d2 t1} t1]]
     gain::ring p x {XMPSR}
     gain::ring p b {XMP1}
     gain::ring p p {XMP2}
-    gain::ring p t1 {XMP3t1_dl XMP3t1_A1 XMP3t1_B1 XMP3t1_dr}
+    gain::ring p s {XMSS XMSV}
+    gain::ring p t1 [gain::names $t1]
 
-    # t2, t4 and t8 pairs
-    set t2 [gain::pair_row XMP3t2 ABBA 0.15 0.4 1 {d3 d1 t2} {d4 d2 t2} t2]
-    set t4 [gain::pair_row XMP3t4 ABBA 0.15 0.4 2 {d3 d1 t4} {d4 d2 t4} t4]
-    set t8 [gain::pair_row XMP3t8 ABBA 0.15 0.4 4 {d3 d1 t8} {d4 d2 t8} t8]
-    gain::row [concat $t2 {{gap 5.0}} $t4 {{gap 5.0}} $t8]
-    gain::ring p t2 [gain::names $t2]
-    gain::ring p t4 [gain::names $t4]
-    gain::ring p t8 [gain::names $t8]
-
-    # gain-cell diodes, 2 x 66 fingers in four rows, and the shift diodes
-    set diodes {}
-    set index 0
-    foreach pattern {ABABABABABA BABABABABAB BABABABABAB ABABABABABA} {
-        incr index
-        set row [gain::pair_row XMD$index $pattern 0.15 0.4 3 {d1 d1 s} {d2 d2 s} s]
-        if {$index == 1} {
-            lappend row {XMSS pmos 2 1 1 {s g g}} {XMSV pmos 0.6 3 1 {s vcp vcp}}
-        }
-        if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
-        set diodes [concat $diodes [gain::names $row]]
-    }
-    gain::ring p s $diodes
-
-    # output pair: t50 in four rows, t16 beside its lower two
+    # t50 pair in four rows, the gain-cell diodes (2 x 66 fingers) in four
+    # rows, then t16 in two rows, t8, and t4 with t2
     set t50 {}
+    set diodes {}
     set t16 {}
     set index 0
-    foreach pattern {ABABA BABAB BABAB ABABA} pattern16 {ABBA BAAB {} {}} {
+    foreach pattern50 {ABABA BABAB BABAB ABABA} \
+            pattern {ABABABABABA BABABABABAB BABABABABAB ABABABABABA} {
         incr index
-        set row [gain::pair_row XMP3t50_$index $pattern 0.15 0.4 5 {d3 d1 t50} {d4 d2 t50} t50]
-        set t50 [concat $t50 [gain::names $row]]
-        if {$pattern16 ne ""} {
-            set row16 [gain::pair_row XMP3t16_$index $pattern16 0.15 0.4 4 {d3 d1 t16} {d4 d2 t16} t16]
-            set t16 [concat $t16 [gain::names $row16]]
-            set row [concat $row {{gap 5.0}} $row16]
+        set left [gain::pair_row XMP3t50_$index $pattern50 0.15 0.4 5 {d3 d1 t50} {d4 d2 t50} t50]
+        set middle [gain::pair_row XMD$index $pattern 0.15 0.4 3 {d1 d1 s} {d2 d2 s} s]
+        set t50 [concat $t50 [gain::names $left]]
+        set diodes [concat $diodes [gain::names $middle]]
+        set row [concat $left {{gap 5.0}} $middle {{gap 5.0}}]
+        switch $index {
+            1 - 2 {
+                set right [gain::pair_row XMP3t16_$index [lindex {ABBA BAAB} [expr {$index - 1}]] \
+                               0.15 0.4 4 {d3 d1 t16} {d4 d2 t16} t16]
+                set t16 [concat $t16 [gain::names $right]]
+            }
+            3 {
+                set right [gain::pair_row XMP3t8 ABBA 0.15 0.4 4 {d3 d1 t8} {d4 d2 t8} t8]
+                gain::ring p t8 [gain::names $right]
+            }
+            4 {
+                set t4 [gain::pair_row XMP3t4 ABBA 0.15 0.4 2 {d3 d1 t4} {d4 d2 t4} t4]
+                set t2 [gain::pair_row XMP3t2 ABBA 0.15 0.4 1 {d3 d1 t2} {d4 d2 t2} t2]
+                set right [concat $t4 {{gap 5.0}} $t2]
+                gain::ring p t4 [gain::names $t4]
+                gain::ring p t2 [gain::names $t2]
+            }
         }
+        set row [concat $row $right]
         if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
     }
     gain::ring p t50 $t50
+    gain::ring p s $diodes
     gain::ring p t16 $t16
 
     gain::finish {
         p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
         s g d1 d2 d3 d4 vcn vcp pb ps x a b dp dpc dpo n3 n3s z3s off on
         ns nsc nss nsv
-    } {p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss} {{XCS 20 20 s vdd}}
+    } {p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss} {{XCS 20 20 s vdd 0 0}}
 }

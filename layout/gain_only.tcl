@@ -7,9 +7,10 @@ file mkdir $gds
 
 foreach cell {cgcf buffer} {
     puts "drawing $cell"
+    file delete -force [file join $gds $cell.gds]
     if {[catch {draw_$cell} message]} {
         puts stderr "draw_$cell failed: $::errorInfo"
-        quit -noprompt
+        exit 1
     }
     load $cell -silent
     select top cell
