@@ -76,7 +76,7 @@ proc gain::labels {cellname} {
 #-------------------------------------------------------------------
 
 # Start a new cell plan
-proc gain::begin {cell} {
+proc gain::begin {cell {sensitive {}}} {
     variable plan
     variable dev
     variable terms
@@ -85,7 +85,7 @@ proc gain::begin {cell} {
     array unset dev
     set plan(cell) $cell
     set plan(rows) {}
-    set plan(extras) {}
+    set plan(sensitive) $sensitive
     set terms {}
     set rings {}
     load $cell -silent
@@ -358,9 +358,32 @@ proc gain::finish {trunks ports caps} {
         lappend high($r) $net
     }
     for {set k 0} {$k <= $nrows} {incr k} {
-        set tracks($k) {}
-        foreach net [lsort -unique $low($k)] {lappend tracks($k) L:$net}
-        foreach net [lsort -unique $high($k)] {lappend tracks($k) H:$net}
+        # signal nets keep an empty track on each side, which cuts their
+        # coupling to each other (d1 against d2 is doubled by the Miller
+        # effect)
+        set quiet {}
+        set loud {}
+        foreach net [lsort -unique $low($k)] {
+            if {[lsearch -exact $plan(sensitive) $net] < 0} {
+                lappend quiet L:$net
+            } else {
+                lappend loud L:$net
+            }
+        }
+        set tracks($k) $quiet
+        foreach net $loud {lappend tracks($k) - $net}
+        set quiet {}
+        set loud {}
+        foreach net [lsort -unique $high($k)] {
+            if {[lsearch -exact $plan(sensitive) $net] < 0} {
+                lappend quiet H:$net
+            } else {
+                lappend loud H:$net
+            }
+        }
+        if {[llength $loud] > 0} {lappend tracks($k) -}
+        foreach net $loud {lappend tracks($k) $net -}
+        set tracks($k) [concat $tracks($k) $quiet]
     }
 
     # row heights and channel heights give every row's base
@@ -470,15 +493,34 @@ proc gain::finish {trunks ports caps} {
     foreach d $direct {lappend needed [lindex $d 0]}
     set needed [lsort -unique [concat $needed $ports]]
     foreach net $needed {
-        if {[lsearch -exact $trunks $net] < 0} {
-            error "net $net needs a trunk"
+        set found 0
+        foreach entry $trunks {
+            if {[lindex $entry 0] eq $net} {set found 1}
         }
+        if {!$found} {error "net $net needs a trunk"}
     }
+    # a trunk given as {net device dx} runs dx beyond that device's right
+    # edge (left edge for a negative dx); the others fill a column on the
+    # left, signal nets with a free column beside them
+    set listed {}
     set i 0
-    foreach net $trunks {
+    foreach entry $trunks {
+        lassign $entry net anchor dx
+        lappend listed $net
         if {[lsearch -exact $needed $net] < 0} continue
+        if {$anchor ne ""} {
+            if {$dx > 0} {
+                set xtrunk($net) [snap [+ $dev($anchor,x2) $dx]]
+            } else {
+                set xtrunk($net) [snap [+ $dev($anchor,x1) $dx]]
+            }
+            continue
+        }
+        set loud [expr {[lsearch -exact $plan(sensitive) $net] >= 0}]
+        if {$loud && $i > 0} {incr i}
         set xtrunk($net) [snap [- $xmin 1.5 [* $i $trunk_pitch]]]
         incr i
+        if {$loud} {incr i}
     }
 
     # stubs from terminals to their channel track
@@ -639,7 +681,7 @@ proc gain::names {rows} {
 }
 
 proc draw_cgcf {} {
-    gain::begin cgcf
+    gain::begin cgcf {d1 d2 d3 d4 p z}
 
     # iset mirror, common centroid across two rows, with its cascodes
     set mirror1 {
@@ -743,19 +785,19 @@ proc draw_cgcf {} {
     gain::ring p s {XMSS XMSV}
     gain::ring p t1 [gain::names $t1]
 
-    # t50 pair in four rows, the gain-cell diodes (2 x 66 fingers) in four
+    # gain-cell diodes (2 x 66 fingers) in four rows, the t50 pair in four
     # rows, then t16 in two rows, t8, and t4 with t2
     set t50 {}
     set diodes {}
     set t16 {}
     set index 0
-    foreach pattern50 {ABABA BABAB BABAB ABABA} \
-            pattern {ABABABABABA BABABABABAB BABABABABAB ABABABABABA} {
+    foreach pattern {ABABABABABA BABABABABAB BABABABABAB ABABABABABA} \
+            pattern50 {ABABA BABAB BABAB ABABA} {
         incr index
-        set left [gain::pair_row XMP3t50_$index $pattern50 0.15 0.4 5 {d3 d1 t50} {d4 d2 t50} t50]
-        set middle [gain::pair_row XMD$index $pattern 0.15 0.4 3 {d1 d1 s} {d2 d2 s} s]
-        set t50 [concat $t50 [gain::names $left]]
-        set diodes [concat $diodes [gain::names $middle]]
+        set left [gain::pair_row XMD$index $pattern 0.15 0.4 3 {d1 d1 s} {d2 d2 s} s]
+        set middle [gain::pair_row XMP3t50_$index $pattern50 0.15 0.4 5 {d3 d1 t50} {d4 d2 t50} t50]
+        set diodes [concat $diodes [gain::names $left]]
+        set t50 [concat $t50 [gain::names $middle]]
         set row [concat $left {{gap 5.0}} $middle {{gap 5.0}}]
         switch $index {
             1 - 2 {
@@ -778,13 +820,15 @@ proc draw_cgcf {} {
         set row [concat $row $right]
         if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
     }
-    gain::ring p t50 $t50
     gain::ring p s $diodes
+    gain::ring p t50 $t50
     gain::ring p t16 $t16
 
+    # the signal nets' trunks run in the gaps between the arrays
     gain::finish {
+        {d1 XMD1_dr 1.5} {d2 XMD1_dr 3.5} {d3 XMP3t50_1_dr 1.5} {d4 XMP3t50_1_dr 3.5}
         p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
-        s g d1 d2 d3 d4 vcn vcp pb ps x a b dp dpc dpo n3 n3s z3s off on
+        s g vcn vcp pb ps x a b dp dpc dpo n3 n3s z3s off on
         ns nsc nss nsv
     } {p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss} {{XCS 20 20 s vdd 0 0}}
 }
