@@ -583,8 +583,14 @@ proc gain::finish {trunks ports caps} {
         incr index
     }
     tech revert
+
+    # move the drawing so that the cell's lower left is at the origin
     select top cell
-    puts "gain: $plan(cell) drawn, [llength $terms] terminals, [array size xtrunk] trunks"
+    select area
+    move to 0 0
+    select clear
+    select top cell
+    puts "gain: $plan(cell) drawn, [llength $terms] terminals, [array size xtrunk] trunks, [box values]"
 }
 
 #-------------------------------------------------------------------
