@@ -5,9 +5,9 @@ namespace eval gain {
 
     # routing fabric: M2 stubs, M3 channel tracks, M4 trunks
     variable track_pitch 0.6
-    variable track_width 0.3
+    variable track_width 0.38
     variable trunk_pitch 0.7
-    variable trunk_width 0.3
+    variable trunk_width 0.38
 
     # guard rings and wells
     variable ring_margin 0.5
@@ -210,9 +210,16 @@ proc gain::place_mos {name x y} {
             paint m1 [- $xc 0.15] [- $ydiff 0.16] [+ $xc 0.15] [+ $ydiff 0.16]
         }
     }
-    # gate, reached at the first finger
+    # gate, reached at the first finger; a diode joins its first drain
+    # instead, over a Metal2 strap as tall as the gate via pad
     set xg [+ $ox $cx0 [/ $p 2.0]]
-    lappend terms [list $ng $xg $ygate up $r]
+    if {$ng eq $nd} {
+        set xd [+ $ox $cx0]
+        paint m2 [- $xd 0.1] $ydiff [+ $xd 0.1] $ygate
+        paint m2 [- $xd 0.1] [- $ygate 0.145] [+ $xg 0.13] [+ $ygate 0.145]
+    } else {
+        lappend terms [list $ng $xg $ygate up $r]
+    }
 }
 
 # Place an rppd segment with its lower head at y
@@ -358,9 +365,9 @@ proc gain::finish {trunks ports caps} {
         lappend high($r) $net
     }
     for {set k 0} {$k <= $nrows} {incr k} {
-        # signal nets keep an empty track on each side, which cuts their
-        # coupling to each other (d1 against d2 is doubled by the Miller
-        # effect)
+        # signal nets sit next to their own row with an empty track on
+        # each side, which cuts their coupling to each other (d1 against
+        # d2 is doubled by the Miller effect)
         set quiet {}
         set loud {}
         foreach net [lsort -unique $low($k)] {
@@ -370,8 +377,9 @@ proc gain::finish {trunks ports caps} {
                 lappend loud L:$net
             }
         }
-        set tracks($k) $quiet
-        foreach net $loud {lappend tracks($k) - $net}
+        set tracks($k) {}
+        foreach net $loud {lappend tracks($k) $net -}
+        set tracks($k) [concat $tracks($k) $quiet]
         set quiet {}
         set loud {}
         foreach net [lsort -unique $high($k)] {
@@ -381,9 +389,8 @@ proc gain::finish {trunks ports caps} {
                 lappend loud H:$net
             }
         }
-        if {[llength $loud] > 0} {lappend tracks($k) -}
-        foreach net $loud {lappend tracks($k) $net -}
         set tracks($k) [concat $tracks($k) $quiet]
+        foreach net $loud {lappend tracks($k) - $net}
     }
 
     # row heights and channel heights give every row's base
@@ -476,6 +483,22 @@ proc gain::finish {trunks ports caps} {
         place_cap $name $w $l $ctop $cbottom $x [+ $base($r) $dy]
     }
 
+    if {[info exists ::gain_debug]} {
+        foreach term $terms {
+            lassign $term net x yt dir r
+            lappend debugx($net) [format %.1f $x]
+            lappend debugr($net) $r
+        }
+        foreach net [lsort [array names debugx]] {
+            set xs [lsort -real $debugx($net)]
+            puts "net $net x [lindex $xs 0] .. [lindex $xs end] median [lindex $xs [expr {[llength $xs] / 2}]] rows [lsort -unique $debugr($net)]"
+        }
+        foreach key [lsort [array names dev *,x1]] {
+            set name [lindex [split $key ,] 0]
+            puts "dev $name row $dev($name,row) x $dev($name,x1) .. $dev($name,x2)"
+        }
+    }
+
     # trunks where a net has more than one track, or is a port or a plate
     set chans [dict create]
     foreach term $terms {
@@ -499,21 +522,15 @@ proc gain::finish {trunks ports caps} {
         }
         if {!$found} {error "net $net needs a trunk"}
     }
-    # a trunk given as {net device dx} runs dx beyond that device's right
-    # edge (left edge for a negative dx); the others fill a column on the
-    # left, signal nets with a free column beside them
-    set listed {}
+    # a trunk given as {net device dx} runs dx right of that device's left
+    # edge; the others fill a column on the left, signal nets with a free
+    # column beside them
     set i 0
     foreach entry $trunks {
         lassign $entry net anchor dx
-        lappend listed $net
         if {[lsearch -exact $needed $net] < 0} continue
         if {$anchor ne ""} {
-            if {$dx > 0} {
-                set xtrunk($net) [snap [+ $dev($anchor,x2) $dx]]
-            } else {
-                set xtrunk($net) [snap [+ $dev($anchor,x1) $dx]]
-            }
+            set xtrunk($net) [snap [+ $dev($anchor,x1) $dx]]
             continue
         }
         set loud [expr {[lsearch -exact $plan(sensitive) $net] >= 0}]
@@ -521,6 +538,14 @@ proc gain::finish {trunks ports caps} {
         set xtrunk($net) [snap [- $xmin 1.5 [* $i $trunk_pitch]]]
         incr i
         if {$loud} {incr i}
+    }
+
+    foreach a [array names xtrunk] {
+        foreach b [array names xtrunk] {
+            if {$a ne $b && abs($xtrunk($a) - $xtrunk($b)) < $trunk_pitch - 0.001} {
+                error "trunks $a and $b are too close"
+            }
+        }
     }
 
     # stubs from terminals to their channel track
@@ -687,7 +712,7 @@ proc gain::names {rows} {
 }
 
 proc draw_cgcf {} {
-    gain::begin cgcf {d1 d2 d3 d4 p z}
+    gain::begin cgcf {d1 d2 d3 d4 p z n3 dp}
 
     # iset mirror, common centroid across two rows, with its cascodes
     set mirror1 {
@@ -832,9 +857,10 @@ proc draw_cgcf {} {
 
     # the signal nets' trunks run in the gaps between the arrays
     gain::finish {
-        {d1 XMD1_dr 1.5} {d2 XMD1_dr 3.5} {d3 XMP3t50_1_dr 1.5} {d4 XMP3t50_1_dr 3.5}
-        p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
-        s g vcn vcp pb ps x a b dp dpc dpo n3 n3s z3s off on
-        ns nsc nss nsv
+        {d1 XMD1_dr 2.6} {d2 XMD1_dr 4.6} {d3 XMP3t50_1_dr 2.6} {d4 XMP3t50_1_dr 4.6}
+        {p XMN2 2.5} {z XMN3O_2 1.0} {n3 XMN3D_2 1.0} {dp XMNPO_1 0.5}
+        {a XMN1 1.0} {b XMN1S 1.0} {s XMPS_2 0.0}
+        vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
+        g vcn vcp pb ps x dpc dpo n3s z3s off on ns nsc nss nsv
     } {p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss} {{XCS 20 20 s vdd 0 0}}
 }
