@@ -199,25 +199,33 @@ proc gain::place_mos {name x y} {
     lassign $dev($name,nets) nd ng ns
     set r $dev($name,row)
     # sources and drains, drain first from the left
-    set padtop [- $ydiff [max 0.145 [- [/ $w 2.0] 0.03]]]
+    # A diode reaches its net through the gate above, with every drain
+    # strapped up to the gate bar; a shorted dummy reaches it below. The
+    # strap over the gate vias is as tall as their pads, to leave no notch.
+    set xg [+ $ox $cx0 [/ $p 2.0]]
+    set diode [expr {$nd eq $ng}]
+    set dummy [expr {$diode && $ns eq $nd}]
+    if {$diode} {
+        set xlast [+ $ox $cx0 [* $nf $p]]
+        if {$nf == 1} {set xlast [+ $xg 0.03]}
+        paint m2 [- [+ $ox $cx0] 0.1] [- $ygate 0.145] [+ $xlast 0.1] [+ $ygate 0.145]
+    }
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [+ $ox $cx0 [* $k $p]]
         if {$k % 2 == 0} {set net $nd} else {set net $ns}
-        lappend terms [list $net $xc $ydiff down $r]
+        if {$diode && $k % 2 == 0 && ($k == 0 || !$dummy)} {
+            paint m2 [- $xc 0.1] $ydiff [+ $xc 0.1] $ygate
+        }
+        if {!$diode || $dummy || $k % 2 == 1} {
+            lappend terms [list $net $xc $ydiff down $r]
+        }
         # the generator's contact pad on a narrow finger is under the
         # least Metal1 area, so it is lengthened
         if {$w < 0.3} {
             paint m1 [- $xc 0.15] [- $ydiff 0.16] [+ $xc 0.15] [+ $ydiff 0.16]
         }
     }
-    # gate, reached at the first finger; a diode joins its first drain
-    # instead, over a Metal2 strap as tall as the gate via pad
-    set xg [+ $ox $cx0 [/ $p 2.0]]
-    if {$ng eq $nd} {
-        set xd [+ $ox $cx0]
-        paint m2 [- $xd 0.1] $ydiff [+ $xd 0.1] $ygate
-        paint m2 [- $xd 0.1] [- $ygate 0.145] [+ $xg 0.13] [+ $ygate 0.145]
-    } else {
+    if {!$dummy} {
         lappend terms [list $ng $xg $ygate up $r]
     }
 }
@@ -354,8 +362,15 @@ proc gain::finish {trunks ports caps} {
             lappend low([+ $r 1]) $nb
         } else {
             lassign $dev($name,nets) nd ng ns
-            lappend high($r) $nd $ns
-            lappend low([+ $r 1]) $ng
+            if {$nd eq $ng && $ns eq $nd} {
+                lappend high($r) $nd
+            } elseif {$nd eq $ng} {
+                lappend high($r) $ns
+                lappend low([+ $r 1]) $ng
+            } else {
+                lappend high($r) $nd $ns
+                lappend low([+ $r 1]) $ng
+            }
         }
     }
     foreach ring $rings {
