@@ -76,7 +76,7 @@ proc gain::labels {cellname} {
 #-------------------------------------------------------------------
 
 # Start a new cell plan
-proc gain::begin {cell {sensitive {}}} {
+proc gain::begin {cell {sensitive {}} {shared {}}} {
     variable plan
     variable dev
     variable terms
@@ -86,9 +86,16 @@ proc gain::begin {cell {sensitive {}}} {
     set plan(cell) $cell
     set plan(rows) {}
     set plan(sensitive) $sensitive
+    set plan(shared) $shared
     set terms {}
     set rings {}
     load $cell -silent
+}
+
+# Gate contact distance from the channel edge. It keeps the gate vias'
+# Metal2 0.21 um clear of the source and drain pads.
+proc gain::gate_reach {w} {
+    return 0.45
 }
 
 # Finger pitch of the generator for width w and length l
@@ -102,8 +109,8 @@ proc gain::mos_pitch {w l} {
 # Add a row of devices. Each entry is
 #   {name nmos|pmos w_finger l nf {d g s} ?gap?}
 # or {gap dx}. Nets in the row are reached by stubs: sources and
-# drains downwards, gates upwards.
-proc gain::row {devices {gap ""}} {
+# drains downwards, gates upwards, or the other way in a flipped row.
+proc gain::row {devices {rowgap ""} {flip 0}} {
     variable plan
     variable dev
     set r [llength $plan(rows)]
@@ -124,6 +131,7 @@ proc gain::row {devices {gap ""}} {
         set dev($name,nf) $nf
         set dev($name,nets) $nets
         set dev($name,row) $r
+        set dev($name,flip) $flip
         if {$kind eq "rppd"} {
             # resistor body is vertical, 1 um of head at each end
             set width [+ $w 0.0]
@@ -137,14 +145,39 @@ proc gain::row {devices {gap ""}} {
             set dev($name,x1) $x
             set dev($name,x2) [+ $x $width]
             # bottom of poly to top of gate contact
-            set h [+ $w 0.18 0.45 0.15]
+            set h [+ $w 0.18 [gate_reach $w] 0.15]
         }
         set dev($name,height) $h
         set height [max $height $h]
         set x [+ $x $width]
         lappend names $name
     }
-    lappend plan(rows) [dict create names $names width $x height $height gap $gap]
+    lappend plan(rows) [dict create names $names width $x height $height gap $rowgap]
+}
+
+# Nets that a device reaches upwards and downwards. A diode reaches its
+# net through the gate side, and a shorted dummy through the other side.
+proc gain::faces {name} {
+    variable dev
+    if {$dev($name,kind) eq "rppd"} {
+        lassign $dev($name,nets) na nb
+        return [list $nb $na]
+    }
+    lassign $dev($name,nets) nd ng ns
+    if {$nd eq $ng && $ns eq $nd} {
+        set gate {}
+        set diff [list $nd]
+    } elseif {$nd eq $ng} {
+        set gate [list $ng]
+        set diff [list $ns]
+    } else {
+        set gate [list $ng]
+        set diff [list $nd $ns]
+    }
+    if {$dev($name,flip)} {
+        return [list $diff $gate]
+    }
+    return [list $gate $diff]
 }
 
 # Declare a guard ring around a set of devices; kind n draws a ptap ring on
@@ -168,7 +201,7 @@ proc gain::place_mos {name x y} {
     set nf $dev($name,nf)
     set p $dev($name,pitch)
     set params [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-                    gate_to_polycont 0.45 viagate 100 viasrc 100 viadrn 100 \
+                    gate_to_polycont [gate_reach $w] viagate 100 viasrc 100 viadrn 100 \
                     doports 1 full_metal 1]
     if {$nf > 1} {
         lappend params conn_gates 1
@@ -183,19 +216,32 @@ proc gain::place_mos {name x y} {
     foreach key {G G0} {
         if {[dict exists $lab $key]} {set yg [lindex [dict get $lab $key] 1]}
     }
-    # child contact x positions are symmetric about its origin
+    # child contact x positions are symmetric about its origin; a flipped
+    # device has its gate contacts at the bottom of the band
     set cx0 [* -0.5 $nf $p]
     set ox [+ $x 0.15 [- $cx0]]
-    set oy [+ $y [- $yd] [/ $w 2.0] 0.18]
+    set flip $dev($name,flip)
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
+    if {$flip} {
+        set oy [+ $y 0.15 $yg]
+        getcell $cell v child 0 0 parent [snap $ox]um [snap $oy]um
+        set ydiff [- $oy $yd]
+        set ygate [- $oy $yg]
+        set sd up
+        set gd down
+    } else {
+        set oy [+ $y [- $yd] [/ $w 2.0] 0.18]
+        getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
+        set ydiff [+ $oy $yd]
+        set ygate [+ $oy $yg]
+        set sd down
+        set gd up
+    }
     identify $name
-    set ydiff [+ $oy $yd]
-    set ygate [+ $oy $yg]
     set dev($name,ydiff) $ydiff
     set dev($name,ygate) $ygate
     set dev($name,y1) $y
-    set dev($name,y2) [+ $ygate 0.15]
+    set dev($name,y2) [+ $y $dev($name,height)]
     lassign $dev($name,nets) nd ng ns
     set r $dev($name,row)
     # sources and drains, drain first from the left
@@ -203,6 +249,8 @@ proc gain::place_mos {name x y} {
     # strapped up to the gate bar; a shorted dummy reaches it below. The
     # strap over the gate vias is as tall as their pads, to leave no notch.
     set xg [+ $ox $cx0 [/ $p 2.0]]
+    set xgate $xg
+    if {$flip} {set xgate [+ $ox $cx0 [* [- $nf 0.5] $p]]}
     set diode [expr {$nd eq $ng}]
     set dummy [expr {$diode && $ns eq $nd}]
     if {$diode} {
@@ -217,7 +265,7 @@ proc gain::place_mos {name x y} {
             paint m2 [- $xc 0.1] $ydiff [+ $xc 0.1] $ygate
         }
         if {!$diode || $dummy || $k % 2 == 1} {
-            lappend terms [list $net $xc $ydiff down $r]
+            lappend terms [list $net $xc $ydiff $sd $r]
         }
         # the generator's contact pad on a narrow finger is under the
         # least Metal1 area, so it is lengthened
@@ -226,7 +274,7 @@ proc gain::place_mos {name x y} {
         }
     }
     if {!$dummy} {
-        lappend terms [list $ng $xg $ygate up $r]
+        lappend terms [list $ng $xgate $ygate $gd $r]
     }
 }
 
@@ -321,6 +369,34 @@ proc gain::place_cap {name w l top bottom x y} {
     lappend direct [list $bottom $x $by]
 }
 
+# The shorted dummy on a ring's net that starts the ring's lowest row, if
+# there is one
+proc gain::ring_dummy {ring} {
+    variable dev
+    lassign $ring kind net names
+    set r 1000
+    foreach name $names {set r [min $r $dev($name,row)]}
+    set first ""
+    foreach name $names {
+        if {$dev($name,row) != $r} continue
+        if {$first eq "" || $dev($name,x1) < $dev($first,x1)} {set first $name}
+    }
+    if {$dev($first,kind) ne "rppd" && $dev($first,nets) eq [list $net $net $net]} {
+        return $first
+    }
+    return ""
+}
+
+# Track key of the stub from a terminal, in the caller's ytrack array
+proc gain::track_key {term} {
+    upvar 1 ytrack ytrack
+    lassign $term net x yt dir r
+    if {$dir in {down ring rdown}} {set k $r} else {set k [+ $r 1]}
+    if {[info exists ytrack($k,M:$net)]} {return $k,M:$net}
+    if {$dir in {down ring rdown}} {return $k,H:$net}
+    return $k,L:$net
+}
+
 # Lay out the planned rows and wire them. Each channel holds the gate
 # tracks of the row below it under the source and drain tracks of the row
 # above it, so stubs from the two rows never overlap; a net on both sides
@@ -356,30 +432,29 @@ proc gain::finish {trunks ports caps} {
     foreach key [array names dev *,kind] {
         set name [lindex [split $key ,] 0]
         set r $dev($name,row)
-        if {$dev($name,kind) eq "rppd"} {
-            lassign $dev($name,nets) na nb
-            lappend high($r) $na
-            lappend low([+ $r 1]) $nb
-        } else {
-            lassign $dev($name,nets) nd ng ns
-            if {$nd eq $ng && $ns eq $nd} {
-                lappend high($r) $nd
-            } elseif {$nd eq $ng} {
-                lappend high($r) $ns
-                lappend low([+ $r 1]) $ng
-            } else {
-                lappend high($r) $nd $ns
-                lappend low([+ $r 1]) $ng
-            }
-        }
+        lassign [faces $name] upward downward
+        set high($r) [concat $high($r) $downward]
+        set low([+ $r 1]) [concat $low([+ $r 1]) $upward]
     }
     foreach ring $rings {
         lassign $ring kind net names
+        if {[ring_dummy $ring] ne ""} continue
         set r 1000
         foreach name $names {set r [min $r $dev($name,row)]}
         lappend high($r) $net
     }
     for {set k 0} {$k <= $nrows} {incr k} {
+        # a shared net reached from both rows gets one track between the
+        # two blocks
+        set merged {}
+        foreach net $plan(shared) {
+            if {[lsearch -exact $low($k) $net] >= 0 && [lsearch -exact $high($k) $net] >= 0} {
+                lappend merged $net
+                set low($k) [lsearch -all -inline -not -exact $low($k) $net]
+                set high($k) [lsearch -all -inline -not -exact $high($k) $net]
+            }
+        }
+
         # signal nets sit next to their own row with an empty track on
         # each side, which cuts their coupling to each other (d1 against
         # d2 is doubled by the Miller effect)
@@ -395,6 +470,13 @@ proc gain::finish {trunks ports caps} {
         set tracks($k) {}
         foreach net $loud {lappend tracks($k) $net -}
         set tracks($k) [concat $tracks($k) $quiet]
+        foreach net $merged {
+            if {[lsearch -exact $plan(sensitive) $net] >= 0} {
+                lappend tracks($k) - M:$net -
+            } else {
+                lappend tracks($k) M:$net
+            }
+        }
         set quiet {}
         set loud {}
         foreach net [lsort -unique $high($k)] {
@@ -408,7 +490,15 @@ proc gain::finish {trunks ports caps} {
         foreach net $loud {lappend tracks($k) - $net}
     }
 
-    # row heights and channel heights give every row's base
+    # Row heights and channel heights give every row's base. Tracks keep
+    # 1.6 um from the rows, clear of guard rings and their taps, but only
+    # 0.6 um in a channel that one ring encloses (a row given its own gap).
+    for {set k 0} {$k <= $nrows} {incr k} {
+        set margin($k) 1.6
+        if {$k > 0 && $k < $nrows && [dict get [lindex $plan(rows) $k] gap] ne ""} {
+            set margin($k) 0.6
+        }
+    }
     set y [+ 3.0 [* [llength $tracks(0)] $track_pitch]]
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $plan(rows) $r]
@@ -416,7 +506,7 @@ proc gain::finish {trunks ports caps} {
         set h [dict get $row height]
         set top($r) [+ $y $h]
         set k [+ $r 1]
-        set need [+ [* [llength $tracks($k)] $track_pitch] 3.4]
+        set need [+ [* [- [llength $tracks($k)] 1] $track_pitch] [* 2 $margin($k)]]
         set least $band_gap
         if {$k < $nrows} {
             set next [dict get [lindex $plan(rows) $k] gap]
@@ -435,8 +525,8 @@ proc gain::finish {trunks ports caps} {
             set ylow [+ $top([- $k 1]) 1.6]
             set yhigh $ytop
         } else {
-            set ylow [+ $top([- $k 1]) 1.6]
-            set yhigh [- $base($k) 1.6]
+            set ylow [+ $top([- $k 1]) $margin($k)]
+            set yhigh [- $base($k) $margin($k)]
         }
         set n [llength $tracks($k)]
         set span [* [- $n 1] $track_pitch]
@@ -466,7 +556,8 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    # guard rings, tied at their lower left corner
+    # guard rings, tied to a shorted dummy at their left edge by Metal1, or
+    # else at their lower left corner to a track
     set xmin 0.0
     set xmax 0.0
     foreach ring $rings {
@@ -485,6 +576,12 @@ proc gain::finish {trunks ports caps} {
         lassign $outer ox1 oy1 ox2 oy2
         set xmin [min $xmin $ox1]
         set xmax [max $xmax $ox2]
+        set dummy [ring_dummy $ring]
+        if {$dummy ne ""} {
+            set yd $dev($dummy,ydiff)
+            paint m1 $ox1 [- $yd 0.15] [+ $dev($dummy,x1) 0.3] [+ $yd 0.15]
+            continue
+        }
         set tx [+ $ox1 0.15]
         set ty [+ $oy1 0.15]
         via 1 $tx $ty
@@ -514,15 +611,32 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
+    # stubs of different nets that share an x must not overlap
+    set stubs {}
+    foreach term $terms {
+        lassign $term net x yt dir r
+        set key [track_key $term]
+        lappend stubs [list [lindex [split $key ,] 0] $net $x [min $yt $ytrack($key)] [max $yt $ytrack($key)]]
+    }
+    set stubs [lsort -real -index 2 $stubs]
+    set count [llength $stubs]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $stubs $i] ka na xa ya1 ya2
+        for {set j [+ $i 1]} {$j < $count} {incr j} {
+            lassign [lindex $stubs $j] kb nb xb yb1 yb2
+            if {$xb - $xa >= 0.6} break
+            if {$na ne $nb && $ya1 < $yb2 + 0.4 && $yb1 < $ya2 + 0.4} {
+                error "stubs of $na and $nb cross at x $xa, $xb in channel $ka"
+            }
+        }
+    }
+
     # trunks where a net has more than one track, or is a port or a plate
     set chans [dict create]
     foreach term $terms {
         lassign $term net x yt dir r
-        switch $dir {
-            down - ring - rdown {set k $r,H}
-            default {set k [+ $r 1],L}
-        }
-        dict set chans $net $k 1
+        set k [track_key $term]
+        dict set chans $net [lindex [split $k :] 0] 1
     }
     set needed {}
     foreach net [dict keys $chans] {
@@ -566,11 +680,13 @@ proc gain::finish {trunks ports caps} {
     # stubs from terminals to their channel track
     foreach term $terms {
         lassign $term net x yt dir r
-        switch $dir {
-            down - ring - rdown {set key $r,H:$net}
-            default {set key [+ $r 1],L:$net}
-        }
+        set key [track_key $term]
         set yk $ytrack($key)
+        if {[info exists ::gain_debug]} {
+            set netname [lindex [split $key :] 1]
+            if {![info exists stublen($netname)]} {set stublen($netname) 0}
+            set stublen($netname) [+ $stublen($netname) [abs [- $yk $yt]]]
+        }
         paint m2 [- $x 0.1] $yt [+ $x 0.1] $yk
         via 2 $x $yk
         lappend reach($key) $x
@@ -590,6 +706,17 @@ proc gain::finish {trunks ports caps} {
         set x1 [min {*}$xs]
         set x2 [max {*}$xs]
         paint m3 [- $x1 $hw] [- $yk $hw] [+ $x2 $hw] [+ $yk $hw]
+        if {[info exists ::gain_debug]} {
+            if {![info exists tracklen($net)]} {set tracklen($net) 0}
+            set tracklen($net) [+ $tracklen($net) [- $x2 $x1]]
+        }
+    }
+    if {[info exists ::gain_debug]} {
+        foreach net [lsort [array names tracklen]] {
+            set st 0
+            if {[info exists stublen($net)]} {set st $stublen($net)}
+            puts [format "wire %-6s track %7.1f stub %7.1f" $net $tracklen($net) $st]
+        }
     }
 
     # capacitor plates join their trunks on Metal5
@@ -727,7 +854,7 @@ proc gain::names {rows} {
 }
 
 proc draw_cgcf {} {
-    gain::begin cgcf {d1 d2 d3 d4 p z n3 dp}
+    gain::begin cgcf {d1 d2 d3 d4 p z n3 dp} {d1 d2 s t50}
 
     # iset mirror, common centroid across two rows, with its cascodes
     set mirror1 {
@@ -858,13 +985,22 @@ proc draw_cgcf {} {
             4 {
                 set t4 [gain::pair_row XMP3t4 ABBA 0.15 0.4 2 {d3 d1 t4} {d4 d2 t4} t4]
                 set t2 [gain::pair_row XMP3t2 ABBA 0.15 0.4 1 {d3 d1 t2} {d4 d2 t2} t2]
-                set right [concat $t4 {{gap 5.0}} $t2]
+                # shifted so that no gate stub meets one of t8 below
+                set right [concat {{gap 1.7}} $t4 {{gap 5.0}} $t2]
                 gain::ring p t4 [gain::names $t4]
                 gain::ring p t2 [gain::names $t2]
             }
         }
         set row [concat $row $right]
-        if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
+        # Every second row is flipped, so that two rows share each channel
+        # of gates and each channel of sources and drains. The wells of t16,
+        # t8 and t4 need 1.8 um between them.
+        switch $index {
+            1 {gain::row $row}
+            2 {gain::row $row 1.2 1}
+            3 {gain::row $row 4.8}
+            4 {gain::row $row 4.8 1}
+        }
     }
     gain::ring p s $diodes
     gain::ring p t50 $t50
