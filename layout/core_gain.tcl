@@ -15,6 +15,10 @@ namespace eval gain {
     variable well_margin 0.62
     variable band_gap 5.0
 
+    # Gate contacts sit 0.45 um beyond the channel, which keeps the gate
+    # vias' Metal2 0.21 um clear of the source and drain pads.
+    variable gate_reach 0.45
+
     variable cellcache [dict create]
 }
 
@@ -92,12 +96,6 @@ proc gain::begin {cell {sensitive {}} {shared {}}} {
     load $cell -silent
 }
 
-# Gate contact distance from the channel edge. It keeps the gate vias'
-# Metal2 0.21 um clear of the source and drain pads.
-proc gain::gate_reach {w} {
-    return 0.45
-}
-
 # Finger pitch of the generator for width w and length l
 proc gain::mos_pitch {w l} {
     if {$w < 0.3 - 0.0005} {
@@ -107,12 +105,15 @@ proc gain::mos_pitch {w l} {
 }
 
 # Add a row of devices. Each entry is
-#   {name nmos|pmos w_finger l nf {d g s} ?gap?}
+#   {name nmos|pmos|rppd w_finger l nf {d g s} ?gap?}
 # or {gap dx}. Nets in the row are reached by stubs: sources and
 # drains downwards, gates upwards, or the other way in a flipped row.
+# A row given its own least gap to the row below shares one guard ring
+# with it.
 proc gain::row {devices {rowgap ""} {flip 0}} {
     variable plan
     variable dev
+    variable gate_reach
     set r [llength $plan(rows)]
     set x 0.0
     set names {}
@@ -134,7 +135,7 @@ proc gain::row {devices {rowgap ""} {flip 0}} {
         set dev($name,flip) $flip
         if {$kind eq "rppd"} {
             # resistor body is vertical, 1 um of head at each end
-            set width [+ $w 0.0]
+            set width $w
             set dev($name,x1) $x
             set dev($name,x2) [+ $x $width]
             set h [+ $l 1.9]
@@ -145,7 +146,7 @@ proc gain::row {devices {rowgap ""} {flip 0}} {
             set dev($name,x1) $x
             set dev($name,x2) [+ $x $width]
             # bottom of poly to top of gate contact
-            set h [+ $w 0.18 [gate_reach $w] 0.15]
+            set h [+ $w 0.18 $gate_reach 0.15]
         }
         set dev($name,height) $h
         set height [max $height $h]
@@ -195,13 +196,14 @@ proc gain::ring {kind net names} {
 proc gain::place_mos {name x y} {
     variable dev
     variable terms
+    variable gate_reach
     set kind $dev($name,kind)
     set w $dev($name,w)
     set l $dev($name,l)
     set nf $dev($name,nf)
     set p $dev($name,pitch)
     set params [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-                    gate_to_polycont [gate_reach $w] viagate 100 viasrc 100 viadrn 100 \
+                    gate_to_polycont $gate_reach viagate 100 viasrc 100 viadrn 100 \
                     doports 1 full_metal 1]
     if {$nf > 1} {
         lappend params conn_gates 1
@@ -244,10 +246,10 @@ proc gain::place_mos {name x y} {
     set dev($name,y2) [+ $y $dev($name,height)]
     lassign $dev($name,nets) nd ng ns
     set r $dev($name,row)
-    # sources and drains, drain first from the left
-    # A diode reaches its net through the gate above, with every drain
-    # strapped up to the gate bar; a shorted dummy reaches it below. The
-    # strap over the gate vias is as tall as their pads, to leave no notch.
+    # Sources and drains alternate, drain first from the left. A diode
+    # reaches its net on the gate side, with every drain strapped to the
+    # gate bar, and a shorted dummy on the other side. The strap over the
+    # gate vias is as tall as their pads, to leave no notch.
     set xg [+ $ox $cx0 [/ $p 2.0]]
     set xgate $xg
     if {$flip} {set xgate [+ $ox $cx0 [* [- $nf 0.5] $p]]}
@@ -397,11 +399,14 @@ proc gain::track_key {term} {
     return $k,L:$net
 }
 
-# Lay out the planned rows and wire them. Each channel holds the gate
-# tracks of the row below it under the source and drain tracks of the row
-# above it, so stubs from the two rows never overlap; a net on both sides
-# gets a track on each, joined by its trunk.
-#   trunks: nets that may get a Metal4 trunk, left to right from the right
+# Lay out the planned rows and wire them. Each channel holds the tracks
+# reached from the row below it under those reached from the row above it,
+# so stubs from the two rows never overlap. A net reached from both sides
+# gets a track on each, joined by its trunk, or one track between the two
+# blocks if it is shared; a check then makes sure that no stubs cross.
+#   trunks: nets that may get a Metal4 trunk; {net device dx} runs dx
+#           right of a device's left edge, a bare name in a column left
+#           of the rows
 #   ports:  port names in order
 #   caps:   list of {name w l top bottom row dy}, placed right of a row
 proc gain::finish {trunks ports caps} {
@@ -424,7 +429,8 @@ proc gain::finish {trunks ports caps} {
 
     set nrows [llength $plan(rows)]
 
-    # nets of each channel: gates of the row below, sources and drains above
+    # nets of each channel, reached upwards from the row below it and
+    # downwards from the row above it
     for {set k 0} {$k <= $nrows} {incr k} {
         set low($k) {}
         set high($k) {}
@@ -539,11 +545,6 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    if {[info exists ::gain_debug]} {
-        for {set r 0} {$r < $nrows} {incr r} {puts "row $r base $base($r) top $top($r)"}
-        foreach key [lsort [array names ytrack]] {puts "track $key $ytrack($key)"}
-    }
-
     # devices
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $plan(rows) $r]
@@ -593,22 +594,6 @@ proc gain::finish {trunks ports caps} {
         lassign $cap name w l ctop cbottom r dy
         set x [+ [dict get [lindex $plan(rows) $r] width] 5.0]
         place_cap $name $w $l $ctop $cbottom $x [+ $base($r) $dy]
-    }
-
-    if {[info exists ::gain_debug]} {
-        foreach term $terms {
-            lassign $term net x yt dir r
-            lappend debugx($net) [format %.1f $x]
-            lappend debugr($net) $r
-        }
-        foreach net [lsort [array names debugx]] {
-            set xs [lsort -real $debugx($net)]
-            puts "net $net x [lindex $xs 0] .. [lindex $xs end] median [lindex $xs [expr {[llength $xs] / 2}]] rows [lsort -unique $debugr($net)]"
-        }
-        foreach key [lsort [array names dev *,x1]] {
-            set name [lindex [split $key ,] 0]
-            puts "dev $name row $dev($name,row) x $dev($name,x1) .. $dev($name,x2)"
-        }
     }
 
     # stubs of different nets that share an x must not overlap
@@ -682,11 +667,6 @@ proc gain::finish {trunks ports caps} {
         lassign $term net x yt dir r
         set key [track_key $term]
         set yk $ytrack($key)
-        if {[info exists ::gain_debug]} {
-            set netname [lindex [split $key :] 1]
-            if {![info exists stublen($netname)]} {set stublen($netname) 0}
-            set stublen($netname) [+ $stublen($netname) [abs [- $yk $yt]]]
-        }
         paint m2 [- $x 0.1] $yt [+ $x 0.1] $yk
         via 2 $x $yk
         lappend reach($key) $x
@@ -706,17 +686,6 @@ proc gain::finish {trunks ports caps} {
         set x1 [min {*}$xs]
         set x2 [max {*}$xs]
         paint m3 [- $x1 $hw] [- $yk $hw] [+ $x2 $hw] [+ $yk $hw]
-        if {[info exists ::gain_debug]} {
-            if {![info exists tracklen($net)]} {set tracklen($net) 0}
-            set tracklen($net) [+ $tracklen($net) [- $x2 $x1]]
-        }
-    }
-    if {[info exists ::gain_debug]} {
-        foreach net [lsort [array names tracklen]] {
-            set st 0
-            if {[info exists stublen($net)]} {set st $stublen($net)}
-            puts [format "wire %-6s track %7.1f stub %7.1f" $net $tracklen($net) $st]
-        }
     }
 
     # capacitor plates join their trunks on Metal5
