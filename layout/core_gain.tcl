@@ -93,7 +93,13 @@ proc gain::begin {cell {sensitive {}} {shared {}}} {
     set plan(shared) $shared
     set terms {}
     set rings {}
+
+    # start from an empty cell, so that a second call draws it afresh
     load $cell -silent
+    select top cell
+    select area
+    delete
+    select clear
 }
 
 # Finger pitch of the generator for width w and length l
