@@ -341,7 +341,7 @@ proc gain::draw_ring {kind x1 y1 x2 y2} {
         paint $layer $ox1 $oy1 $x1 $oy2
         paint $layer $x2 $oy1 $ox2 $oy2
     }
-    # contacts along the centre line, clear of the corners
+    # add contacts along the centre line, clear of the corners
     set h [/ $t 2.0]
     set c 0.08
     paint $cont [+ $ox1 0.4] [- [+ $oy1 $h] $c] [- $ox2 0.4] [+ [+ $oy1 $h] $c]
@@ -366,13 +366,13 @@ proc gain::place_cap {name w l top bottom x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
     identify $name
-    # top plate
+    # bring out the top plate
     paint m6 [- $x 3.4] [- $oy 1.0] [+ $x 3.0] [+ $oy 1.0]
     set vx [- $x 2.4]
     paint m5 [- $vx 0.5] [- $oy 0.5] [+ $vx 0.5] [+ $oy 0.5]
     paint via5 [- $vx 0.31] [- $oy 0.31] [+ $vx 0.31] [+ $oy 0.31]
     lappend direct [list $top $vx $oy]
-    # bottom plate
+    # bring out the bottom plate
     set by [+ $y 0.6]
     lappend direct [list $bottom $x $by]
 }
@@ -435,8 +435,8 @@ proc gain::finish {trunks ports caps} {
 
     set nrows [llength $plan(rows)]
 
-    # nets of each channel, reached upwards from the row below it and
-    # downwards from the row above it
+    # collect the nets of each channel, reached upwards from the row below
+    # it and downwards from the row above it
     for {set k 0} {$k <= $nrows} {incr k} {
         set low($k) {}
         set high($k) {}
@@ -528,7 +528,7 @@ proc gain::finish {trunks ports caps} {
     }
     set ytop [+ $top([- $nrows 1]) 2.2 [* [llength $tracks($nrows)] $track_pitch]]
 
-    # track y positions, bottom first
+    # place the tracks, bottom first
     for {set k 0} {$k <= $nrows} {incr k} {
         if {$k == 0} {
             set ylow 1.0
@@ -551,7 +551,7 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    # devices
+    # place the devices
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $plan(rows) $r]
         foreach name [dict get $row names] {
@@ -563,8 +563,8 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    # guard rings, tied to a shorted dummy at their left edge by Metal1, or
-    # else at their lower left corner to a track
+    # draw the guard rings, each tied to a shorted dummy at its left edge
+    # by Metal1, or else at its lower left corner to a track
     set xmin 0.0
     set xmax 0.0
     foreach ring $rings {
@@ -595,14 +595,14 @@ proc gain::finish {trunks ports caps} {
         lappend terms [list $net $tx $ty ring $r]
     }
 
-    # capacitors right of a row, raised by dy
+    # place the capacitors right of their row, raised by dy
     foreach cap $caps {
         lassign $cap name w l ctop cbottom r dy
         set x [+ [dict get [lindex $plan(rows) $r] width] 5.0]
         place_cap $name $w $l $ctop $cbottom $x [+ $base($r) $dy]
     }
 
-    # stubs of different nets that share an x must not overlap
+    # check that no stubs of different nets at one x overlap
     set stubs {}
     foreach term $terms {
         lassign $term net x yt dir r
@@ -622,7 +622,7 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    # trunks where a net has more than one track, or is a port or a plate
+    # give a trunk to a net with more than one track, a port or a plate
     set chans [dict create]
     foreach term $terms {
         lassign $term net x yt dir r
@@ -668,7 +668,7 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    # stubs from terminals to their channel track
+    # draw the stubs from terminals to their tracks
     foreach term $terms {
         lassign $term net x yt dir r
         set key [track_key $term]
@@ -678,7 +678,7 @@ proc gain::finish {trunks ports caps} {
         lappend reach($key) $x
     }
 
-    # channel tracks, run to the trunk where there is one
+    # draw the tracks, run to the trunk where there is one
     set hw [/ $track_width 2.0]
     foreach key [array names reach] {
         set net [lindex [split $key :] 1]
@@ -694,7 +694,7 @@ proc gain::finish {trunks ports caps} {
         paint m3 [- $x1 $hw] [- $yk $hw] [+ $x2 $hw] [+ $yk $hw]
     }
 
-    # capacitor plates join their trunks on Metal5
+    # join the capacitor plates to their trunks on Metal5
     foreach d $direct {
         lassign $d net x yd
         if {![info exists xtrunk($net)]} {error "capacitor net $net has no trunk"}
@@ -703,7 +703,7 @@ proc gain::finish {trunks ports caps} {
         lappend trunky($net) $yd
     }
 
-    # trunks; port trunks reach the top edge
+    # draw the trunks, port trunks up to the top edge
     set hw [/ $trunk_width 2.0]
     foreach net [array names xtrunk] {
         if {![info exists trunky($net)]} {error "trunk $net joins nothing"}
@@ -713,7 +713,7 @@ proc gain::finish {trunks ports caps} {
             [+ $xtrunk($net) $hw] [+ [max {*}$ys] $hw]
     }
 
-    # port labels on Metal4 at the top edge
+    # label the ports on Metal4 at the top edge
     set index 1
     foreach net $ports {
         if {![info exists xtrunk($net)]} {error "port $net has no trunk"}
