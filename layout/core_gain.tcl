@@ -5,15 +5,19 @@ namespace eval gain {
 
     # routing fabric: M2 stubs, M3 channel tracks, M4 trunks
     variable track_pitch 0.6
-    variable track_width 0.3
+    variable track_width 0.38
     variable trunk_pitch 0.7
-    variable trunk_width 0.3
+    variable trunk_width 0.38
 
     # guard rings and wells
     variable ring_margin 0.5
     variable ring_width 0.34
     variable well_margin 0.62
     variable band_gap 5.0
+
+    # Gate contacts sit 0.45 um beyond the channel, which keeps the gate
+    # vias' Metal2 0.21 um clear of the source and drain pads.
+    variable gate_reach 0.45
 
     variable cellcache [dict create]
 }
@@ -76,7 +80,7 @@ proc gain::labels {cellname} {
 #-------------------------------------------------------------------
 
 # Start a new cell plan
-proc gain::begin {cell {sensitive {}}} {
+proc gain::begin {cell {sensitive {}} {shared {}}} {
     variable plan
     variable dev
     variable terms
@@ -86,9 +90,16 @@ proc gain::begin {cell {sensitive {}}} {
     set plan(cell) $cell
     set plan(rows) {}
     set plan(sensitive) $sensitive
+    set plan(shared) $shared
     set terms {}
     set rings {}
+
+    # start from an empty cell, so that a second call draws it afresh
     load $cell -silent
+    select top cell
+    select area
+    delete
+    select clear
 }
 
 # Finger pitch of the generator for width w and length l
@@ -100,12 +111,15 @@ proc gain::mos_pitch {w l} {
 }
 
 # Add a row of devices. Each entry is
-#   {name nmos|pmos w_finger l nf {d g s} ?gap?}
+#   {name nmos|pmos|rppd w_finger l nf {d g s} ?gap?}
 # or {gap dx}. Nets in the row are reached by stubs: sources and
-# drains downwards, gates upwards.
-proc gain::row {devices {gap ""}} {
+# drains downwards, gates upwards, or the other way in a flipped row.
+# A row given its own least gap to the row below shares one guard ring
+# with it.
+proc gain::row {devices {rowgap ""} {flip 0}} {
     variable plan
     variable dev
+    variable gate_reach
     set r [llength $plan(rows)]
     set x 0.0
     set names {}
@@ -124,9 +138,10 @@ proc gain::row {devices {gap ""}} {
         set dev($name,nf) $nf
         set dev($name,nets) $nets
         set dev($name,row) $r
+        set dev($name,flip) $flip
         if {$kind eq "rppd"} {
             # resistor body is vertical, 1 um of head at each end
-            set width [+ $w 0.0]
+            set width $w
             set dev($name,x1) $x
             set dev($name,x2) [+ $x $width]
             set h [+ $l 1.9]
@@ -137,14 +152,39 @@ proc gain::row {devices {gap ""}} {
             set dev($name,x1) $x
             set dev($name,x2) [+ $x $width]
             # bottom of poly to top of gate contact
-            set h [+ $w 0.18 0.45 0.15]
+            set h [+ $w 0.18 $gate_reach 0.15]
         }
         set dev($name,height) $h
         set height [max $height $h]
         set x [+ $x $width]
         lappend names $name
     }
-    lappend plan(rows) [dict create names $names width $x height $height gap $gap]
+    lappend plan(rows) [dict create names $names width $x height $height gap $rowgap]
+}
+
+# Nets that a device reaches upwards and downwards. A diode reaches its
+# net through the gate side, and a shorted dummy through the other side.
+proc gain::faces {name} {
+    variable dev
+    if {$dev($name,kind) eq "rppd"} {
+        lassign $dev($name,nets) na nb
+        return [list $nb $na]
+    }
+    lassign $dev($name,nets) nd ng ns
+    if {$nd eq $ng && $ns eq $nd} {
+        set gate {}
+        set diff [list $nd]
+    } elseif {$nd eq $ng} {
+        set gate [list $ng]
+        set diff [list $ns]
+    } else {
+        set gate [list $ng]
+        set diff [list $nd $ns]
+    }
+    if {$dev($name,flip)} {
+        return [list $diff $gate]
+    }
+    return [list $gate $diff]
 }
 
 # Declare a guard ring around a set of devices; kind n draws a ptap ring on
@@ -162,13 +202,14 @@ proc gain::ring {kind net names} {
 proc gain::place_mos {name x y} {
     variable dev
     variable terms
+    variable gate_reach
     set kind $dev($name,kind)
     set w $dev($name,w)
     set l $dev($name,l)
     set nf $dev($name,nf)
     set p $dev($name,pitch)
     set params [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
-                    gate_to_polycont 0.45 viagate 100 viasrc 100 viadrn 100 \
+                    gate_to_polycont $gate_reach viagate 100 viasrc 100 viadrn 100 \
                     doports 1 full_metal 1]
     if {$nf > 1} {
         lappend params conn_gates 1
@@ -183,36 +224,66 @@ proc gain::place_mos {name x y} {
     foreach key {G G0} {
         if {[dict exists $lab $key]} {set yg [lindex [dict get $lab $key] 1]}
     }
-    # child contact x positions are symmetric about its origin
+    # child contact x positions are symmetric about its origin; a flipped
+    # device has its gate contacts at the bottom of the band
     set cx0 [* -0.5 $nf $p]
     set ox [+ $x 0.15 [- $cx0]]
-    set oy [+ $y [- $yd] [/ $w 2.0] 0.18]
+    set flip $dev($name,flip)
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
+    if {$flip} {
+        set oy [+ $y 0.15 $yg]
+        getcell $cell v child 0 0 parent [snap $ox]um [snap $oy]um
+        set ydiff [- $oy $yd]
+        set ygate [- $oy $yg]
+        set sd up
+        set gd down
+    } else {
+        set oy [+ $y [- $yd] [/ $w 2.0] 0.18]
+        getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
+        set ydiff [+ $oy $yd]
+        set ygate [+ $oy $yg]
+        set sd down
+        set gd up
+    }
     identify $name
-    set ydiff [+ $oy $yd]
-    set ygate [+ $oy $yg]
     set dev($name,ydiff) $ydiff
     set dev($name,ygate) $ygate
     set dev($name,y1) $y
-    set dev($name,y2) [+ $ygate 0.15]
+    set dev($name,y2) [+ $y $dev($name,height)]
     lassign $dev($name,nets) nd ng ns
     set r $dev($name,row)
-    # sources and drains, drain first from the left
-    set padtop [- $ydiff [max 0.145 [- [/ $w 2.0] 0.03]]]
+    # Sources and drains alternate, drain first from the left. A diode
+    # reaches its net on the gate side, with every drain strapped to the
+    # gate bar, and a shorted dummy on the other side. The strap over the
+    # gate vias is as tall as their pads, to leave no notch.
+    set xg [+ $ox $cx0 [/ $p 2.0]]
+    set xgate $xg
+    if {$flip} {set xgate [+ $ox $cx0 [* [- $nf 0.5] $p]]}
+    set diode [expr {$nd eq $ng}]
+    set dummy [expr {$diode && $ns eq $nd}]
+    if {$diode} {
+        set xlast [+ $ox $cx0 [* $nf $p]]
+        if {$nf == 1} {set xlast [+ $xg 0.03]}
+        paint m2 [- [+ $ox $cx0] 0.1] [- $ygate 0.145] [+ $xlast 0.1] [+ $ygate 0.145]
+    }
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [+ $ox $cx0 [* $k $p]]
         if {$k % 2 == 0} {set net $nd} else {set net $ns}
-        lappend terms [list $net $xc $ydiff down $r]
+        if {$diode && $k % 2 == 0 && ($k == 0 || !$dummy)} {
+            paint m2 [- $xc 0.1] $ydiff [+ $xc 0.1] $ygate
+        }
+        if {!$diode || $dummy || $k % 2 == 1} {
+            lappend terms [list $net $xc $ydiff $sd $r]
+        }
         # the generator's contact pad on a narrow finger is under the
         # least Metal1 area, so it is lengthened
         if {$w < 0.3} {
             paint m1 [- $xc 0.15] [- $ydiff 0.16] [+ $xc 0.15] [+ $ydiff 0.16]
         }
     }
-    # gate, reached at the first finger
-    set xg [+ $ox $cx0 [/ $p 2.0]]
-    lappend terms [list $ng $xg $ygate up $r]
+    if {!$dummy} {
+        lappend terms [list $ng $xgate $ygate $gd $r]
+    }
 }
 
 # Place an rppd segment with its lower head at y
@@ -270,7 +341,7 @@ proc gain::draw_ring {kind x1 y1 x2 y2} {
         paint $layer $ox1 $oy1 $x1 $oy2
         paint $layer $x2 $oy1 $ox2 $oy2
     }
-    # contacts along the centre line, clear of the corners
+    # add contacts along the centre line, clear of the corners
     set h [/ $t 2.0]
     set c 0.08
     paint $cont [+ $ox1 0.4] [- [+ $oy1 $h] $c] [- $ox2 0.4] [+ [+ $oy1 $h] $c]
@@ -295,22 +366,53 @@ proc gain::place_cap {name w l top bottom x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $ox]um [snap $oy]um
     identify $name
-    # top plate
+    # bring out the top plate
     paint m6 [- $x 3.4] [- $oy 1.0] [+ $x 3.0] [+ $oy 1.0]
     set vx [- $x 2.4]
     paint m5 [- $vx 0.5] [- $oy 0.5] [+ $vx 0.5] [+ $oy 0.5]
     paint via5 [- $vx 0.31] [- $oy 0.31] [+ $vx 0.31] [+ $oy 0.31]
     lappend direct [list $top $vx $oy]
-    # bottom plate
+    # bring out the bottom plate
     set by [+ $y 0.6]
     lappend direct [list $bottom $x $by]
 }
 
-# Lay out the planned rows and wire them. Each channel holds the gate
-# tracks of the row below it under the source and drain tracks of the row
-# above it, so stubs from the two rows never overlap; a net on both sides
-# gets a track on each, joined by its trunk.
-#   trunks: nets that may get a Metal4 trunk, left to right from the right
+# The shorted dummy on a ring's net that starts the ring's lowest row, if
+# there is one
+proc gain::ring_dummy {ring} {
+    variable dev
+    lassign $ring kind net names
+    set r 1000
+    foreach name $names {set r [min $r $dev($name,row)]}
+    set first ""
+    foreach name $names {
+        if {$dev($name,row) != $r} continue
+        if {$first eq "" || $dev($name,x1) < $dev($first,x1)} {set first $name}
+    }
+    if {$dev($first,kind) ne "rppd" && $dev($first,nets) eq [list $net $net $net]} {
+        return $first
+    }
+    return ""
+}
+
+# Track key of the stub from a terminal, in the caller's ytrack array
+proc gain::track_key {term} {
+    upvar 1 ytrack ytrack
+    lassign $term net x yt dir r
+    if {$dir in {down ring rdown}} {set k $r} else {set k [+ $r 1]}
+    if {[info exists ytrack($k,M:$net)]} {return $k,M:$net}
+    if {$dir in {down ring rdown}} {return $k,H:$net}
+    return $k,L:$net
+}
+
+# Lay out the planned rows and wire them. Each channel holds the tracks
+# reached from the row below it under those reached from the row above it,
+# so stubs from the two rows never overlap. A net reached from both sides
+# gets a track on each, joined by its trunk, or one track between the two
+# blocks if it is shared; a check then makes sure that no stubs cross.
+#   trunks: nets that may get a Metal4 trunk; {net device dx} runs dx
+#           right of a device's left edge, a bare name in a column left
+#           of the rows
 #   ports:  port names in order
 #   caps:   list of {name w l top bottom row dy}, placed right of a row
 proc gain::finish {trunks ports caps} {
@@ -333,7 +435,8 @@ proc gain::finish {trunks ports caps} {
 
     set nrows [llength $plan(rows)]
 
-    # nets of each channel: gates of the row below, sources and drains above
+    # collect the nets of each channel, reached upwards from the row below
+    # it and downwards from the row above it
     for {set k 0} {$k <= $nrows} {incr k} {
         set low($k) {}
         set high($k) {}
@@ -341,26 +444,32 @@ proc gain::finish {trunks ports caps} {
     foreach key [array names dev *,kind] {
         set name [lindex [split $key ,] 0]
         set r $dev($name,row)
-        if {$dev($name,kind) eq "rppd"} {
-            lassign $dev($name,nets) na nb
-            lappend high($r) $na
-            lappend low([+ $r 1]) $nb
-        } else {
-            lassign $dev($name,nets) nd ng ns
-            lappend high($r) $nd $ns
-            lappend low([+ $r 1]) $ng
-        }
+        lassign [faces $name] upward downward
+        set high($r) [concat $high($r) $downward]
+        set low([+ $r 1]) [concat $low([+ $r 1]) $upward]
     }
     foreach ring $rings {
         lassign $ring kind net names
+        if {[ring_dummy $ring] ne ""} continue
         set r 1000
         foreach name $names {set r [min $r $dev($name,row)]}
         lappend high($r) $net
     }
     for {set k 0} {$k <= $nrows} {incr k} {
-        # signal nets keep an empty track on each side, which cuts their
-        # coupling to each other (d1 against d2 is doubled by the Miller
-        # effect)
+        # a shared net reached from both rows gets one track between the
+        # two blocks
+        set merged {}
+        foreach net $plan(shared) {
+            if {[lsearch -exact $low($k) $net] >= 0 && [lsearch -exact $high($k) $net] >= 0} {
+                lappend merged $net
+                set low($k) [lsearch -all -inline -not -exact $low($k) $net]
+                set high($k) [lsearch -all -inline -not -exact $high($k) $net]
+            }
+        }
+
+        # signal nets sit next to their own row with an empty track on
+        # each side, which cuts their coupling to each other (d1 against
+        # d2 is doubled by the Miller effect)
         set quiet {}
         set loud {}
         foreach net [lsort -unique $low($k)] {
@@ -370,8 +479,16 @@ proc gain::finish {trunks ports caps} {
                 lappend loud L:$net
             }
         }
-        set tracks($k) $quiet
-        foreach net $loud {lappend tracks($k) - $net}
+        set tracks($k) {}
+        foreach net $loud {lappend tracks($k) $net -}
+        set tracks($k) [concat $tracks($k) $quiet]
+        foreach net $merged {
+            if {[lsearch -exact $plan(sensitive) $net] >= 0} {
+                lappend tracks($k) - M:$net -
+            } else {
+                lappend tracks($k) M:$net
+            }
+        }
         set quiet {}
         set loud {}
         foreach net [lsort -unique $high($k)] {
@@ -381,12 +498,19 @@ proc gain::finish {trunks ports caps} {
                 lappend loud H:$net
             }
         }
-        if {[llength $loud] > 0} {lappend tracks($k) -}
-        foreach net $loud {lappend tracks($k) $net -}
         set tracks($k) [concat $tracks($k) $quiet]
+        foreach net $loud {lappend tracks($k) - $net}
     }
 
-    # row heights and channel heights give every row's base
+    # Row heights and channel heights give every row's base. Tracks keep
+    # 1.6 um from the rows, clear of guard rings and their taps, but only
+    # 0.6 um in a channel that one ring encloses (a row given its own gap).
+    for {set k 0} {$k <= $nrows} {incr k} {
+        set margin($k) 1.6
+        if {$k > 0 && $k < $nrows && [dict get [lindex $plan(rows) $k] gap] ne ""} {
+            set margin($k) 0.6
+        }
+    }
     set y [+ 3.0 [* [llength $tracks(0)] $track_pitch]]
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $plan(rows) $r]
@@ -394,7 +518,7 @@ proc gain::finish {trunks ports caps} {
         set h [dict get $row height]
         set top($r) [+ $y $h]
         set k [+ $r 1]
-        set need [+ [* [llength $tracks($k)] $track_pitch] 3.4]
+        set need [+ [* [- [llength $tracks($k)] 1] $track_pitch] [* 2 $margin($k)]]
         set least $band_gap
         if {$k < $nrows} {
             set next [dict get [lindex $plan(rows) $k] gap]
@@ -404,7 +528,7 @@ proc gain::finish {trunks ports caps} {
     }
     set ytop [+ $top([- $nrows 1]) 2.2 [* [llength $tracks($nrows)] $track_pitch]]
 
-    # track y positions, bottom first
+    # place the tracks, bottom first
     for {set k 0} {$k <= $nrows} {incr k} {
         if {$k == 0} {
             set ylow 1.0
@@ -413,8 +537,8 @@ proc gain::finish {trunks ports caps} {
             set ylow [+ $top([- $k 1]) 1.6]
             set yhigh $ytop
         } else {
-            set ylow [+ $top([- $k 1]) 1.6]
-            set yhigh [- $base($k) 1.6]
+            set ylow [+ $top([- $k 1]) $margin($k)]
+            set yhigh [- $base($k) $margin($k)]
         }
         set n [llength $tracks($k)]
         set span [* [- $n 1] $track_pitch]
@@ -427,12 +551,7 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    if {[info exists ::gain_debug]} {
-        for {set r 0} {$r < $nrows} {incr r} {puts "row $r base $base($r) top $top($r)"}
-        foreach key [lsort [array names ytrack]] {puts "track $key $ytrack($key)"}
-    }
-
-    # devices
+    # place the devices
     for {set r 0} {$r < $nrows} {incr r} {
         set row [lindex $plan(rows) $r]
         foreach name [dict get $row names] {
@@ -444,7 +563,8 @@ proc gain::finish {trunks ports caps} {
         }
     }
 
-    # guard rings, tied at their lower left corner
+    # draw the guard rings, each tied to a shorted dummy at its left edge
+    # by Metal1, or else at its lower left corner to a track
     set xmin 0.0
     set xmax 0.0
     foreach ring $rings {
@@ -463,28 +583,51 @@ proc gain::finish {trunks ports caps} {
         lassign $outer ox1 oy1 ox2 oy2
         set xmin [min $xmin $ox1]
         set xmax [max $xmax $ox2]
+        set dummy [ring_dummy $ring]
+        if {$dummy ne ""} {
+            set yd $dev($dummy,ydiff)
+            paint m1 $ox1 [- $yd 0.15] [+ $dev($dummy,x1) 0.3] [+ $yd 0.15]
+            continue
+        }
         set tx [+ $ox1 0.15]
         set ty [+ $oy1 0.15]
         via 1 $tx $ty
         lappend terms [list $net $tx $ty ring $r]
     }
 
-    # capacitors right of a row, raised by dy
+    # place the capacitors right of their row, raised by dy
     foreach cap $caps {
         lassign $cap name w l ctop cbottom r dy
         set x [+ [dict get [lindex $plan(rows) $r] width] 5.0]
         place_cap $name $w $l $ctop $cbottom $x [+ $base($r) $dy]
     }
 
-    # trunks where a net has more than one track, or is a port or a plate
+    # check that no stubs of different nets at one x overlap
+    set stubs {}
+    foreach term $terms {
+        lassign $term net x yt dir r
+        set key [track_key $term]
+        lappend stubs [list [lindex [split $key ,] 0] $net $x [min $yt $ytrack($key)] [max $yt $ytrack($key)]]
+    }
+    set stubs [lsort -real -index 2 $stubs]
+    set count [llength $stubs]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $stubs $i] ka na xa ya1 ya2
+        for {set j [+ $i 1]} {$j < $count} {incr j} {
+            lassign [lindex $stubs $j] kb nb xb yb1 yb2
+            if {$xb - $xa >= 0.6} break
+            if {$na ne $nb && $ya1 < $yb2 + 0.4 && $yb1 < $ya2 + 0.4} {
+                error "stubs of $na and $nb cross at x $xa, $xb in channel $ka"
+            }
+        }
+    }
+
+    # give a trunk to a net with more than one track, a port or a plate
     set chans [dict create]
     foreach term $terms {
         lassign $term net x yt dir r
-        switch $dir {
-            down - ring - rdown {set k $r,H}
-            default {set k [+ $r 1],L}
-        }
-        dict set chans $net $k 1
+        set k [track_key $term]
+        dict set chans $net [lindex [split $k :] 0] 1
     }
     set needed {}
     foreach net [dict keys $chans] {
@@ -499,21 +642,15 @@ proc gain::finish {trunks ports caps} {
         }
         if {!$found} {error "net $net needs a trunk"}
     }
-    # a trunk given as {net device dx} runs dx beyond that device's right
-    # edge (left edge for a negative dx); the others fill a column on the
-    # left, signal nets with a free column beside them
-    set listed {}
+    # a trunk given as {net device dx} runs dx right of that device's left
+    # edge; the others fill a column on the left, signal nets with a free
+    # column beside them
     set i 0
     foreach entry $trunks {
         lassign $entry net anchor dx
-        lappend listed $net
         if {[lsearch -exact $needed $net] < 0} continue
         if {$anchor ne ""} {
-            if {$dx > 0} {
-                set xtrunk($net) [snap [+ $dev($anchor,x2) $dx]]
-            } else {
-                set xtrunk($net) [snap [+ $dev($anchor,x1) $dx]]
-            }
+            set xtrunk($net) [snap [+ $dev($anchor,x1) $dx]]
             continue
         }
         set loud [expr {[lsearch -exact $plan(sensitive) $net] >= 0}]
@@ -523,20 +660,25 @@ proc gain::finish {trunks ports caps} {
         if {$loud} {incr i}
     }
 
-    # stubs from terminals to their channel track
+    foreach a [array names xtrunk] {
+        foreach b [array names xtrunk] {
+            if {$a ne $b && abs($xtrunk($a) - $xtrunk($b)) < $trunk_pitch - 0.001} {
+                error "trunks $a and $b are too close"
+            }
+        }
+    }
+
+    # draw the stubs from terminals to their tracks
     foreach term $terms {
         lassign $term net x yt dir r
-        switch $dir {
-            down - ring - rdown {set key $r,H:$net}
-            default {set key [+ $r 1],L:$net}
-        }
+        set key [track_key $term]
         set yk $ytrack($key)
         paint m2 [- $x 0.1] $yt [+ $x 0.1] $yk
         via 2 $x $yk
         lappend reach($key) $x
     }
 
-    # channel tracks, run to the trunk where there is one
+    # draw the tracks, run to the trunk where there is one
     set hw [/ $track_width 2.0]
     foreach key [array names reach] {
         set net [lindex [split $key :] 1]
@@ -552,7 +694,7 @@ proc gain::finish {trunks ports caps} {
         paint m3 [- $x1 $hw] [- $yk $hw] [+ $x2 $hw] [+ $yk $hw]
     }
 
-    # capacitor plates join their trunks on Metal5
+    # join the capacitor plates to their trunks on Metal5
     foreach d $direct {
         lassign $d net x yd
         if {![info exists xtrunk($net)]} {error "capacitor net $net has no trunk"}
@@ -561,7 +703,7 @@ proc gain::finish {trunks ports caps} {
         lappend trunky($net) $yd
     }
 
-    # trunks; port trunks reach the top edge
+    # draw the trunks, port trunks up to the top edge
     set hw [/ $trunk_width 2.0]
     foreach net [array names xtrunk] {
         if {![info exists trunky($net)]} {error "trunk $net joins nothing"}
@@ -571,7 +713,7 @@ proc gain::finish {trunks ports caps} {
             [+ $xtrunk($net) $hw] [+ [max {*}$ys] $hw]
     }
 
-    # port labels on Metal4 at the top edge
+    # label the ports on Metal4 at the top edge
     set index 1
     foreach net $ports {
         if {![info exists xtrunk($net)]} {error "port $net has no trunk"}
@@ -687,7 +829,7 @@ proc gain::names {rows} {
 }
 
 proc draw_cgcf {} {
-    gain::begin cgcf {d1 d2 d3 d4 p z}
+    gain::begin cgcf {d1 d2 d3 d4 p z n3 dp} {d1 d2 s t50}
 
     # iset mirror, common centroid across two rows, with its cascodes
     set mirror1 {
@@ -818,13 +960,22 @@ proc draw_cgcf {} {
             4 {
                 set t4 [gain::pair_row XMP3t4 ABBA 0.15 0.4 2 {d3 d1 t4} {d4 d2 t4} t4]
                 set t2 [gain::pair_row XMP3t2 ABBA 0.15 0.4 1 {d3 d1 t2} {d4 d2 t2} t2]
-                set right [concat $t4 {{gap 5.0}} $t2]
+                # shifted so that no gate stub meets one of t8 below
+                set right [concat {{gap 1.7}} $t4 {{gap 5.0}} $t2]
                 gain::ring p t4 [gain::names $t4]
                 gain::ring p t2 [gain::names $t2]
             }
         }
         set row [concat $row $right]
-        if {$index == 1} {gain::row $row} else {gain::row $row 3.6}
+        # Every second row is flipped, so that two rows share each channel
+        # of gates and each channel of sources and drains. The wells of t16,
+        # t8 and t4 need 1.8 um between them.
+        switch $index {
+            1 {gain::row $row}
+            2 {gain::row $row 1.2 1}
+            3 {gain::row $row 4.8}
+            4 {gain::row $row 4.8 1}
+        }
     }
     gain::ring p s $diodes
     gain::ring p t50 $t50
@@ -832,9 +983,10 @@ proc draw_cgcf {} {
 
     # the signal nets' trunks run in the gaps between the arrays
     gain::finish {
-        {d1 XMD1_dr 1.5} {d2 XMD1_dr 3.5} {d3 XMP3t50_1_dr 1.5} {d4 XMP3t50_1_dr 3.5}
-        p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
-        s g vcn vcp pb ps x a b dp dpc dpo n3 n3s z3s off on
-        ns nsc nss nsv
+        {d1 XMD1_dr 2.6} {d2 XMD1_dr 4.6} {d3 XMP3t50_1_dr 2.6} {d4 XMP3t50_1_dr 4.6}
+        {p XMN2 2.5} {z XMN3O_2 1.0} {n3 XMN3D_2 1.0} {dp XMNPO_1 0.5}
+        {a XMN1 1.0} {b XMN1S 1.0} {s XMPS_2 0.0}
+        vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss
+        g vcn vcp pb ps x dpc dpo n3s z3s off on ns nsc nss nsv
     } {p z vcm t50 t1 t2 t4 t8 t16 iset nb vdd vss} {{XCS 20 20 s vdd 0 0}}
 }
