@@ -56,6 +56,8 @@ layout: deps
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 	$(PYTHON) scripts/extblock.py build/gds/core.gds
 	$(PYTHON) scripts/layout_rules.py build/gds/core.gds core
+	signoff extract layout/extract.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 clean:
 	rm -rf build
