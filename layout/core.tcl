@@ -19,6 +19,7 @@ namespace eval row {
     variable xmax 0
     variable margin 1.6
     variable spacing 1.4
+    variable vias {}
 }
 
 # Round to the 5 nm grid
@@ -179,11 +180,11 @@ proc row::place {spec x y lower upper} {
             }
             set gx [expr {$ox + (int($nf / 2) + 0.5 - $nf / 2.0) * $pitch}]
             set gy [expr {$oy + $fw / 2.0 + 0.22}]
-            rect via1 [expr {$gx - 0.145}] [expr {$gy - 0.105}] [expr {$gx + 0.145}] [expr {$gy + 0.105}]
+            lappend row::vias [list [expr {$gx - 0.145}] [expr {$gy - 0.105}] [expr {$gx + 0.145}] [expr {$gy + 0.105}]]
             pin $g $gx $gy up m2 $upper
             set bx [expr {$ox - ($nf / 2.0) * $pitch - 0.51}]
             set by [expr {$oy - $fw / 2.0 - 0.59}]
-            via via1 $bx $by
+            lappend row::vias [list [expr {$bx - 0.15}] [expr {$by - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]]
             pin $b $bx $by down m2 $lower
         }
         res {
@@ -193,7 +194,7 @@ proc row::place {spec x y lower upper} {
             pin $r2 $ox [expr {$oy - $py}] down m2 $lower
             set bx [expr {$ox - $w / 2.0 - 0.56}]
             set by [expr {$oy - $l / 2.0 - 0.99}]
-            via via1 $bx $by
+            lappend row::vias [list [expr {$bx - 0.15}] [expr {$by - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]]
             pin vss $bx $by down m2 $lower
         }
         cap {
@@ -205,10 +206,12 @@ proc row::place {spec x y lower upper} {
     return [list $x2 $y2]
 }
 
-# Draw one row of devices with a channel below and above it
-proc row::devices {id specs {gap ""}} {
+# Draw one row of devices with a channel below and above it. A row drawn
+# flush right ends under the columns, which keeps its tracks short.
+proc row::devices {id specs {gap ""} {flush left}} {
     variable y
     variable xmax
+    variable pins
     if {$gap eq ""} {set gap $row::spacing}
     set down {}
     set up {}
@@ -221,11 +224,35 @@ proc row::devices {id specs {gap ""}} {
     set base $y
     set x 0
     set top $base
+    set first [llength $pins]
     foreach spec $specs {
         lassign [place $spec $x $base ${id}.lower ${id}.upper] x2 y2
         set x [expr {$x2 + $gap}]
         if {$y2 > $top} {set top $y2}
     }
+
+    # move a flush row and its terminals right, under the columns
+    set shift 0
+    if {$flush eq "right" && $x < $xmax} {
+        set shift [expr {$xmax - $x}]
+        foreach spec $specs {
+            select cell [lindex $spec 1]
+            move e [q $shift]um
+            select clear
+        }
+        set moved [lrange $pins 0 [expr {$first - 1}]]
+        foreach pin [lrange $pins $first end] {
+            lassign $pin net px py dir kind channel
+            lappend moved [list $net [expr {$px + $shift}] $py $dir $kind $channel]
+        }
+        set pins $moved
+        set x $xmax
+    }
+    foreach via $row::vias {
+        lassign $via x1 y1 x2 y2
+        rect via1 [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
+    }
+    set row::vias {}
     if {$x > $xmax} {set xmax $x}
     set y $top
     channel ${id}.upper $up
@@ -366,34 +393,23 @@ proc row::finish {} {
 
 # A2 gain stage
 proc draw_a2stage {} {
+    # Pairs of signal nets are parted by quiet ones, and z comes last, so
+    # that its column stands at the right edge next to vss alone.
     row::begin a2stage {
-        vdd pb pc tail vt lv w s1 s2 z vcm d1 x sn y yl lvi nv kb n1 n2 sc rc1 rl1 rl2 rl3 dis vctl nb vss
-    } {z w vcm vctl nb vdd vss}
+        vdd lv pb w pc s1 tail s2 vt d1 kb x n1 sn nv y nb yl dis lvi n2 vcm rl1 rl2 rl3 sc rc1 vctl vss z
+    } {w vcm vctl nb vdd vss z} {z w s1 s2 d1 x y yl lvi lv}
 
-    # sources from vdd
-    row::devices p {
-        {pmos XMEP {dis vss vdd vdd} {w 0.5 l 20}}
-        {pmos XMPB {pb pb vdd vdd} {w 4 l 1}}
-        {pmos XMPC {pc pc vdd vdd} {w 12 l 1 nf 2}}
-        {pmos XMT1 {tail pc vdd vdd} {w 24 l 1 nf 4}}
-        {pmos XMT2 {tail pc vdd vdd} {w 24 l 1 nf 4}}
-        {pmos XMT3 {tail pc vdd vdd} {w 24 l 1 nf 4}}
-        {pmos XMT4 {tail pc vdd vdd} {w 24 l 1 nf 4}}
-        {pmos XMKP {kb pc vdd vdd} {w 1 l 1}}
-        {pmos XMLS {lv pb vdd vdd} {w 12 l 1 nf 2}}
-        {pmos XMVT {vt pb vdd vdd} {w 1 l 1}}
-        {pmos XMOS {w pb vdd vdd} {w 16 l 1 nf 4}}
-    }
-
-    # pair, followers and servo pair, each in its own well
-    row::devices q {
-        {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
-        {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
-        {pmos XMD {sn sn x w} {w 4 l 0.5}}
-        {pmos XMO1 {y sn w w} {w 4 l 0.5}}
-        {pmos XML1 {yl lvi lv lv} {w 4 l 0.5}}
-        {pmos XMV1 {nv vcm vt vt} {w 1 l 10}}
-        {pmos XMV2 {lvi lv vt vt} {w 1 l 10}}
+    # XRC and XRL are split into equal series segments to keep the row low
+    row::devices r {
+        {res XRS1 {tail s1} {w 0.5 l 2}}
+        {res XRS2 {tail s2} {w 0.5 l 2}}
+        {res XRCA {sc rc1} {w 0.5 l 19}}
+        {res XRCB {rc1 vss} {w 0.5 l 19}}
+        {res XRLA {x rl1} {w 0.5 l 20}}
+        {res XRLB {rl1 rl2} {w 0.5 l 20}}
+        {res XRLC {rl2 rl3} {w 0.5 l 20}}
+        {res XRLD {rl3 lv} {w 0.5 l 20}}
+        {cap XCV {lvi vss} {w 20 l 20}}
     }
 
     # mirrors, sinks and switches
@@ -410,7 +426,9 @@ proc draw_a2stage {} {
         {nmos XMS2 {yl dis vss vss} {w 1 l 0.45}}
         {nmos XMS3 {lv dis vss vss} {w 1 l 0.45}}
         {nmos XMS4 {y dis vss vss} {w 1 l 0.45}}
-    }
+    } "" right
+
+    # the output devices end the rows under the ports, so that w stays short
     row::devices m {
         {nmos XMLY {yl nb vss vss} {w 1 l 2}}
         {nmos XML2 {lv yl vss vss} {w 4 l 0.5}}
@@ -420,34 +438,40 @@ proc draw_a2stage {} {
         {nmos XMDC {d1 nb vss vss} {w 4 l 8}}
         {nmos XMOY {y nb vss vss} {w 4 l 8}}
         {nmos XMO2 {w y vss vss} {w 10 l 0.5 nf 2}}
-    }
+    } "" right
 
-    # XRC and XRL are split into equal series segments to keep the row low
-    row::devices r {
-        {res XRS1 {tail s1} {w 0.5 l 2}}
-        {res XRS2 {tail s2} {w 0.5 l 2}}
-        {res XRCA {sc rc1} {w 0.5 l 19}}
-        {res XRCB {rc1 vss} {w 0.5 l 19}}
-        {res XRLA {x rl1} {w 0.5 l 20}}
-        {res XRLB {rl1 rl2} {w 0.5 l 20}}
-        {res XRLC {rl2 rl3} {w 0.5 l 20}}
-        {res XRLD {rl3 lv} {w 0.5 l 20}}
-        {cap XCV {lvi vss} {w 20 l 20}}
-    }
+    # sources from vdd
+    row::devices p {
+        {pmos XMEP {dis vss vdd vdd} {w 0.5 l 20}}
+        {pmos XMPB {pb pb vdd vdd} {w 4 l 1}}
+        {pmos XMPC {pc pc vdd vdd} {w 12 l 1 nf 2}}
+        {pmos XMT1 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMT2 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMT3 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMT4 {tail pc vdd vdd} {w 24 l 1 nf 4}}
+        {pmos XMKP {kb pc vdd vdd} {w 1 l 1}}
+        {pmos XMLS {lv pb vdd vdd} {w 12 l 1 nf 2}}
+        {pmos XMVT {vt pb vdd vdd} {w 1 l 1}}
+        {pmos XMOS {w pb vdd vdd} {w 16 l 1 nf 4}}
+    } "" right
+
+    # Followers, servo pair and the input pair, each in its own well, in
+    # the last row, where z's gate track lies just under its port.
+    row::devices q {
+        {pmos XMV1 {nv vcm vt vt} {w 1 l 10}}
+        {pmos XMV2 {lvi lv vt vt} {w 1 l 10}}
+        {pmos XML1 {yl lvi lv lv} {w 4 l 0.5}}
+        {pmos XMD {sn sn x w} {w 4 l 0.5}}
+        {pmos XMO1 {y sn w w} {w 4 l 0.5}}
+        {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
+        {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
+    } "" right
     row::finish
 }
 
 # Copy of the A2 stage's input load, for z1
 proc draw_a2dummy {} {
-    row::begin a2dummy {vdd pd tail s1 s2 z vcm d1 x nb vss} {z vcm nb vdd vss}
-
-    # tail mirror and the pair in their own wells
-    row::devices p {
-        {pmos XMPD {pd pd vdd vdd} {w 4 l 1}}
-        {pmos XMT1 {tail pd vdd vdd} {w 16 l 1 nf 4}}
-        {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
-        {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
-    }
+    row::begin a2dummy {vdd pd tail s1 vcm s2 d1 nb x vss z} {vcm nb vdd vss z} {z}
 
     # bias, diode loads and the degeneration
     row::devices n {
@@ -457,59 +481,22 @@ proc draw_a2dummy {} {
         {res XRS1 {tail s1} {w 0.5 l 2}}
         {res XRS2 {tail s2} {w 0.5 l 2}}
     }
+
+    # tail mirror and the pair in their own wells, the pair last as in a2stage
+    row::devices p {
+        {pmos XMPD {pd pd vdd vdd} {w 4 l 1}}
+        {pmos XMT1 {tail pd vdd vdd} {w 16 l 1 nf 4}}
+        {pmos XM2 {x vcm s2 s2} {w 6 l 1.5}}
+        {pmos XM1 {d1 z s1 s1} {w 6 l 1.5}}
+    } "" right
     row::finish
 }
 
 # Output offset servo
 proc draw_servo {} {
     row::begin servo {
-        vdd pb t1 t2 t3 ina inb vcm d1 a d3 g d5 out off nb vss
-    } {ina inb out vcm nb vdd vss}
-
-    # PMOS reference, tails and the weak pull-up
-    row::devices p {
-        {pmos XMPB {pb pb vdd vdd} {w 2 l 4}}
-        {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 4}}
-        {pmos XMT2 {t2 pb vdd vdd} {w 1 l 4}}
-        {pmos XMT3 {t3 pb vdd vdd} {w 2 l 4}}
-        {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
-    }
-
-    # integrator pair and follower, each pair in a well on its tail
-    row::devices q {
-        {pmos XM1 {d1 ina t1 t1} {w 2 l 20}}
-        {pmos XM2 {a inb t1 t1} {w 2 l 20}}
-        {pmos XM3 {d3 a t2 t2} {w 1 l 10}}
-        {pmos XM4 {g g t2 t2} {w 1 l 10}}
-    }
-
-    # transconductor pair
-    row::devices t {
-        {pmos XM5 {d5 g t3 t3} {w 1 l 8}}
-        {pmos XM6 {out vcm t3 t3} {w 1 l 8}}
-    }
-
-    # NMOS mirrors
-    row::devices n {
-        {nmos XMNB {pb nb vss vss} {w 1 l 4}}
-        {nmos XML1 {d1 d1 vss vss} {w 2 l 16}}
-        {nmos XML2 {a d1 vss vss} {w 2 l 16}}
-    }
-
-    row::devices o {
-        {nmos XML3 {d3 d3 vss vss} {w 1 l 8}}
-        {nmos XML4 {g d3 vss vss} {w 1 l 8}}
-        {nmos XML5 {d5 d5 vss vss} {w 1 l 8}}
-        {nmos XML6 {out d5 vss vss} {w 1 l 8}}
-    }
-
-    # disable sink and clamps
-    row::devices m {
-        {nmos XMNS {off nb vss vss} {w 2 l 4}}
-        {nmos XMDA {a off vss vss} {w 0.5 l 1}}
-        {nmos XMDG {g off vss vss} {w 0.5 l 1}}
-        {nmos XMDZ {out off vss vss} {w 0.5 l 1}}
-    }
+        vdd pb t1 t2 t3 ina inb d1 a vcm d3 g nb d5 off vss out
+    } {ina inb vcm nb vdd vss out} {out}
 
     # integrating and follower capacitors; the generator stops at 30 um, so
     # XCP is four equal units in parallel
@@ -521,7 +508,48 @@ proc draw_servo {} {
     row::devices d {
         {cap XCPC {g vss} {w 18.25 l 18.25}}
         {cap XCPD {g vss} {w 18.25 l 18.25}}
-    }
+    } "" right
+
+    # PMOS reference, tails and the weak pull-up
+    row::devices p {
+        {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
+        {pmos XMPB {pb pb vdd vdd} {w 2 l 4}}
+        {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 4}}
+        {pmos XMT2 {t2 pb vdd vdd} {w 1 l 4}}
+        {pmos XMT3 {t3 pb vdd vdd} {w 2 l 4}}
+    } "" right
+
+    # integrator pair and follower, each pair in a well on its tail
+    row::devices q {
+        {pmos XM1 {d1 ina t1 t1} {w 2 l 20}}
+        {pmos XM2 {a inb t1 t1} {w 2 l 20}}
+        {pmos XM3 {d3 a t2 t2} {w 1 l 10}}
+        {pmos XM4 {g g t2 t2} {w 1 l 10}}
+    } "" right
+
+    # NMOS mirrors
+    row::devices n {
+        {nmos XMNB {pb nb vss vss} {w 1 l 4}}
+        {nmos XML1 {d1 d1 vss vss} {w 2 l 16}}
+        {nmos XML2 {a d1 vss vss} {w 2 l 16}}
+        {nmos XML3 {d3 d3 vss vss} {w 1 l 8}}
+        {nmos XML4 {g d3 vss vss} {w 1 l 8}}
+    } "" right
+
+    # Transconductor pair, and every device on out in the two rows under
+    # the ports at the right end, so that out stays short.
+    row::devices t {
+        {pmos XM5 {d5 g t3 t3} {w 1 l 8}}
+        {pmos XM6 {out vcm t3 t3} {w 1 l 8}}
+    } "" right
+    row::devices m {
+        {nmos XMNS {off nb vss vss} {w 2 l 4}}
+        {nmos XMDA {a off vss vss} {w 0.5 l 1}}
+        {nmos XMDG {g off vss vss} {w 0.5 l 1}}
+        {nmos XML5 {d5 d5 vss vss} {w 1 l 8}}
+        {nmos XML6 {out d5 vss vss} {w 1 l 8}}
+        {nmos XMDZ {out off vss vss} {w 0.5 l 1}}
+    } "" right
     row::finish
 }
 
@@ -567,19 +595,24 @@ proc draw_passives {} {
 }
 
 namespace eval top {
-    variable columns {}
-    variable column_x [dict create]
-    variable column_y [dict create]
-    variable placed {}
-    variable supply_width 4.0
-    variable order {}
+    variable rail_y [dict create]
+    variable rail_x [dict create]
+    variable stubs {}
+    variable signals {z1 z2 p1 p2 r1 r2 w2 outip outin outqp outqn}
+    variable supply_width 2.0
 }
 
-# Width of a top-level column or port row; the supplies run the full height
+# Width of a rail; the supplies are wider
 proc top::width {net} {
     variable supply_width
     if {$net in {vdd vss}} {return $supply_width}
     return [expr {max([row::width $net], 0.3)}]
+}
+
+# Space kept on either side of a rail or a stub
+proc top::gap {net} {
+    variable signals
+    return [expr {$net in $signals ? 3.0 : 0.5}]
 }
 
 # Ports of a cell as net -> {x y layer}, read from its labels
@@ -608,201 +641,201 @@ proc top::labels {cell} {
     return [list $bbox $result]
 }
 
-# Place a cell with the lower left corner of its box at x y, mirrored left
-# to right on the right-hand side; returns its box and its pins in core nets
-proc top::place {cell name x y netmap flip} {
+# Pins of a cell placed with its top edge, where every port lies, on the
+# bus edge at height edge, as {net x y layer outward}. Cells of the upper row
+# are turned upside down, and a mirrored cell has its ports on the left.
+proc top::pins {cell x edge upper mirror netmap} {
     lassign [labels $cell] bbox found
-    load core -silent
     lassign $bbox x1 y1 x2 y2
-    set oy [expr {$y - $y1}]
-    box values 0 0 0 0
-    if {$flip} {
-        set ox [expr {$x + $x2}]
-        getcell $cell h child 0 0 parent [row::q $ox]um [row::q $oy]um
-        set sign -1.0
-    } else {
-        set ox [expr {$x - $x1}]
-        getcell $cell child 0 0 parent [row::q $ox]um [row::q $oy]um
-        set sign 1.0
-    }
-    identify $name
+    set sx [expr {$mirror ? -1.0 : 1.0}]
+    set sy [expr {$upper ? -1.0 : 1.0}]
+    set ox [expr {$mirror ? $x + $x2 : $x - $x1}]
+    set oy [expr {$upper ? $edge + $y2 : $edge - $y2}]
     set pins {}
     dict for {port value} $found {
         lassign $value px py layer
-        if {![dict exists $netmap $port]} {row::fail "$name: port $port of $cell has no net"}
-        lappend pins [list [dict get $netmap $port] [expr {$ox + $sign * $px}] [expr {$oy + $py}] $layer]
+        if {![dict exists $netmap $port]} {row::fail "$cell: port $port has no net"}
+        lappend pins [list [dict get $netmap $port] [expr {$ox + $sx * $px}] [expr {$oy + $sy * $py}] $layer $sx]
     }
     foreach port [dict keys $netmap] {
-        if {![dict exists $found $port]} {row::fail "$name: $cell has no port $port"}
+        if {![dict exists $found $port]} {row::fail "$cell has no port $port"}
     }
-    set width [expr {$x2 - $x1}]
-    return [list [expr {$x + $width}] [expr {$y + $y2 - $y1}] $pins]
+    return [list $ox $oy [expr {$x + $x2 - $x1}] $pins]
 }
 
-# Join a pin to its net's column. A metal4 pin on a cell's top edge first
-# rises to its own row above the cell. Left-hand pins run on metal3; the
-# right-hand side turns onto metal5 just before the columns, so that the two
-# sides never meet where their runs overlap.
-proc top::connect {pin rise side jog} {
-    variable column_x
-    variable column_y
-    lassign $pin net x y layer
-    if {![dict exists $column_x $net]} {row::fail "core: net $net has no column"}
-    set cx [dict get $column_x $net]
-    set h [expr {[row::width $net] / 2.0}]
-    if {$layer eq "metal4"} {
-        row::rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$rise + 0.15}]
-        row::via via3 $x $rise
-        set y $rise
-    } elseif {$layer ne "metal3"} {
-        row::fail "core: pin of $net on $layer"
-    }
-    if {$side eq "left"} {
-        set lo [expr {min($x - 0.15, $cx)}]
-        set hi [expr {max($x + 0.15, $cx)}]
-        row::rect m3 $lo [expr {$y - $h}] $hi [expr {$y + $h}]
-        row::via via3 $cx $y
-    } else {
-        row::rect m3 [expr {$jog - 0.2}] [expr {$y - $h}] [expr {max($x + 0.15, $jog)}] [expr {$y + $h}]
-        row::via via3 $jog $y 0.4
-        row::via via4 $jog $y 0.4
-        row::rect m5 [expr {$cx - 0.2}] [expr {$y - $h}] [expr {$jog + 0.2}] [expr {$y + $h}]
-        row::via via4 $cx $y 0.4
-    }
-    dict lappend column_y $net $y
-}
-
-# Sort pins in column order, so that rows above a cell alternate like the columns
-proc top::rank {a b} {
-    variable order
-    return [expr {[lsearch -exact $order [lindex $a 0]] - [lsearch -exact $order [lindex $b 0]]}]
-}
-
-# Stack one side's cells from the bottom up and return their pins
-proc top::stack {entries x flip} {
-    set y 0
-    set blocks {}
-    foreach entry $entries {
-        lassign $entry cell name netmap
-        lassign [place $cell $name $x $y $netmap $flip] x2 y2 pins
-        set pins [lsort -command top::rank $pins]
-        set rise [expr {$y2 + 1.5}]
-        set rows {}
-        foreach pin $pins {
-            if {[lindex $pin 3] eq "metal4"} {
-                lappend rows $rise
-                set rise [expr {$rise + 1.0}]
-            } else {
-                lappend rows {}
-            }
+# Plan the wires from one cell's pins to their rails, as metal4 stubs
+# {net x y1 y2} and metal3 runs {net x1 x2 y}. Pins on the top edge drop
+# straight to the rail; a row cell's port rows run out beside the cell in a
+# stair, the row nearest the bus shortest, and drop from there.
+proc top::plan {pins upper} {
+    variable rail_y
+    set sign [expr {$upper ? 1.0 : -1.0}]
+    set stubs {}
+    set runs {}
+    set side {}
+    foreach pin $pins {
+        lassign $pin net x y layer outward
+        if {![dict exists $rail_y $net]} {row::fail "core: net $net has no rail"}
+        set ry [dict get $rail_y $net]
+        if {$layer eq "metal4"} {
+            lappend stubs [list $net $x [expr {$y + $sign * 0.15}] $ry]
+        } elseif {$layer eq "metal3"} {
+            lappend side $pin
+        } else {
+            row::fail "core: pin of $net on $layer"
         }
-        lappend blocks [list $pins $rows]
-        set y [expr {max($y2, $rise) + 4.0}]
     }
-    return [list $y $blocks]
+    set side [lsort -real -index 2 [expr {$upper ? "-increasing" : "-decreasing"}] $side]
+    set reach 1.0
+    set previous ""
+    foreach pin $side {
+        lassign $pin net x y layer outward
+        set space [expr {$previous eq "" ? 0.0 : max([gap $net], [gap $previous]) + 0.3}]
+        set reach [expr {$reach + $space}]
+        set sx [expr {$x + $outward * $reach}]
+        lappend runs [list $net $x $sx $y]
+        lappend stubs [list $net $sx $y [dict get $rail_y $net]]
+        set previous $net
+    }
+    return [list $stubs $runs $reach]
 }
 
-# Element 1, its servo, the z1 dummy and the passives on the left; element 2
-# and its servo mirrored on the right; a metal4 column for each net between
-proc draw_core {} {
-    # Signal columns alternate with quiet ones and keep wider gaps, because
-    # the columns run the full height and couple along all of it. The
-    # supplies flank z1 and z2.
-    set nets {
-        vcm p1 vdd z1 vss z2 ibias_bc p2 iset1 r1 iset2 r2 ibias_cf w2 vctl
-        outip ib1o outin ib1b0 outqp ib1b1 outqn ib1b2 ib1b3 ib1b4
-        ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
+# Tell whether planned stubs come too close to those already drawn
+proc top::clash {planned} {
+    variable stubs
+    foreach new $planned {
+        lassign $new net1 x1 a1 b1
+        set lo1 [expr {min($a1, $b1)}]
+        set hi1 [expr {max($a1, $b1)}]
+        foreach old $stubs {
+            lassign $old net2 x2 lo2 hi2
+            if {$net1 eq $net2} continue
+            set space [expr {0.3 + max([gap $net1], [gap $net2]) - 0.2}]
+            if {abs($x1 - $x2) < $space && $lo1 < $hi2 + 0.6 && $lo2 < $hi1 + 0.6} {return 1}
+        }
     }
-    set signals {z1 p1 r1 z2 p2 r2 w2 outip outin outqp outqn}
-    set top::order $nets
-    set ports {
-        p1 z1 p2 z2 r1 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4
-        ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd vss
+    return 0
+}
+
+# Place a cell at x or as little right of it as keeps its stubs clear of
+# those drawn, wire it, and return its right edge and the width of its stair
+proc top::place {cell name x edge upper mirror netmap} {
+    variable stubs
+    for {set try 0} {$try < 200} {incr try} {
+        lassign [pins $cell $x $edge $upper $mirror $netmap] ox oy right found
+        lassign [plan $found $upper] planned runs reach
+        if {![clash $planned]} break
+        set x [expr {$x + 0.5}]
+    }
+    if {$try == 200} {row::fail "core: no room for the stubs of $name"}
+
+    load core -silent
+    set orient [lindex {0 h v 180} [expr {($mirror ? 1 : 0) + ($upper ? 2 : 0)}]]
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [row::q $ox]um [row::q $oy]um
+    identify $name
+
+    # draw the runs and stubs
+    foreach run $runs {
+        lassign $run net x1 x2 y
+        set h [expr {[row::width $net] / 2.0}]
+        row::rect m3 [expr {min($x1, $x2) - 0.15}] [expr {$y - $h}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $h}]
+        row::via via3 $x2 $y
+    }
+    foreach stub $planned {
+        lassign $stub net sx y1 y2
+        set lo [expr {min($y1, $y2)}]
+        set hi [expr {max($y1, $y2)}]
+        row::rect m4 [expr {$sx - 0.15}] [expr {$lo - 0.15}] [expr {$sx + 0.15}] [expr {$hi + 0.15}]
+        row::via via3 $sx $y2
+        lappend stubs [list $net $sx $lo $hi]
+        dict lappend top::rail_x $net $sx
+    }
+    return [list $right [expr {[llength $runs] > 0 ? $reach : 0.0}]]
+}
+
+# Element 1 and the passives in a row above a horizontal bus, element 2 in
+# a row below it. Every cell turns its ports to the bus, and each net has
+# one metal3 rail there that runs out to its port on the right edge. The
+# gain cells come first in both rows with their pins on the right, so that
+# z, p and the outputs start at the same place on both sides.
+proc draw_core {} {
+    # Rails from the upper row down. Element 1's signals lie next to the
+    # upper row and element 2's next to the lower, and the supplies part
+    # them from the bias lines.
+    set nets {
+        z1 p1 r1 r2 vdd iset1 ib1b4 ib1b3 ib1b2 ib1b1 ib1b0 ib1o ibias_cf vcm
+        outip outin outqp outqn ibias_bc vctl iset2 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
+        vss w2 p2 z2
     }
     set supply {vdd vdd vss vss}
-
-    set left [list \
-        [list passives passives [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
-            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
-        [list a2dummy dummy [dict merge $supply {z z1 vcm vcm nb ibias_cf}]] \
-        [list servo servo_q [dict merge $supply {ina outqp inb outqn out z1 vcm vcm nb ibias_cf}]] \
-        [list cgcf gain1 [dict merge $supply {p p1 z z1 vcm vcm t50 ib1o t1 ib1b0 t2 ib1b1
+    set upper [list \
+        [list cgcf gain1 1 [dict merge $supply {p p1 z z1 vcm vcm t50 ib1o t1 ib1b0 t2 ib1b1
             t4 ib1b2 t8 ib1b3 t16 ib1b4 iset iset1 nb ibias_cf}]] \
-        [list buffer buffer1 [dict merge $supply {in z1 vcm vcm op outip on outin nb ibias_cf}]] \
+        [list buffer buffer1 0 [dict merge $supply {in z1 vcm vcm op outip on outin nb ibias_cf}]] \
+        [list servo servo_q 0 [dict merge $supply {ina outqp inb outqn out z1 vcm vcm nb ibias_cf}]] \
+        [list a2dummy dummy 0 [dict merge $supply {z z1 vcm vcm nb ibias_cf}]] \
+        [list passives passives 0 [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
+            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
     ]
-    set right [list \
-        [list a2stage a2 [dict merge $supply {z z2 w w2 vcm vcm vctl vctl nb ibias_bc}]] \
-        [list cgcf gain2 [dict merge $supply {p p2 z z2 vcm vcm t50 ib2o t1 ib2b0 t2 ib2b1
+    set lower [list \
+        [list cgcf gain2 1 [dict merge $supply {p p2 z z2 vcm vcm t50 ib2o t1 ib2b0 t2 ib2b1
             t4 ib2b2 t8 ib2b3 t16 ib2b4 iset iset2 nb ibias_bc}]] \
-        [list buffer buffer2 [dict merge $supply {in z2 vcm vcm op outqp on outqn nb ibias_bc}]] \
-        [list servo servo_i [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
+        [list buffer buffer2 0 [dict merge $supply {in z2 vcm vcm op outqp on outqn nb ibias_bc}]] \
+        [list a2stage a2 0 [dict merge $supply {z z2 w w2 vcm vcm vctl vctl nb ibias_bc}]] \
+        [list servo servo_i 0 [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
     ]
 
-    # widths of both sides from the cells' boxes
-    set width(left) 0
-    set width(right) 0
-    foreach side {left right} {
-        foreach entry [set $side] {
-            lassign [lindex [top::labels [lindex $entry 0]] 0] x1 y1 x2 y2
-            set width($side) [expr {max($width($side), $x2 - $x1)}]
-        }
+    # height of the lower row
+    set low 0
+    foreach entry $lower {
+        lassign [lindex [top::labels [lindex $entry 0]] 0] x1 y1 x2 y2
+        set low [expr {max($low, $y2 - $y1)}]
     }
     load core -silent
 
-    # columns
-    set cx [expr {$width(left) + 3.0}]
-    foreach net $nets {
+    # rails
+    set y [expr {$low + 2.0}]
+    set previous ""
+    foreach net [lreverse $nets] {
         set w [top::width $net]
-        set space [expr {[lsearch -exact $signals $net] >= 0 ? 1.5 : 0.5}]
-        set cx [expr {$cx + $w / 2.0 + $space - 0.5}]
-        dict set top::column_x $net $cx
-        set cx [expr {$cx + $w / 2.0 + $space}]
+        set space [expr {$previous eq "" ? 0.0 : max([top::gap $net], [top::gap $previous])}]
+        set y [expr {$y + $space + $w / 2.0}]
+        dict set top::rail_y $net $y
+        set y [expr {$y + $w / 2.0}]
+        set previous $net
     }
-    set xright [expr {$cx + 2.5}]
-    set edge [expr {$xright + $width(right) + 1.0}]
+    set high [expr {$y + 2.0}]
 
-    lassign [top::stack $left 0 0] yleft blocks
-    lassign [top::stack $right $xright 1] yright more
-    set jog [expr {$xright - 1.25}]
-    foreach side {left right} list [list $blocks $more] {
-        foreach block $list {
-            lassign $block pins rows
-            foreach pin $pins rise $rows {
-                top::connect $pin $rise $side $jog
-            }
+    # place both rows and join their pins
+    set right 0
+    foreach row [list $lower $upper] edge [list $low $high] up {0 1} {
+        set x 0.0
+        foreach entry $row {
+            lassign $entry cell name mirror netmap
+            lassign [top::place $cell $name $x $edge $up $mirror $netmap] x stair
+            set x [expr {$x + max(3.0, $stair + 1.5)}]
         }
+        set right [expr {max($right, $x)}]
     }
 
-    # ports on metal3 at the right edge, above both sides, in column order
-    set py [expr {max($yleft, $yright) + 1.0}]
-    foreach net [lsort -command top::rank [lmap net $ports {list $net}]] {
-        set net [lindex $net 0]
+    # rails out to the ports on the right edge
+    set edge [expr {$right + 1.0}]
+    foreach net $nets {
+        if {![dict exists $top::rail_x $net]} {row::fail "core: net $net joins nothing"}
+        set ry [dict get $top::rail_y $net]
         set h [expr {[top::width $net] / 2.0}]
-        if {$net in $signals} {set py [expr {$py + 1.0}]}
-        set py [expr {$py + $h}]
-        set cx [dict get $top::column_x $net]
-        row::via via3 $cx $py
-        row::rect m3 [expr {$cx - 0.15}] [expr {$py - $h}] $edge [expr {$py + $h}]
-        dict lappend top::column_y $net $py
-        box values [row::q [expr {$edge - 0.3}]]um [row::q [expr {$py - $h}]]um [row::q $edge]um [row::q [expr {$py + $h}]]um
+        set lo [tcl::mathfunc::min {*}[dict get $top::rail_x $net]]
+        row::rect m3 [expr {$lo - 0.15}] [expr {$ry - $h}] $edge [expr {$ry + $h}]
+        box values [row::q [expr {$edge - 0.3}]]um [row::q [expr {$ry - $h}]]um [row::q $edge]um [row::q [expr {$ry + $h}]]um
         label $net c m3
         select area label
         port make
         select clear
-        set py [expr {$py + $h + 0.42 + 0.15}]
-        if {$net in $signals} {set py [expr {$py + 1.0}]}
     }
-
-    dict for {net ys} $top::column_y {
-        set cx [dict get $top::column_x $net]
-        set h [expr {[top::width $net] / 2.0}]
-        row::rect m4 [expr {$cx - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-            [expr {$cx + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-    }
-    foreach net $nets {
-        if {![dict exists $top::column_y $net]} {row::fail "core: net $net joins nothing"}
-    }
-    puts "core: [format %.1f $edge] x [format %.1f $py] um"
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "core: [format %.1f [expr {$x2 - $x1}]] x [format %.1f [expr {$y2 - $y1}]] um"
 }
 
 # Draw every cell, then the top
