@@ -20,6 +20,9 @@ namespace eval row {
     variable margin 1.6
     variable spacing 1.4
     variable vias {}
+    variable separation 1.5
+    variable far {}
+    variable rows {}
 }
 
 # Round to the 5 nm grid
@@ -53,16 +56,21 @@ proc row::fail {message} {
     exit 1
 }
 
-# Give high-impedance nets wider gaps to their neighbours
+# Give high-impedance nets wider gaps to their neighbours, and some wider still
 proc row::gap {net} {
     variable spaced
-    return [expr {$net in $spaced ? 1.5 : 0.42}]
+    variable separation
+    variable far
+    if {[dict exists $far $net]} {return [dict get $far $net]}
+    return [expr {$net in $spaced ? $separation : 0.42}]
 }
 
 # Start a cell drawn as rows of devices between track channels
-proc row::begin {name order ports {spaced {}}} {
+proc row::begin {name order ports {spaced {}} {separation 1.5} {far {}}} {
     variable cell $name
     set row::spaced $spaced
+    set row::separation $separation
+    set row::far $far
     variable pins {}
     variable tracks {}
     variable y 0
@@ -231,31 +239,37 @@ proc row::devices {id specs {gap ""} {flush left}} {
         if {$y2 > $top} {set top $y2}
     }
 
-    # move a flush row and its terminals right, under the columns
-    set shift 0
-    if {$flush eq "right" && $x < $xmax} {
-        set shift [expr {$xmax - $x}]
-        foreach spec $specs {
-            select cell [lindex $spec 1]
-            move e [q $shift]um
-            select clear
-        }
-        set moved [lrange $pins 0 [expr {$first - 1}]]
-        foreach pin [lrange $pins $first end] {
-            lassign $pin net px py dir kind channel
-            lappend moved [list $net [expr {$px + $shift}] $py $dir $kind $channel]
-        }
-        set pins $moved
-        set x $xmax
-    }
-    foreach via $row::vias {
-        lassign $via x1 y1 x2 y2
-        rect via1 [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
-    }
+    lappend row::rows [list [lmap spec $specs {lindex $spec 1}] $row::vias $first [llength $pins] $x $flush]
     set row::vias {}
     if {$x > $xmax} {set xmax $x}
     set y $top
     channel ${id}.upper $up
+}
+
+# Move the rows drawn flush right to the widest row's end, with their terminals
+proc row::align {} {
+    variable pins
+    variable xmax
+    foreach entry $row::rows {
+        lassign $entry names vias first last end flush
+        set shift [expr {$flush eq "right" ? $xmax - $end : 0.0}]
+        if {$shift > 0} {
+            foreach name $names {
+                select cell $name
+                move e [q $shift]um
+                select clear
+            }
+            for {set k $first} {$k < $last} {incr k} {
+                lassign [lindex $pins $k] net px py dir kind channel
+                lset pins $k [list $net [expr {$px + $shift}] $py $dir $kind $channel]
+            }
+        }
+        foreach via $vias {
+            lassign $via x1 y1 x2 y2
+            rect via1 [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
+        }
+    }
+    set row::rows {}
 }
 
 # Connect every pin to its track, join each net's tracks on a metal4 column, and bring ports out
@@ -268,6 +282,7 @@ proc row::finish {} {
     variable y
     variable margin
     variable cell
+    align
 
     # run each terminal to its track and find each track's extent
     set span [dict create]
@@ -321,7 +336,7 @@ proc row::finish {} {
     set cx [expr {$xmax + 1.0}]
     foreach net $columns {
         set w [expr {max([width $net], 0.3)}]
-        set space [expr {[gap $net] > 1.0 ? 1.5 : 0.5}]
+        set space [expr {[gap $net] > 1.0 ? [gap $net] : 0.5}]
         set cx [expr {$cx + $w / 2.0 + $space - 0.5}]
         dict set column_x $net $cx
         set cx [expr {$cx + $w / 2.0 + $space}]
@@ -332,11 +347,14 @@ proc row::finish {} {
     set port_y [dict create]
     set py [expr {$y + $margin}]
     set last 0
+    set previous ""
     foreach net $ports {
         set w [width $net]
-        set py [expr {$py + ($last + $w) / 2.0 + ($last > 0 ? 0.42 : 0)}]
+        set space [expr {$previous eq "" ? 0 : max([gap $net], [gap $previous])}]
+        set py [expr {$py + ($last + $w) / 2.0 + $space}]
         dict set port_y $net $py
         set last $w
+        set previous $net
     }
     set y [expr {$py + $last / 2.0 + $margin}]
 
@@ -396,8 +414,8 @@ proc draw_a2stage {} {
     # Pairs of signal nets are parted by quiet ones, and z comes last, so
     # that its column stands at the right edge next to vss alone.
     row::begin a2stage {
-        vdd lv pb w pc s1 tail s2 vt d1 kb x n1 sn nv y nb yl dis lvi n2 vcm rl1 rl2 rl3 sc rc1 vctl vss z
-    } {w vcm vctl nb vdd vss z} {z w s1 s2 d1 x y yl lvi lv}
+        vdd lv pb w pc s1 tail s2 vt d1 kb x n1 sn nb y dis yl vctl lvi n2 nv rl1 vcm rl2 rl3 sc rc1 vss z
+    } {w vcm vctl nb vdd vss z} {z w s1 s2 d1 x sn y yl lvi lv}
 
     # XRC and XRL are split into equal series segments to keep the row low
     row::devices r {
@@ -556,29 +574,32 @@ proc draw_servo {} {
 # R1 to R3 interdigitated, C1 and C2 in common centroid, the lead capacitor and both nb diodes
 proc draw_passives {} {
     row::begin passives {
-        r1 r1a r1b r1c p1 ibias_cf r2 r2a r2b r2c p2 ibias_bc w2 r3a r3b r3c z2 vss z1
-    } {r1 p1 r2 p2 w2 z1 z2 ibias_cf ibias_bc vss} {z1 z2 p1 p2}
+        ibias_cf ibias_bc vss r1 r1a r1b r1c p1 r2 r2a r2b r2c p2 w2 r3a r3b r3c z2 z1
+    } {ibias_cf ibias_bc vss r1 p1 r2 p2 w2 z2 z1} {r1 p1 r2 p2 w2 z2 z1} 1.5 {z1 4.0}
 
-    # R1, R2 and R3 segments in turn
+    # R1, R2 and R3 segments in turn. Every other segment is turned over,
+    # so that each inner node joins two ends in one channel and needs no
+    # column.
     row::devices r {
+        {nmos XMNREF1 {ibias_cf ibias_cf vss vss} {w 4 l 2}}
+        {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
+        {cap XCLEAD {r1 p1} {w 5 l 5}}
         {res XR1A {r1 r1a} {w 1 l 28.92}}
         {res XR2A {r2 r2a} {w 1 l 28.92}}
         {res XR3A {w2 r3a} {w 1 l 28.92}}
-        {res XR1B {r1a r1b} {w 1 l 28.92}}
-        {res XR2B {r2a r2b} {w 1 l 28.92}}
-        {res XR3B {r3a r3b} {w 1 l 28.92}}
+        {res XR1B {r1b r1a} {w 1 l 28.92}}
+        {res XR2B {r2b r2a} {w 1 l 28.92}}
+        {res XR3B {r3b r3a} {w 1 l 28.92}}
         {res XR1C {r1b r1c} {w 1 l 28.92}}
         {res XR2C {r2b r2c} {w 1 l 28.92}}
         {res XR3C {r3b r3c} {w 1 l 28.92}}
-        {res XR1D {r1c p1} {w 1 l 28.92}}
-        {res XR2D {r2c p2} {w 1 l 28.92}}
-        {res XR3D {r3c z2} {w 1 l 28.92}}
-        {cap XCLEAD {r1 p1} {w 5 l 5}}
-        {nmos XMNREF1 {ibias_cf ibias_cf vss vss} {w 4 l 2}}
-        {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
-    }
+        {res XR1D {p1 r1c} {w 1 l 28.92}}
+        {res XR2D {p2 r2c} {w 1 l 28.92}}
+        {res XR3D {z2 r3c} {w 1 l 28.92}}
+    } "" right
 
-    # C1 and C2 as ABBA over BAAB, spaced to keep the top plates of z1 and z2 apart
+    # C1 and C2 as ABBA over BAAB in the last rows, under the ports, spaced
+    # to keep the top plates of z1 and z2 apart
     row::devices c {
         {cap XC1A {z1 vss} {w 20.4 l 20.4}}
         {cap XC2A {z2 vss} {w 20.4 l 20.4}}
@@ -609,9 +630,11 @@ proc top::width {net} {
     return [expr {max([row::width $net], 0.3)}]
 }
 
-# Space kept on either side of a rail or a stub
+# Space kept on either side of a rail or a stub. The buffer outputs are
+# driven hard and need less than the high-impedance nets.
 proc top::gap {net} {
     variable signals
+    if {$net in {outip outin outqp outqn}} {return 1.0}
     return [expr {$net in $signals ? 3.0 : 0.5}]
 }
 
@@ -754,19 +777,22 @@ proc top::place {cell name x edge upper mirror netmap} {
     return [list $right [expr {[llength $runs] > 0 ? $reach : 0.0}]]
 }
 
-# Element 1 and the passives in a row above a horizontal bus, element 2 in
+# Element 1 in a row above a horizontal bus, element 2 and the passives in
 # a row below it. Every cell turns its ports to the bus, and each net has
 # one metal3 rail there that runs out to its port on the right edge. The
 # gain cells come first in both rows with their pins on the right, so that
-# z, p and the outputs start at the same place on both sides.
+# z, p and the outputs start at the same place on both sides. The passives
+# sit with element 2 because the A2 stage is its widest cell, and that
+# evens out the two rows and the stubs of z1 and z2.
 proc draw_core {} {
     # Rails from the upper row down. Element 1's signals lie next to the
-    # upper row and element 2's next to the lower, and the supplies part
-    # them from the bias lines.
+    # upper row and element 2's next to the lower, where r1 also lies,
+    # because r1 joins z2 in the loop. The supplies part them from the
+    # bias lines.
     set nets {
-        z1 p1 r1 r2 vdd iset1 ib1b4 ib1b3 ib1b2 ib1b1 ib1b0 ib1o ibias_cf vcm
+        z1 p1 vdd iset1 ib1b4 ib1b3 ib1b2 ib1b1 ib1b0 ib1o ibias_cf vcm
         outip outin outqp outqn ibias_bc vctl iset2 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4
-        vss w2 p2 z2
+        vss r2 r1 w2 p2 z2
     }
     set supply {vdd vdd vss vss}
     set upper [list \
@@ -775,15 +801,15 @@ proc draw_core {} {
         [list buffer buffer1 0 [dict merge $supply {in z1 vcm vcm op outip on outin nb ibias_cf}]] \
         [list servo servo_q 0 [dict merge $supply {ina outqp inb outqn out z1 vcm vcm nb ibias_cf}]] \
         [list a2dummy dummy 0 [dict merge $supply {z z1 vcm vcm nb ibias_cf}]] \
-        [list passives passives 0 [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
-            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
+        [list servo servo_i 0 [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
     ]
     set lower [list \
         [list cgcf gain2 1 [dict merge $supply {p p2 z z2 vcm vcm t50 ib2o t1 ib2b0 t2 ib2b1
             t4 ib2b2 t8 ib2b3 t16 ib2b4 iset iset2 nb ibias_bc}]] \
         [list buffer buffer2 0 [dict merge $supply {in z2 vcm vcm op outqp on outqn nb ibias_bc}]] \
         [list a2stage a2 0 [dict merge $supply {z z2 w w2 vcm vcm vctl vctl nb ibias_bc}]] \
-        [list servo servo_i 0 [dict merge $supply {ina outin inb outip out z2 vcm vcm nb ibias_bc}]] \
+        [list passives passives 0 [dict create r1 r1 p1 p1 r2 r2 p2 p2 w2 w2 z1 z1 z2 z2 \
+            ibias_cf ibias_cf ibias_bc ibias_bc vss vss]] \
     ]
 
     # height of the lower row
