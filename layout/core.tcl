@@ -56,7 +56,8 @@ proc row::fail {message} {
     exit 1
 }
 
-# Give high-impedance nets wider gaps to their neighbours, and some wider still
+# Give high-impedance nets wider gaps to their neighbours, and the nets in
+# far wider still
 proc row::gap {net} {
     variable spaced
     variable separation
@@ -777,13 +778,14 @@ proc top::place {cell name x edge upper mirror netmap} {
     return [list $right [expr {[llength $runs] > 0 ? $reach : 0.0}]]
 }
 
-# Element 1 in a row above a horizontal bus, element 2 and the passives in
-# a row below it. Every cell turns its ports to the bus, and each net has
-# one metal3 rail there that runs out to its port on the right edge. The
-# gain cells come first in both rows with their pins on the right, so that
-# z, p and the outputs start at the same place on both sides. The passives
-# sit with element 2 because the A2 stage is its widest cell, and that
-# evens out the two rows and the stubs of z1 and z2.
+# Element 1 in a row above a horizontal bus, element 2 in a row below it.
+# Every cell turns its ports to the bus, and each net has one metal3 rail
+# there that runs out to its port on the right edge. The gain cells come
+# first in both rows with their pins on the right, so that z, p and the
+# outputs start at the same place on both sides. The passives go below and
+# the I servo above, which evens out the widths of the rows, and so the
+# length of every rail, and puts one stub across the bus on each of z1
+# and z2.
 proc draw_core {} {
     # Rails from the upper row down. Element 1's signals lie next to the
     # upper row and element 2's next to the lower, where r1 also lies,

@@ -46,17 +46,13 @@ def couplings(path):
     """Capacitance between each pair of nets in fF, keyed both ways."""
     pairs = defaultdict(lambda: defaultdict(float))
     for line in lines(path):
-        if not line[0] in "cC":
+        if line[0] not in "cC":
             continue
         fields = line.split()
         if len(fields) < 4:
-            continue
+            raise ValueError(f"capacitor with no value: {line}")
         first, second = fields[1], fields[2]
-        text = fields[3].split("=")[-1]
-        try:
-            farads = value(text)
-        except ValueError:
-            continue
+        farads = value(fields[3].split("=")[-1])
         if first == second:
             continue
         pairs[first][second] += farads * 1e15
@@ -79,7 +75,7 @@ def main():
 
     try:
         pairs = couplings(args.netlist)
-    except OSError as error:
+    except (OSError, ValueError) as error:
         sys.exit(f"netcaps: {error}")
     if not pairs:
         sys.exit(f"netcaps: no capacitors in {args.netlist}")
