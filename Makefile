@@ -2,18 +2,16 @@
 
 PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
-RUN := build/run
 
-.PHONY: deps run test signoff review review-slow crossings benchmark spread plot layout clean
+.PHONY: deps run test signoff review review-slow crossings benchmark spread plot gds layout clean
 
 # Python packages that the measurement code imports
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# whole circuit at tt
-run: deps
-	scripts/spice_run tt benches/osc.sp $(RUN)/osc-tt
-	SIGNOFF_DIR=$(RUN)/osc-tt $(PYTHON) benches/osc_post.py
+# whole circuit at tt, with the extracted core
+run: layout
+	signoff sim $(CONFIG) osc --corner tt
 
 # measurement code
 test: deps
@@ -47,15 +45,19 @@ spread: deps
 
 # start-up envelope and steady-state waveforms at tt
 plot: run
-	$(PYTHON) scripts/plot_osc.py $(RUN)/osc-tt/osc.dat doc/osc_tt.png
+	$(PYTHON) scripts/plot_osc.py build/signoff/quadrature.sim.osc/spec/osc/tt/osc.dat doc/osc_tt.png
 
-# drawn core from the Magic script, with EXTBlock added over the rppd bodies
-layout: deps
+# drawn core from the Magic script, with EXTBlock added over the rppd bodies and the project's
+# latch-up and wide-metal rules
+gds: deps
 	mkdir -p build/gds
 	rm -f build/gds/core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 	$(PYTHON) scripts/extblock.py build/gds/core.gds
 	$(PYTHON) scripts/layout_rules.py build/gds/core.gds core
+
+# Magic's netlist of the drawn core, with each device's parallel fingers merged for simulation
+layout: gds
 	signoff extract layout/extract.toml core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 

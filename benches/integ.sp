@@ -33,11 +33,7 @@ VSRC2 src2 hold dc 0 ac 1
 LZ1 z1 hold 1k
 LZ2 z2 hold 1k
 
-* wire loads as in the top level
-CWP1 p1 0 30f
-CWP2 p2 0 30f
-CWZ1 z1 0 40f
-CWZ2 z2 0 40f
+* top-level routes from the core to the AGC and the pins, not drawn
 CWIP outip 0 50f
 CWIN outin 0 50f
 CWQP outqp 0 50f

@@ -13,13 +13,8 @@ Xcore p1 z1 p2 z2 z2 outin outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib
 * amplitude control
 Xagc outip outin outqp outqn vcmp vcmn vcm en vctl ibias_agc vdd vss agc
 
-* estimated wire loads
-* Plain capacitors stand for routing until the core is drawn and extracted:
-* 30 fF on p, 40 fF on z and 50 fF on each output.
-CWP1 p1 vss 30f
-CWP2 p2 vss 30f
-CWZ1 z1 vss 40f
-CWZ2 z2 vss 40f
+* estimated loads of the top-level routes from the core to the AGC and the pins
+* The core's own wiring comes with its extracted netlist.
 CWIP outip vss 50f
 CWIN outin vss 50f
 CWQP outqp vss 50f
