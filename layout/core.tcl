@@ -461,7 +461,7 @@ proc draw_a2stage {} {
 
     # sources from vdd
     row::devices p {
-        {pmos XMEP {dis vss vdd vdd} {w 0.5 l 20}}
+        {pmos XMEP {dis vss vdd vdd} {w 0.5 l 80}}
         {pmos XMPB {pb pb vdd vdd} {w 4 l 1}}
         {pmos XMPC {pc pc vdd vdd} {w 12 l 1 nf 2}}
         {pmos XMT1 {tail pc vdd vdd} {w 24 l 1 nf 4}}
@@ -584,7 +584,7 @@ proc draw_passives {} {
     row::devices r {
         {nmos XMNREF1 {ibias_cf ibias_cf vss vss} {w 4 l 2}}
         {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
-        {cap XCLEAD {r1 p1} {w 9 l 9}}
+        {cap XCLEAD {r1 p1} {w 9.9 l 9.9}}
         {res XR1A {r1 r1a} {w 1 l 28.92}}
         {res XR2A {r2 r2a} {w 1 l 28.92}}
         {res XR3A {w2 r3a} {w 1 l 28.92}}
@@ -602,16 +602,16 @@ proc draw_passives {} {
     # C1 and C2 as ABBA over BAAB in the last rows, under the ports, spaced
     # to keep the top plates of z1 and z2 apart
     row::devices c {
-        {cap XC1A {z1 vss} {w 19.6 l 19.6}}
-        {cap XC2A {z2 vss} {w 19.6 l 19.6}}
-        {cap XC2B {z2 vss} {w 19.6 l 19.6}}
-        {cap XC1B {z1 vss} {w 19.6 l 19.6}}
+        {cap XC1A {z1 vss} {w 19.2 l 19.2}}
+        {cap XC2A {z2 vss} {w 19.2 l 19.2}}
+        {cap XC2B {z2 vss} {w 19.2 l 19.2}}
+        {cap XC1B {z1 vss} {w 19.2 l 19.2}}
     } 4.0
     row::devices d {
-        {cap XC2C {z2 vss} {w 19.6 l 19.6}}
-        {cap XC1C {z1 vss} {w 19.6 l 19.6}}
-        {cap XC1D {z1 vss} {w 19.6 l 19.6}}
-        {cap XC2D {z2 vss} {w 19.6 l 19.6}}
+        {cap XC2C {z2 vss} {w 19.2 l 19.2}}
+        {cap XC1C {z1 vss} {w 19.2 l 19.2}}
+        {cap XC1D {z1 vss} {w 19.2 l 19.2}}
+        {cap XC2D {z2 vss} {w 19.2 l 19.2}}
     } 4.0
     row::finish
 }
