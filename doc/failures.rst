@@ -144,5 +144,48 @@ Gain-cell delay in the whole circuit
    circuit read 1.21 deg of phase error at tt and 1.71 deg at fast. A 40 fF
    cmim lead capacitor across R1 brings it to 0.39 and 0.93 deg.
 
+Extracted core slow, low in frequency and out of balance
+   The first extraction of the drawn core read 3.22 deg of phase error at
+   tt in coreac, 1.554 MHz at the oscillation point and an I/Q ratio of
+   1.145, where the schematic gave 0.40 deg, 1.915 MHz and 1.039. Runs with
+   groups of the extracted capacitors left out showed three causes. Wiring
+   inside the gain cells loaded the diode nodes d1 and d2 with about 200 fF
+   each, which lagged each cell about 2 deg more at 2.5 MHz. z1 and z2
+   carried 288 and 320 fF from full-height routing columns, against 40 fF
+   budgeted, and the A2 stage's inner nodes coupled to each other and to
+   w2. The gain-cell rows were rewired with local trunks and spare tracks
+   beside the signal nets (about 110 fF left on d1 and d2, doc/notes/gain_layout.md),
+   the top level became one horizontal rail bus between the two elements
+   with vss between the signal rails (z1 137 fF, z2 146 fF), and the A2
+   stage's and the servos' rows were reordered. What the wiring still adds
+   is taken up in the circuit. The C1 and C2 units went from 20.4 to 19.2 um
+   squares and the lead capacitor from 40 to 149 fF. coreac then reads
+   0.44, 1.16 and 0.76 deg at tt, slow and fast.
+
+vcm pickup from the drawn core
+   With the extracted core the 2 MHz component of vcm was 0.70 mV at tt and
+   0.59 mV at fast in osc, over the 0.5 mV that the vcm_signal row allows.
+   About 14 fF from z1 and z2 to vcm is left inside the gain cells and
+   buffers, and vcm sits in the middle of refgen's string with one 10 pF
+   unit. A second 10 pF unit halves the pickup (0.32 mV at tt, 0.36 mV at
+   fast), and refgen's phase margin goes from about 80 to 61 to 68 deg (stab).
+
+Extracted core three times slower to simulate
+   One 100 us osc run at tt took 737 s of CPU with Magic's netlist, against
+   218 s with the schematic, because Magic lists every one of the gain
+   cells' 0.15 um fingers as its own transistor (1,026 in all). make layout
+   now merges the fingers of each device into one multi-finger instance
+   with their junction areas and perimeters summed (scripts/merge_fingers.py,
+   260 instances), which signoff checks against the schematic. The same run
+   then takes 230 s, and coreac moves by 0.02 deg.
+
+Opened loop latched in the noise bench
+   With the rebuilt gain cell the pn bench's operating point had one pair
+   near a rail, because it held vctl at 1.5 V and closed the loop at DC only
+   through an inductor, so A2 above the oscillation condition latched it.
+   z1 and z2 are now held at the loop's DC level through inductors, as in
+   integ, and vctl is held at 0.8 V. The bench prints the pairs' DC levels,
+   -0.57 and -0.56 mV at tt.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
