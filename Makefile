@@ -32,7 +32,7 @@ review-slow: deps
 	$(PYTHON) scripts/op_margin.py slow 31
 
 # block benches and osc at the crossings of process, passives, temperature and supply
-crossings: deps
+crossings: layout
 	$(PYTHON) scripts/crossings.py 4
 
 # single-thread time of one 100 us whole-circuit run
@@ -40,7 +40,7 @@ benchmark: deps
 	$(PYTHON) scripts/benchmark.py
 
 # untrimmed frequency at code 16 over process and passives, and the trim of each
-spread: deps
+spread: layout
 	$(PYTHON) scripts/spread.py 4
 
 # start-up envelope and steady-state waveforms at tt

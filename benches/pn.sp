@@ -10,8 +10,8 @@ SPRY-QUADRATURE open-loop noise and Leeson estimate
 .include circuits/bias.spice
 .include circuits/refgen.spice
 
-* vctl held where A2 is near the oscillation condition
-.param vctl_hold=1.5
+* vctl held near where the AGC settles
+.param vctl_hold=0.8
 
 * bias, references and DAC at code 16, enabled
 Xbias vdd iref vref iset1 iset2 ibias_cf ibias_bc ibias_agc ibias_dac ibias_ref vdd 0 bias
@@ -20,10 +20,14 @@ Xdac vdd 0 0 0 0 ibias_dac ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 i
 RAGC ibias_agc 0 100k
 
 * loop opened at r2
-* DC still closes the loop through LOPEN, so the operating point is the
-* oscillator's own; at AC the source drives r2 alone.
+* r2 takes its DC level from outin through LOPEN, and z1 and z2 are held at
+* the loop's DC level through inductors, so the opened loop cannot latch with
+* vctl held; at AC the source drives r2 alone.
 Xcore p1 z1 p2 z2 z2 r2 outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 iset1 iset2 ibias_cf ibias_bc vctl vdd 0 core
 LOPEN outin r2 1k
+EHOLD hold 0 vcm 0 1
+LZ1 z1 hold 1k
+LZ2 z2 hold 1k
 CSRC src r2 1
 VSRC src 0 dc 0 ac 1
 
@@ -57,10 +61,9 @@ RLQ outqp outqn 40k
 .control
 run
 
-* I output, and rppd's own share of it
+* I output, and the DC point that it was taken at
 let spot_i_nv = 1e9*onoise_spectrum
-let spot_r1_nv = 1e9*onoise_n.xcore.xr1a.nr1
-print spot_i_nv spot_r1_nv
+print spot_i_nv
 
 * Leeson estimate with Q = 1, f0 = 2 MHz, 100 kHz offset, 400 mVpp carrier
 let carrier = 0.2
@@ -72,5 +75,11 @@ print l100k_dbc
 noise v(outqp,outqn) VSRC lin 1 2Meg 2Meg
 let spot_q_nv = 1e9*onoise_spectrum
 print spot_q_nv
+
+* DC point that the noise was taken at
+op
+let pair_i_mv = 1e3*(v(outip) - v(outin))
+let pair_q_mv = 1e3*(v(outqp) - v(outqn))
+print pair_i_mv pair_q_mv
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Untrimmed frequency at code 16 over process and passives, and the trimmed code
+"""Untrimmed frequency at code 16 over process and passives, and the trimmed code, on the extracted core
 
 Usage: scripts/spread.py [WORKERS]
 Each of the 15 crossings of tt, ss, ff, sf and fs with typ, wcs and bcs
@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from oscillator import bench, corners, spice, trim  # noqa: E402
 from oscillator.waveform import WaveformError  # noqa: E402
 
+EXTRACTED = corners.ROOT / "build" / "extracted" / "core_merged.spice"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["typ", "wcs", "bcs"]
 
@@ -27,14 +28,16 @@ def crossing(process, passives):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "corner.sp"
     header.write_text(corners.header(corner))
-    freq_mid, code = bench.trimmed(folder, header, None)
-    freq = bench.frequency(folder / f"code{code}", header, None, code)
+    freq_mid, code = bench.trimmed(folder, header, EXTRACTED)
+    freq = bench.frequency(folder / f"code{code}", header, EXTRACTED, code)
     print(f"spread: {corner} done", flush=True)
     return freq_mid, code, freq
 
 
 def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    if not EXTRACTED.is_file():
+        sys.exit(f"spread: {EXTRACTED} is missing; run make layout first")
     cases = [(process, passives) for process in PROCESSES for passives in PASSIVES]
     print(f"spread: {len(cases)} crossings at 27 C and 3.3 V on {workers} workers", flush=True)
 
