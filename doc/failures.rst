@@ -109,15 +109,26 @@ Smaller output buffer raised its distortion
    stage's local vcm copy instead.
 
 Loop latched at -40 C and 3.6 V
-   In the drift runs of this revision the whole circuit at tt, -40 C and
-   3.6 V settled with the I pair at -1.34 V and no oscillation, the slow
-   process stopped with a timestep error there, and the fast process
-   oscillated for less than two periods. The same circuit starts at the slow
-   corner (ss, -40 C, 3.0 V) and at 125 C on every process. The cause has not
-   been traced yet. The first cut's latch of the same kind came from the
-   inverting buffer output that could not source its load with op at a rail,
-   and the higher supply at -40 C raises the AGC's preset and clamp currents,
-   so both are the first places to look. The drift row stays open.
+   In the drift runs the whole circuit at tt, -40 C and 3.6 V settled with
+   the I pair at -1.34 V and no oscillation, the slow process stopped with a
+   timestep error there, and the fast process oscillated for less than two
+   periods. The A2 stage had switched itself off. Its disable node dis is
+   pulled down by XMEN (2.5 uA from nb) and up by XMEP, a 0.5u/20u PMOS with
+   its gate at vss. Cold and at 3.6 V, XMEP carries 3.2 to 3.6 uA in
+   saturation against 2.7 uA in XMEN, so dis rose to 2.0 to 2.3 V, XMS1 to
+   XMS4 held lv near vss and w2 sat at 1.10 V. R3 then drew about 7 uA from
+   z2 instead of cancelling the loss of integrator 2, the I servo ran to its
+   limit and z1 stayed at 0.16 V (benches/osc.sp traced at tt/typ/-40/3.6).
+   Even at tt, 27 C and 3.3 V XMEP carried 2.3 uA against 2.5 uA, and at ff,
+   -40 C and 3.3 V dis already reached 1.6 V. The buffers, servos and bias
+   lines read normally at -40 C and 3.6 V, the AGC bench gave 416 mVpp with
+   39 mV of start-up margin, and vctl stayed between 0.82 and 0.93 V in the
+   latched run. XMEP is now 0.5u/80u, under 1 uA at every corner, which
+   leaves dis at 20 to 40 mV from -40 to 125 C and 3.0 to 3.6 V.
+   benches/review/a2_op.sp now prints dis_v, 2.21 V before the change and
+   0.04 V after it at tt/typ/-40/3.6. osc at -40 C and 3.6 V now gives 1.933,
+   1.706 and 2.217 MHz at tt, ss and ff, with 418 to 420 mVpp on I and t90 of
+   13.5 to 21.7 us.
 
 AGC limit cycle with the rebuilt A2 stage
    With the A2 stage of this revision and the first loop filter (8 pF, zero

@@ -19,6 +19,9 @@ vwl wl 0 1.35
 echo "a2_op: headroom Vds - Vdsat at the peak of z, PMOS in NMOS sign convention"
 tran 5n 1.125u
 print v(z) v(w)
+* disable node, which must stay near vss while nb carries current
+let dis = v(xdut.dis)[length(time)-1]
+echo "dis_v = $&dis"
 let vdsat_tail = @n.xdut.xmt1.nsg13_hv_pmos[vdss]
 echo "tail_vdsat = $&vdsat_tail"
 let m = @n.xdut.xmb1.nsg13_hv_nmos[vds] - @n.xdut.xmb1.nsg13_hv_nmos[vdss]

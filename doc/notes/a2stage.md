@@ -18,6 +18,8 @@ lv is the output of a second super source follower, `XML1` and `XML2`, which sin
 
 While en is low, nb carries no current and dis rises to vdd. The switches `XMS1` to `XMS4` then hold lvi, yl, lv and y at vss. vctl keeps its preset, so the tail and the mirror still run and x, sn and w follow lv.
 
+While nb carries current, `XMEN` sinks 2.5 uA from dis against the weak pull-up `XMEP`. A PMOS with its gate at vss carries most at -40 C and 3.6 V, so `XMEP` is 0.5u/80u, which keeps it under 1 uA at every corner and dis within 40 mV of vss. The first 0.5u/20u device carried 3.2 to 3.6 uA there, switched the stage off and latched the loop (doc/failures.rst).
+
 ## a2dummy
 
 a2dummy repeats the tail, the degeneration, the pair and the mirror diode, with x into a diode. Its tail is a fixed 28 uA mirror from nb, about what the stage draws at A2 = 2. The stage's load on z is the gate of `XM1` with d1 on a low impedance, which the dummy copies.
