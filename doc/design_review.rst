@@ -181,7 +181,7 @@ on the revision that carries this table, unless a block bench is named.
      - benches/review/blaw.sp over 32 codes: worst 0.26, 0.28 and 0.25 %
        from (50 + code)/66 B(16) at tt, slow and fast. benches/review/btemp.sp,
        -40 to 125 C at code 16: 0.50, 0.44 and 0.51 %. scripts/bsigma.py,
-       30 samples: sigma(B) 1.60 %. trim: 0.22 to 0.34 % off 2 MHz at the three corners. drift (CI run): 0.03 to 2.3 % at nine of twelve conditions, but the loop latches at -40 C and 3.6 V (doc/failures.rst), so the row stays open.
+       30 samples: sigma(B) 1.60 %. trim: 0.22 to 0.34 % off 2 MHz at the three corners. drift: 0.03 to 2.32 % at all twelve conditions, once the A2 stage no longer switched itself off at -40 C and 3.6 V (doc/failures.rst).
    * - D2
      - Up to 88 mV of differential DC offset on the I pair (fast), and the
        AGC settled 10 % low there.

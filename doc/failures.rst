@@ -128,7 +128,8 @@ Loop latched at -40 C and 3.6 V
    benches/review/a2_op.sp now prints dis_v, 2.21 V before the change and
    0.04 V after it at tt/typ/-40/3.6. osc at -40 C and 3.6 V now gives 1.933,
    1.706 and 2.217 MHz at tt, ss and ff, with 418 to 420 mVpp on I and t90 of
-   13.5 to 21.7 us.
+   13.5 to 21.7 us, and the drift row holds 0.03 to 2.32 % at all twelve
+   conditions (signoff sim ... drift at tt, slow and fast).
 
 AGC limit cycle with the rebuilt A2 stage
    With the A2 stage of this revision and the first loop filter (8 pF, zero

@@ -40,7 +40,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 ## Results
 
-Every figure below is from the schematic, because no layout is drawn yet. The osc, osctrim, trim and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at slow and fast, and its nominal point at tt). The stab row is from `signoff sim ... stab` at each corner with the first-cut gain cell, and the pn row from the first cut's sign-off run; neither has been rerun since. The drift row is from the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF OPEN, 2265 s on 8 cores), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
+Every figure below is from the schematic, because no layout is drawn yet. The osc, osctrim, trim and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at slow and fast, and its nominal point at tt). The stab row is from `signoff sim ... stab` at each corner with the first-cut gain cell, and the pn row from the first cut's sign-off run; neither has been rerun since. The drift row is from `signoff sim signoff/quadrature.toml drift` at tt, slow and fast after the A2 stage's disable pull-up was lengthened (doc/failures.rst). The CI run of the revision before it (`.ci/run` on a clean clone, SIGNOFF OPEN, 2265 s on 8 cores) gives every other figure again. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below is from the schematic, because no layout is drawn yet. The os
 | envelope ringing, last 20 us (osc) | 2 % | 0.006 % | 0.006 % | 0.015 % | met |
 | pair DC offset I / Q (osc) | 20 mV | -1.0 / 1.2 mV | -0.7 / 1.2 mV | -1.7 / 0.7 mV | met; 7.3 mV worst of 30 samples on the servo bench |
 | error after the one-step trim (trim, osctrim) | 2 % | 0.25 % (code 19) | 0.34 % (code 28) | 0.22 % (code 10) | met |
-| drift with the code held (drift) | 4 % | 0.54 to 1.6 %; latched at -40 C, 3.6 V | 0.03 to 2.3 %; timestep error at -40 C, 3.6 V | 0.55 to 1.6 %; no oscillation at -40 C, 3.6 V | open: the loop latches cold at 3.6 V |
+| drift with the code held (drift) | 4 % | 0.54 to 1.59 % (code 19) | 0.03 to 2.32 % (code 28) | 0.55 to 1.63 % (code 10) | met |
 | power (osc) | 3 mW at tt | 2.52 mW | 2.17 mW | 2.96 mW | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
 | phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate of the first cut, missed |
