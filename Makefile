@@ -46,6 +46,7 @@ spread: layout
 # start-up envelope and steady-state waveforms at tt
 plot: run
 	$(PYTHON) scripts/plot_osc.py build/signoff/quadrature.sim.osc/spec/osc/tt/osc.dat doc/osc_tt.png
+	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png 900
 
 # drawn core from the Magic script, with EXTBlock added over the rppd bodies and the project's
 # latch-up and wide-metal rules

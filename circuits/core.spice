@@ -30,11 +30,11 @@ XR1C r1b r1c vss rppd w=1u l=28.92u b=0     ; 7.5 kOhm segment, w=1u as Rset
 XR1D r1c p1 vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset
 
 * lead capacitor across R1
-* Its zero at 1/(2 pi R1 C) leads integrator 1 by about 3.2 deg at 2 MHz and
+* Its zero at 1/(2 pi R1 C) leads integrator 1 by about 3.1 deg at 2 MHz and
 * takes back most of the drawn gain cells' delay, whose diode nodes carry
 * about 100 fF of wiring each. It tracks cap_cmim and rppd, not the
 * transistors, so the corners keep the delay's spread.
-XCLEAD r1 p1 cap_cmim w=9.9u l=9.9u               ; about 149 fF, 3.2 deg of lead at 2 MHz
+XCLEAD r1 p1 cap_cmim w=9.75u l=9.75u             ; about 144 fF, 3.1 deg of lead at 2 MHz
 
 * R2 from the far end r2 to p2
 XR2A r2 r2a vss rppd w=1u l=28.92u b=0      ; 7.5 kOhm segment, w=1u as Rset

@@ -584,7 +584,7 @@ proc draw_passives {} {
     row::devices r {
         {nmos XMNREF1 {ibias_cf ibias_cf vss vss} {w 4 l 2}}
         {nmos XMNREF2 {ibias_bc ibias_bc vss vss} {w 4 l 2}}
-        {cap XCLEAD {r1 p1} {w 9.9 l 9.9}}
+        {cap XCLEAD {r1 p1} {w 9.75 l 9.75}}
         {res XR1A {r1 r1a} {w 1 l 28.92}}
         {res XR2A {r2 r2a} {w 1 l 28.92}}
         {res XR3A {w2 r3a} {w 1 l 28.92}}
