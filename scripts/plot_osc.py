@@ -35,7 +35,7 @@ top.axhspan(360, 440, color="0.9", label="amplitude limits")
 top.set_xlabel("time from enable edge (us)")
 top.set_ylabel("differential mVpp")
 top.legend(loc="lower right")
-top.set_title(f"Start-up at tt, schematic ({freq / 1e6:.3f} MHz)")
+top.set_title(f"Start-up at tt, extracted core ({freq / 1e6:.3f} MHz)")
 
 # last three periods
 span = 3.0 / freq
