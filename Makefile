@@ -36,7 +36,7 @@ crossings: layout
 	$(PYTHON) scripts/crossings.py 4
 
 # single-thread time of one 100 us whole-circuit run
-benchmark: deps
+benchmark: layout
 	$(PYTHON) scripts/benchmark.py
 
 # untrimmed frequency at code 16 over process and passives, and the trim of each
