@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and once more by reading the plan and the specification
 (cases C1 to C4). The first cut's sign-off run and runs at three crossings
 gave findings D1 to D8, a reviewer of the revised plan added E1 to E4, and
-building the revision gave F1. Each row gives the failing case, its severity, the fix and
-the test or run that covers it. Results are from the schematic at tt, in the
-runs named in the last column, unless a corner is named. Corner results of
+building and drawing the revision gave F1 to F3. Each row gives the failing
+case, its severity, the fix and the test or run that covers it. In the first
+two tables, results are from the schematic at tt, in the runs named in the
+last column, unless a corner or the extracted core is named. Corner results of
 the binding rows are in the sign-off report (``signoff run``), and the rows
 that still miss are listed in signoff/pending.
 
@@ -50,7 +51,7 @@ Findings of the first review
      - vcm drives gates only. The A2 stage's equivalent resistor returns to a
        local vcm copy made by one more buffer cell.
      - osc at tt: 2 MHz component of vcm 0.073 mV (limit 0.5 mV).
-       The integ run at A2 of 1.5, 2 and 2.5 has not been made yet.
+       integ at A2 of about 1.5, 2 and 2.5: integrator 1's gain moved 0.07 to 0.15 % (see D5).
    * - R4
      - vctl on the A2 tail's gate does not fit 1.4 V at the slow corner, and a
        weak-inversion pair gives about 9 % THD on Q.
@@ -141,9 +142,13 @@ Cases of the second review
      - No bench measures phase error with the extracted core in the whole
        circuit.
      - high
-     - Not built yet: the core is not drawn. osc is to instantiate the
-       extracted core once it exists.
-     - Listed in signoff/pending.
+     - The core is drawn (layout/core.tcl) and its extracted netlist, with
+       each device's fingers merged, stands in for the core in every bench of
+       both configurations. signoff/core.toml holds the core alone to
+       core_phase_error with the bench coreac.
+     - coreac on the extracted core: 0.35, 1.06 and 0.85 deg at tt, slow and
+       fast. osc on the extracted core: 0.34, 1.14 and 0.91 deg. DRC clean
+       and LVS matched (signoff run signoff/core.toml).
    * - C4
      - Phase error is judged only at code 16, not at the trimmed code where
        the macro is used.
@@ -157,9 +162,12 @@ Findings of the revision after the first cut
 
 D1 to D8 come from the first cut's sign-off run, an independent sine fit of
 its osc runs and runs at three crossings. E1 to E4 come from a reviewer of the
-revised plan. F1 was found while the revision was built. Figures are from the
-schematic, from ``signoff sim`` runs of the named bench at tt, slow and fast
-on the revision that carries this table, unless a block bench is named.
+revised plan. F1 to F3 were found while the revision was built and drawn.
+Figures of osc, integ and coreac are from the extracted core in the whole
+circuit, from ``signoff sim`` runs of the named bench at tt, slow and fast on
+the revision that carries this table. Block benches (benches/review/) run the
+schematic. The trim, drift and stab figures are from the CI run named in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +198,7 @@ on the revision that carries this table, unless a block bench is named.
        integrators as F1 explains, with its crossover near 15 kHz and a
        follower pole near 150 kHz, so the 2 MHz ripple it feeds back is in
        quadrature with the loss axis.
-     - osc offsets: I -1.0, -0.7 and -1.7 mV, Q 1.2, 1.2 and 0.7 mV at tt,
+     - osc offsets: I -1.16, -0.94 and -1.56 mV, Q 1.35, 1.42 and 0.88 mV at tt,
        slow and fast. Row pair_offset (servo bench, 30 samples at each
        corner): worst 7.3 mV against 20 mV. stab: servo loop 80 deg of phase
        margin at 18 kHz. The servo's own loss on integrator 1 reads 0.02 deg
@@ -202,7 +210,7 @@ on the revision that carries this table, unless a block bench is named.
      - The MOS equivalent resistor is replaced by a 40 kOhm rppd load into a
        light local vcm copy, A2 is set by the tail alone, and the output
        follower is a matched level-shift pair (doc/notes/a2stage.md).
-     - osc thd_pct: 0.52, 0.54 and 0.67 % at tt, slow and fast (the 1 %
+     - osc thd_pct: 0.64, 0.78 and 0.72 % at tt, slow and fast (the 1 %
        row holds; the 0.3 % stretch row does not). benches/review/a2_hd3.sp:
        HD2 + HD3 of w at 200 mV peak is 0.23 to 0.34 % at A2 of 2.1 and
        above, but 0.44 to 1.49 % at A2 of 1.5, so the 0.25 % budget is
@@ -216,17 +224,17 @@ on the revision that carries this table, unless a block bench is named.
        tracking preset, an attack sink and a boost source on its loop
        capacitor, and a 24 pF loop capacitor with a 1 MHz envelope filter
        for about 65 deg of phase margin (doc/notes/agc.md).
-     - osc t90_us: 27.1, 15.9 and 13.9 us; ring 0.006, 0.006 and 0.015 %.
-       The peak envelope is still 4.1 to 4.6 times final (aim 1.5): the burst
+     - osc t90_us: 28.5, 17.1 and 10.5 us; ring 0.010, 0.003 and 0.037 %.
+       The peak envelope is still 4.2 to 4.4 times final (aim 1.5): the burst
        comes from vcm and the bias blocks starting, before the AGC acts.
    * - D5
      - integ gave no reading in 16 of 30 slow samples (opened loop latched).
      - high
      - Two AC benches on one core, R1's far end on a pin of its own, each integrator with its z held by an
        inductor, and the oscillation point solved from both.
-     - integ, 30 samples: worst 0.55 deg at slow and 1.60 deg at fast, every
-       sample reading; nominal 0.40 deg at tt. I/Q ratio 1.024 to 1.061, sigma
-       0.8 % (slow) and 0.6 % (fast). tests/test_openloop.py holds the
+     - integ, 30 samples on the extracted core: worst 1.01, 1.68 and 1.77 deg
+       at tt, slow and fast, every sample reading. I/Q ratio 1.066 to 1.136,
+       sigma 0.96, 1.14 and 0.85 %. tests/test_openloop.py holds the
        synthetic cases (passes). Integrator 1's gain at 2 MHz moved 0.14,
        0.15 and 0.07 % between A2 of about 1.5, 2 and 2.5 at tt, slow and
        fast (an integ variant of this revision before those lines were taken
@@ -236,7 +244,7 @@ on the revision that carries this table, unless a block bench is named.
      - medium
      - The A2 stage's local vcm copy is a 16 uA follower in place of a whole
        buffer cell. A smaller output buffer was tried and dropped (doc/failures.rst).
-     - osc power_mw at tt: 2.52 mW. Rp is 822 to 910 Ohm
+     - osc power_mw at tt: 2.53 mW. Rp is 822 to 910 Ohm
        (benches/review/cgcf_phase.sp), against the 450 Ohm budget, still open.
    * - D7
      - Floating nodes with en low, operating point by transient fallback,
@@ -299,15 +307,28 @@ on the revision that carries this table, unless a block bench is named.
      - The gain cell's delay put 1.21 deg at tt and 1.71 deg at fast into the
        whole circuit, close to the 2 deg row before mismatch.
      - medium
-     - A 40 fF cmim lead capacitor across R1 (core), as the plan allows.
-     - osc phase_err_deg: 0.39, 0.06 and 0.93 deg at tt, slow and fast.
+     - A cmim lead capacitor across R1 (core), as the plan allows: 40 fF on
+       the schematic, 144 fF once the drawn gain cells' wiring is in (F3).
+     - osc phase_err_deg on the extracted core: -0.34, -1.14 and 0.91 deg at
+       tt, slow and fast (signed).
+   * - F3
+     - The first extraction of the drawn core read 3.22 deg in coreac at tt,
+       1.554 MHz and an I/Q ratio of 1.145 (schematic 0.40 deg, 1.915 MHz,
+       1.039): about 200 fF on each gain-cell diode node and about 300 fF on
+       z1 and z2.
+     - high
+     - Gain-cell and top-level wiring redrawn (doc/failures.rst), C1 and C2
+       units of 19.2 um and the 144 fF lead capacitor of F2, and a second
+       10 pF unit on vcm against the pickup.
+     - coreac: 0.35, 1.06 and 0.85 deg at 1.957, 1.744 and 2.190 MHz. integ
+       as D5. osc vcm_2mhz_mv 0.34, 0.30 and 0.37 mV (row 0.5 mV).
 
 Cases that the reviewers left open
 ----------------------------------
 
 Whether the preset gives excess gain at every corner is shown by osc: the
-oscillator starts at tt, slow and fast, with t90 of 0.5, 11.5 and 0 us (the
-enable step alone throws the loop into oscillation). The restart after en
-falls and rises again is shown by scripts/en_toggle.py at tt: with en low from
-40 to 45 us, the I pair reads 418.6 mVpp before the drop and 418.6 mVpp at the
-end of the run, at 2.0375 MHz. It has not been run at the corners.
+oscillator starts from the enable edge at tt, slow, fast and the four
+crossings. The restart after en falls and rises again is shown by
+scripts/en_toggle.py (schematic core) at slow and fast (doc/notes/agc.md) and
+at tt, -40 C and 3.6 V, where the I pair reads 423.6 mVpp before the drop and
+419.1 mVpp after it.
