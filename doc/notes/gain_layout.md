@@ -1,6 +1,6 @@
 # Gain cell and buffer layout
 
-The controlled-gain current follower `cgcf` and the output buffer `buffer` are drawn by `layout/core_gain.tcl`, which defines the procedures `draw_cgcf` and `draw_buffer`. Each fills a Magic cell of that name with instances of the kit's device generators (`sg13_hv_nmos`, `sg13_hv_pmos`, `cap_cmim`, and `rppd` with `bar 0` in the buffer) and wires them by hand-planned rows and tracks. The core script sources this file and places both cells twice, once in each element.
+The controlled-gain current follower `cgcf` and the output buffer `buffer` are drawn by the procedures `draw_cgcf` and `draw_buffer` of `layout/core.tcl`. Each fills a Magic cell of that name with instances of the kit's device generators (`sg13_hv_nmos`, `sg13_hv_pmos`, `cap_cmim`, and `rppd` with `bar 0` in the buffer) and wires them by hand-planned rows and tracks. The core's top places both cells twice, once in each element.
 
 ## Floorplan and wiring
 
@@ -33,13 +33,9 @@ Every port is a Metal4 trunk that ends at the top edge of its cell and is labell
 
 ## Building and checking
 
-Run the driver from any folder:
+The procedures `draw_cgcf` and `draw_buffer` are part of layout/core.tcl, and `make gds` writes build/gds/core.gds with both cells as subcells. Magic leaves EXTBlock (111/0) out of the rppd cells, so `make gds` then runs `scripts/extblock.py`, which adds EXTBlock over every rppd body. Any GDS that holds rppd from Magic needs the same step.
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gain_only.tcl
-
-It writes `build/gds/cgcf.gds` and `build/gds/buffer.gds`. Magic leaves EXTBlock (111/0) out of the rppd cells, so the driver then runs `scripts/extblock.py`, which adds EXTBlock over every rppd body. Any GDS that holds rppd from Magic needs the same step.
-
-To check the cells alone, keep a configuration of kind analog under `build/` that lists both:
+To check the cells alone, write each cell out of Magic with `gds write` and keep a configuration of kind analog under `build/` that lists both:
 
     kind = "analog"
     kit = "ihp-sg13g2"
@@ -66,4 +62,4 @@ The wiring loads the gain cell's diode nodes d1 and d2 with about 110 fF each, d
 | slow | 0.96 deg | 2.57 deg | 0.975 (0.988) |
 | fast | 1.34 deg | 3.64 deg | 0.983 (0.995) |
 
-The extracted devices without their wiring give 0.86 deg at tt, so the wiring adds about 2.1 deg, mostly through d1 and d2 (0.9 deg each) and d3 and d4 (0.4 deg each). That is far beyond the 0.2 deg that the budget allows for layout parasitics at p and z, because the budget leaves out the diode nodes. It must be taken back by the lead capacitor across R1 or by the circuit (fewer and wider diode and pair units, or more diode current). The lower B comes from the extracted devices themselves (0.985 without wiring) and is trimmed with the rest.
+The extracted devices without their wiring give 0.86 deg at tt, so the wiring adds about 2.1 deg, mostly through d1 and d2 (0.9 deg each) and d3 and d4 (0.4 deg each). That is far beyond the 0.2 deg that the budget allows for layout parasitics at p and z, because the budget leaves out the diode nodes. The lead capacitor across R1 takes it back in the core (144 fF, doc/failures.rst). Fewer and wider units or more diode current would shorten it at the source: With 1.5 times iset and the DAC unit current, the bench with the extracted cell gives 2.33 deg at tt and 2.04 to 2.87 deg over the corners, for an estimated 0.35 mW more, which the 3 mW limit at tt does not leave room for. The lower B comes from the extracted devices themselves (0.985 without wiring) and is trimmed with the rest.
