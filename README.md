@@ -40,72 +40,96 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 ## Results
 
-Every figure below is from the schematic, because no layout is drawn yet. The osc, osctrim, trim and integ rows come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at slow and fast, and its nominal point at tt). The stab row is from `signoff sim ... stab` at each corner with the first-cut gain cell, and the pn row from the first cut's sign-off run; neither has been rerun since. The drift row is from `signoff sim signoff/quadrature.toml drift` at tt, slow and fast after the A2 stage's disable pull-up was lengthened (doc/failures.rst). The CI run of the revision before it (`.ci/run` on a clean clone, SIGNOFF OPEN, 2265 s on 8 cores) gives every other figure again. "Open" rows stand in signoff/pending with their reason.
+The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-| row | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|
-| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.920 MHz | 1.700 MHz | 2.163 MHz | met |
-| I/Q phase error (osc) | 2 deg | 0.39 deg | 0.06 deg | 0.93 deg | met on the schematic; the extracted core is not drawn |
-| I/Q phase error, 30 mismatch samples (integ) | 2 deg | 0.40 deg at the nominal point | 0.55 deg worst | 1.60 deg worst | met |
-| I/Q amplitude ratio, 30 samples (integ) | reported | 1.039 nominal | 1.024 to 1.052 | 1.037 to 1.061 | sigma 0.8 and 0.6 % |
-| amplitude I / Q (osc) | 360 to 440 mVpp | 416 / 402 | 419 / 406 | 409 / 391 | met |
-| THD, worst output (osc) | 1 % (stretch 0.3 %) | 0.52 % | 0.54 % | 0.67 % | met; stretch missed |
-| settled within 10 % (osc) | 40 us | 27.1 us | 15.9 us | 13.9 us | met; the envelope peaks at 4.1 to 4.6 times its final value |
-| envelope ringing, last 20 us (osc) | 2 % | 0.006 % | 0.006 % | 0.015 % | met |
-| pair DC offset I / Q (osc) | 20 mV | -1.0 / 1.2 mV | -0.7 / 1.2 mV | -1.7 / 0.7 mV | met; 7.3 mV worst of 30 samples on the servo bench |
-| error after the one-step trim (trim, osctrim) | 2 % | 0.25 % (code 19) | 0.34 % (code 28) | 0.22 % (code 10) | met |
-| drift with the code held (drift) | 4 % | 0.54 to 1.59 % (code 19) | 0.03 to 2.32 % (code 28) | 0.55 to 1.63 % (code 10) | met |
-| power (osc) | 3 mW at tt | 2.52 mW | 2.17 mW | 2.96 mW | met |
-| least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | met |
-| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -90.5 dBc/Hz | -91.4 dBc/Hz | -89.6 dBc/Hz | estimate of the first cut, missed |
-| 2 MHz on vcm (osc) | 0.5 mV | 0.19 mV | 0.15 mV | 0.23 mV | met |
-| phase error at the trimmed code (osctrim) | 2 deg | 0.41 deg (code 19) | 0.09 deg (code 28) | 0.87 deg (code 11) | met |
+The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of this revision (`.ci/run` on a clean clone, @CI@), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
 
-The trim row at tt is taken from the osctrim run (code 19, 2.005 MHz), because the trim run itself timed out on an overloaded machine; the CI run gives it on its own. osctrim picks code 11 at fast where trim picks code 10, because its code-16 run differs in length from trim's. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The pn bench still opens the loop at R2 with its DC point closed through an inductor, and with the rebuilt gain cell that operating point looks latched (R1's noise reads near zero), so its figure is not trusted on this revision.
+| row | limit | tt | slow | fast | source | state |
+|---|---|---|---|---|---|---|
+| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.966 MHz | 1.751 MHz | 2.195 MHz | extracted | met |
+| I/Q phase error (osc) | 2 deg | -0.34 deg | -1.14 deg | 0.91 deg | extracted | met |
+| I/Q phase error of the core alone (coreac) | 2 deg | -0.35 deg | -1.06 deg | 0.85 deg | extracted | met |
+| I/Q phase error, 30 mismatch samples (integ) | 2 deg | 1.01 deg worst | 1.68 deg worst | 1.77 deg worst | extracted | met, with 0.2 to 0.3 deg to spare |
+| I/Q amplitude ratio, 30 samples (integ) | reported | 1.083 to 1.121 | 1.066 to 1.116 | 1.103 to 1.136 | extracted | sigma 0.96, 1.14 and 0.85 % |
+| amplitude I / Q (osc) | 360 to 440 mVpp | 430 / 392 | 432 / 397 | 426 / 382 | extracted | met |
+| THD, worst output (osc) | 1 % (stretch 0.3 %) | 0.64 % | 0.78 % | 0.72 % | extracted | met; stretch missed |
+| settled within 10 % (osc) | 40 us | 28.5 us | 17.1 us | 10.5 us | extracted | met; the envelope peaks at 4.2 to 4.4 times its final value |
+| envelope ringing, last 20 us (osc) | 2 % | 0.010 % | 0.003 % | 0.037 % | extracted | met |
+| pair DC offset I / Q (osc) | 20 mV | -1.16 / 1.35 mV | -0.94 / 1.42 mV | -1.56 / 0.88 mV | extracted | met |
+| pair DC offset under mismatch (servo, 30 samples) | 20 mV | @SERVO_TT@ | @SERVO_SLOW@ | @SERVO_FAST@ | schematic | met |
+| error after the one-step trim (trim) | 2 % | @TRIM_TT@ | @TRIM_SLOW@ | @TRIM_FAST@ | extracted | met |
+| phase error at the trimmed code (osctrim) | 2 deg | @OSCTRIM_TT@ | @OSCTRIM_SLOW@ | @OSCTRIM_FAST@ | extracted | met |
+| drift with the code held, -40 and 125 C, 3.0 and 3.6 V (drift) | 4 % | @DRIFT_TT@ | @DRIFT_SLOW@ | @DRIFT_FAST@ | extracted | met |
+| power (osc) | 3 mW at tt | 2.53 mW | 2.17 mW | 2.96 mW | extracted | met |
+| least phase margin (stab) | 45 deg | @STAB_TT@ | @STAB_SLOW@ | @STAB_FAST@ | schematic | met |
+| 2 MHz on vcm (osc) | 0.5 mV | 0.34 mV | 0.30 mV | 0.37 mV | extracted | met |
+| open-loop spot noise at 2 MHz, I / Q (pn) | reported | @PN_SPOT_TT@ | @PN_SPOT_SLOW@ | @PN_SPOT_FAST@ | extracted | |
+| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | @PN_TT@ | @PN_SLOW@ | @PN_FAST@ | extracted | estimate, missed |
 
-The untrimmed spread over process and passives (`make spread`) and the crossings (`make crossings`) are built as make targets but have not been run on this revision.
+The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The integ margin is thin: its worst samples at slow and fast sit 0.3 and 0.2 deg under the limit, because the drawn gain cells' diode nodes lag 2.6 to 3.6 deg at 2.5 MHz across the corners where the schematic lags 1.0 to 1.3 deg (doc/failures.rst).
+
+### Drawn core
+
+![Drawn core](doc/core_layout.png)
+
+The core measures 572 x 397 um. The two elements sit above and below one horizontal rail bus that carries every core net to its port on the right edge, with vss rails between the signal nets. The gain cells place their diodes and output-pair groups in common centroid, C1 and C2 are four units each in an ABBA/BAAB array, and R1 to R3 are interdigitated. `signoff run signoff/core.toml` gives zero DRC errors in the kit's deck and an LVS match, and `make layout` runs the project's own check of the latch-up tie distance (LU.b) and of the wide-metal spacing rules (scripts/layout_rules.py): 143 N+ areas outside wells, none beyond 20 um of a substrate tie, and no wide-metal spacing violation. The picture is made by `scripts/plot_layout.py` from build/gds/core.gds.
+
+One 100 us osc run at tt takes @BENCH@ s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim. Without the merged fingers the same run took 737 s.
+
+### Untrimmed spread and crossings
+
+`make spread` runs the whole circuit with the extracted core at 27 C and 3.3 V over every process corner with typical, worst and best passives, at code 16 and then at the code of the one-step trim:
+
+@SPREAD@
+
+`make crossings` runs each block's shortest bench (schematic) and osc (extracted core) at the crossings of the ranges:
+
+@CROSSINGS@
 
 ![Start-up and steady state at tt](doc/osc_tt.png)
 
-The plot is made by `scripts/plot_osc.py` from an osc run at tt of the first cut and has not been remade. One 100 us osc run at tt took 349 s of CPU on one thread on this revision before the gain cell was rebuilt (measured in a script with resource usage, with two runs at once), against an aim of 3 minutes. About half of the transistors are DAC units.
+The plot is made by `scripts/plot_osc.py` from the osc run at tt of this revision (extracted core).
 
-Not built yet, and listed in signoff/pending: the drawn core and its extraction, the Verilog-A model, the trim-search logic with its flow, and the four planted faults.
+Not built yet, and listed in signoff/pending: the Verilog-A model, the trim-search logic with its flow, and the two planted faults that come with them.
 
 ## Using the project
 
-You need the tools of the chip machine on PATH (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which the project needs and does not ship. signoff's last line is its verdict, and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending.
+You need the tools of the chip machine on PATH (ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which the project needs and does not ship. signoff also extracts the drawn core for the benches. signoff's last line is its verdict, and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending.
 
 On a fresh machine two commands do all the set-up. Each installs the Python packages of requirements.txt first.
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: the whole circuit at tt from the enable edge, printing its figures |
+| `make run` | the main job: draws and extracts the core, then runs the whole circuit at tt from the enable edge (`signoff sim signoff/quadrature.toml osc --corner tt`) and prints its figures |
 | `make test` | the measurement code's tests (pytest), as CI runs them |
 
 Other targets:
 
 | command | what it does |
 |---|---|
+| `make gds` | draws the core (layout/core.tcl in Magic), adds EXTBlock over its rppd bodies and runs scripts/layout_rules.py |
+| `make layout` | `make gds`, then Magic's extraction through `signoff extract layout/extract.toml core` and the merge of each device's fingers into build/extracted/core_merged.spice |
 | `make signoff` | `signoff run signoff/quadrature.toml`, every row at every corner |
 | `make review` | the block benches of the design review at tt, and the restart after en toggles |
 | `make review-slow` | the block operating points and the saturation margin of every transistor at the slow corner |
-| `make crossings` | each block's shortest bench and osc at the four crossings of the ranges |
-| `make spread` | the untrimmed frequency at code 16 and the trim over tt, ss, ff, sf and fs with typ, wcs and bcs passives |
-| `make benchmark` | CPU time of one 100 us whole-circuit run on one thread |
-| `make plot` | doc/osc_tt.png from a `make run` |
+| `make crossings` | each block's shortest bench and osc (extracted core) at the four crossings of the ranges |
+| `make spread` | the untrimmed frequency at code 16 and the trim over tt, ss, ff, sf and fs with typ, wcs and bcs passives (extracted core) |
+| `make benchmark` | CPU time of one 100 us whole-circuit run with the extracted core on one thread |
+| `make plot` | doc/osc_tt.png from a `make run`, and doc/core_layout.png |
 
-Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to ground, because without it the start from en low was several times slower at the slow corner (doc/failures.rst). `scripts/spice_run CORNER DECK` runs any bench standalone at tt, slow, fast or a crossing written as PROCESS/PASSIVES/TEMP/VDD (for example ff/bcs/125/3.0). CI runs `.ci/run`, which installs the packages, calls `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
+Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to ground, because without it the start from en low was several times slower at the slow corner (doc/failures.rst). `scripts/spice_run CORNER DECK` runs any bench standalone at tt, slow, fast or a crossing written as PROCESS/PASSIVES/TEMP/VDD (for example ff/bcs/125/3.0). `scripts/spice_run` runs the schematic core. CI runs `.ci/run`, which installs the packages, calls `make test`, runs `make layout`, runs `signoff run` whole on each configuration in signoff/ (signoff/quadrature.toml for the whole circuit, signoff/core.toml for the drawn core with DRC, LVS and coreac) and prints signoff/pending.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE with the reason for each size beside the device |
+| layout/ | the Magic script of the core (core.tcl) and the extraction configuration |
 | benches/ | the sign-off benches (plain ngspice decks and their post scripts) and benches/review/, the block benches |
 | oscillator/ | measurement and trim code (frequency, I/Q phase, amplitude, THD, envelope, trim rule, the oscillation point of the integrator benches) |
-| tests/ | pytest cases of the measurement code; inputs in tests/cases/ |
+| tests/ | pytest cases of the measurement code and the layout scripts; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures, block notes and the start-up plot |
+| doc/ | design review, design failures, block notes, the start-up plot and the layout picture |
 
 ## References
 
