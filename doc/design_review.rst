@@ -189,7 +189,7 @@ README.
      - benches/review/blaw.sp over 32 codes: worst 0.26, 0.28 and 0.25 %
        from (50 + code)/66 B(16) at tt, slow and fast. benches/review/btemp.sp,
        -40 to 125 C at code 16: 0.50, 0.44 and 0.51 %. scripts/bsigma.py,
-       30 samples: sigma(B) 1.60 %. trim: 0.22 to 0.34 % off 2 MHz at the three corners. drift: 0.03 to 2.32 % at all twelve conditions, once the A2 stage no longer switched itself off at -40 C and 3.6 V (doc/failures.rst).
+       30 samples: sigma(B) 1.60 %. trim on the extracted core (CI run): 0.15 to 0.25 % off 2 MHz at the three corners. drift on the extracted core (CI run): 0.05 to 2.17 % at all twelve conditions, once the A2 stage no longer switched itself off at -40 C and 3.6 V (doc/failures.rst).
    * - D2
      - Up to 88 mV of differential DC offset on the I pair (fast), and the
        AGC settled 10 % low there.
@@ -253,9 +253,11 @@ README.
      - Pull-downs on every bias line, a bias-absent detector in the gain cell,
        the A2 stage and each servo, and defined reset levels in the agc.
      - The operating point with en low still falls back to a transient one,
-       which finishes without error (doc/failures.rst). One 100 us osc run at
-       tt took 349 s of CPU on one thread with the machine partly loaded, so
-       the 3 minute aim is missed; about half the transistors are DAC units.
+       which finishes without error (doc/failures.rst). The DAC's unit
+       sources are now simulated as one device per group. make benchmark: one
+       100 us osc run at tt with the extracted core takes 210 s of CPU on one
+       thread (218 s with the schematic core), so the 3 minute aim is still
+       missed and stands in signoff/pending.
    * - D8
      - Bias and DAC reference cascodes 0.12 to 0.19 V out of saturation at
        slow.
@@ -281,11 +283,12 @@ README.
      - Whole-circuit runs at 204 to 352 s make CI too long once the core is
        extracted.
      - medium
-     - Not yet fixed: the DAC units dominate the device count. The extracted
-       core is not drawn yet, so no extracted run has been timed.
-     - Frequency runs now stop at 45 us and integ makes three AC runs a
-       sample. Each integ operating point needs gmin stepping, about 10 s of
-       CPU. .ci/run on a clean clone of this revision took 2265 s on 8 cores, over the 30 minute aim.
+     - The DAC's units are one device per group, and make layout merges the
+       extracted fingers of each device into one instance (doc/failures.rst).
+     - Magic's netlist as written took 737 s of CPU for one 100 us osc run at
+       tt; the merged one takes 210 to 230 s, about the schematic's time.
+       Frequency runs stop at 45 us. .ci/run on a clean clone of this
+       revision: see the README.
    * - E4
      - How integ is computed decides whether the buffer lags and A2 enter the
        figure.

@@ -42,7 +42,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of this revision (`.ci/run` on a clean clone, @CI@), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
+The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/quadrature.toml, @WALL@), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
@@ -56,17 +56,17 @@ The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH -
 | settled within 10 % (osc) | 40 us | 28.5 us | 17.1 us | 10.5 us | extracted | met; the envelope peaks at 4.2 to 4.4 times its final value |
 | envelope ringing, last 20 us (osc) | 2 % | 0.010 % | 0.003 % | 0.037 % | extracted | met |
 | pair DC offset I / Q (osc) | 20 mV | -1.16 / 1.35 mV | -0.94 / 1.42 mV | -1.56 / 0.88 mV | extracted | met |
-| pair DC offset under mismatch (servo, 30 samples) | 20 mV | @SERVO_TT@ | @SERVO_SLOW@ | @SERVO_FAST@ | schematic | met |
-| error after the one-step trim (trim) | 2 % | @TRIM_TT@ | @TRIM_SLOW@ | @TRIM_FAST@ | extracted | met |
-| phase error at the trimmed code (osctrim) | 2 deg | @OSCTRIM_TT@ | @OSCTRIM_SLOW@ | @OSCTRIM_FAST@ | extracted | met |
-| drift with the code held, -40 and 125 C, 3.0 and 3.6 V (drift) | 4 % | @DRIFT_TT@ | @DRIFT_SLOW@ | @DRIFT_FAST@ | extracted | met |
+| pair DC offset under mismatch (servo, 30 samples) | 20 mV | 7.1 mV worst | not run | not run | schematic | met |
+| error after the one-step trim (trim) | 2 % | 0.24 % (code 17) | 0.25 % (code 26) | 0.15 % (code 9) | extracted | met |
+| phase error at the trimmed code (osctrim) | 2 deg | 0.35 deg (code 17) | 1.32 deg (code 25) | 0.88 deg (code 10) | extracted | met |
+| drift with the code held, -40 and 125 C, 3.0 and 3.6 V (drift) | 4 % | 0.05 to 2.17 % | 0.54 to 1.87 % | 0.51 to 1.82 % | extracted | met |
 | power (osc) | 3 mW at tt | 2.53 mW | 2.17 mW | 2.96 mW | extracted | met |
-| least phase margin (stab) | 45 deg | @STAB_TT@ | @STAB_SLOW@ | @STAB_FAST@ | schematic | met |
+| least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | schematic | met |
 | 2 MHz on vcm (osc) | 0.5 mV | 0.34 mV | 0.30 mV | 0.37 mV | extracted | met |
-| open-loop spot noise at 2 MHz, I / Q (pn) | reported | @PN_SPOT_TT@ | @PN_SPOT_SLOW@ | @PN_SPOT_FAST@ | extracted | |
-| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | @PN_TT@ | @PN_SLOW@ | @PN_FAST@ | extracted | estimate, missed |
+| open-loop spot noise at 2 MHz, I / Q (pn) | reported | 526 / 386 nV/rtHz | 399 / 296 nV/rtHz | 700 / 487 nV/rtHz | extracted | |
+| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -91.6 dBc/Hz | -94.0 dBc/Hz | -89.1 dBc/Hz | extracted | estimate, missed |
 
-The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The integ margin is thin: its worst samples at slow and fast sit 0.3 and 0.2 deg under the limit, because the drawn gain cells' diode nodes lag 2.6 to 3.6 deg at 2.5 MHz across the corners where the schematic lags 1.0 to 1.3 deg (doc/failures.rst).
+The servo row takes its 30 mismatch samples at tt only, as the row's samples are drawn at the typical corner. osctrim picks its code from a code-16 run at the corner's own temperature and supply, so its codes differ from trim's by one at slow and fast. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The integ margin is thin: its worst samples at slow and fast sit 0.3 and 0.2 deg under the limit, because the drawn gain cells' diode nodes lag 2.6 to 3.6 deg at 2.5 MHz across the corners where the schematic lags 1.0 to 1.3 deg (doc/failures.rst).
 
 ### Drawn core
 
@@ -74,17 +74,42 @@ The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found 
 
 The core measures 572 x 397 um. The two elements sit above and below one horizontal rail bus that carries every core net to its port on the right edge, with vss rails between the signal nets. The gain cells place their diodes and output-pair groups in common centroid, C1 and C2 are four units each in an ABBA/BAAB array, and R1 to R3 are interdigitated. `signoff run signoff/core.toml` gives zero DRC errors in the kit's deck and an LVS match, and `make layout` runs the project's own check of the latch-up tie distance (LU.b) and of the wide-metal spacing rules (scripts/layout_rules.py): 143 N+ areas outside wells, none beyond 20 um of a substrate tie, and no wide-metal spacing violation. The picture is made by `scripts/plot_layout.py` from build/gds/core.gds.
 
-One 100 us osc run at tt takes @BENCH@ s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim. Without the merged fingers the same run took 737 s.
+One 100 us osc run at tt takes 210 s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim. Without the merged fingers the same run took 737 s.
 
 ### Untrimmed spread and crossings
 
 `make spread` runs the whole circuit with the extracted core at 27 C and 3.3 V over every process corner with typical, worst and best passives, at code 16 and then at the code of the one-step trim:
 
-@SPREAD@
+| process | passives | f at code 16 | trimmed code | f at that code | error |
+|---|---|---|---|---|---|
+| tt | typ | 1.966 MHz | 17 | 1.995 MHz | -0.24 % |
+| tt | wcs | 1.754 MHz | 25 | 1.987 MHz | -0.66 % |
+| tt | bcs | 2.228 MHz | 9 | 1.997 MHz | -0.16 % |
+| ss | typ | 1.960 MHz | 17 | 1.988 MHz | -0.58 % |
+| ss | wcs | 1.748 MHz | 26 | 2.005 MHz | +0.25 % |
+| ss | bcs | 2.220 MHz | 9 | 1.991 MHz | -0.47 % |
+| ff | typ | 1.973 MHz | 17 | 2.002 MHz | +0.10 % |
+| ff | wcs | 1.760 MHz | 25 | 1.995 MHz | -0.27 % |
+| ff | bcs | 2.235 MHz | 9 | 2.003 MHz | +0.15 % |
+| sf | typ | 1.964 MHz | 17 | 1.993 MHz | -0.33 % |
+| sf | wcs | 1.754 MHz | 25 | 1.986 MHz | -0.69 % |
+| sf | bcs | 2.223 MHz | 9 | 1.994 MHz | -0.30 % |
+| fs | typ | 1.961 MHz | 17 | 1.989 MHz | -0.53 % |
+| fs | wcs | 1.751 MHz | 25 | 1.978 MHz | -1.09 % |
+| fs | bcs | 2.219 MHz | 9 | 1.994 MHz | -0.30 % |
+
+The untrimmed frequency spans 1.748 to 2.235 MHz (-12.6 to +11.8 % about 2 MHz), set mostly by the passives, and every case is trimmed to within 1.09 % of 2 MHz (`make spread` of this revision).
 
 `make crossings` runs each block's shortest bench (schematic) and osc (extracted core) at the crossings of the ranges:
 
-@CROSSINGS@
+| crossing (process/passives/C/V) | f at code 16 | phase error | I / Q mVpp | THD | t90 | power | gain-cell lag at 2.5 MHz (schematic) | agc bench amplitude (schematic) |
+|---|---|---|---|---|---|---|---|---|
+| ss/wcs/-40/3.0 | 1.751 MHz | 1.14 deg | 432 / 397 | 0.78 % | 17.1 us | 2.17 mW | 0.96 deg | 417 mVpp |
+| ff/bcs/125/3.0 | 2.186 MHz | 0.97 deg | 425 / 381 | 0.75 % | 25.2 us | 2.40 mW | 1.35 deg | 420 mVpp |
+| ss/bcs/-40/3.0 | 2.232 MHz | 0.20 deg | 430 / 392 | 0.74 % | 19.3 us | 2.26 mW | 0.96 deg | 417 mVpp |
+| ff/wcs/125/3.6 | 1.737 MHz | 0.23 deg | 430 / 391 | 0.54 % | 24.2 us | 2.84 mW | 1.34 deg | 420 mVpp |
+
+Every block bench ran and every osc run stays inside the rows that hold at the corners (`make crossings` of this revision; the phase error is printed unsigned there).
 
 ![Start-up and steady state at tt](doc/osc_tt.png)
 
