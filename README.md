@@ -42,7 +42,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/quadrature.toml, @WALL@), which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
+The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from a CI run (`.ci/run` on a clean clone of commit 63d0500 with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1520 s on 8 cores while `make spread` and `make crossings` ran beside it). The commits after it join the two layout files into one script that draws the same core, and change documents and open items only, which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
