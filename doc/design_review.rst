@@ -288,7 +288,7 @@ README.
      - Magic's netlist as written took 737 s of CPU for one 100 us osc run at
        tt; the merged one takes 210 to 230 s, about the schematic's time.
        Frequency runs stop at 45 us. .ci/run on a clean clone of this
-       revision: see the README.
+       revision: 1266 s on 8 cores (README).
    * - E4
      - How integ is computed decides whether the buffer lags and A2 enter the
        figure.

@@ -1,6 +1,5 @@
 # Oscillator core layout
 
-set layout_dir [file dirname [file normalize [info script]]]
 set out_dir build/gds
 
 drc off

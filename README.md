@@ -42,13 +42,13 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from a CI run (`.ci/run` on a clean clone of commit 63d0500 with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1520 s on 8 cores while `make spread` and `make crossings` ran beside it). The commits after it join the two layout files into one script that draws the same core, and change documents and open items only, which gives every other figure again. "Open" rows stand in signoff/pending with their reason.
+The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of commit 162c5f2 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1266 s on 8 cores), which gives every other figure again with the same values. The commits after it change documents, a comment-free line of the layout script and the line numbers of the planted layout fault only. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
 | frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.966 MHz | 1.751 MHz | 2.195 MHz | extracted | met |
-| I/Q phase error (osc) | 2 deg | -0.34 deg | -1.14 deg | 0.91 deg | extracted | met |
-| I/Q phase error of the core alone (coreac) | 2 deg | -0.35 deg | -1.06 deg | 0.85 deg | extracted | met |
+| I/Q phase error, signed (osc) | 2 deg | -0.34 deg | -1.14 deg | 0.91 deg | extracted | met |
+| I/Q phase error of the core alone, signed (coreac) | 2 deg | -0.35 deg | -1.06 deg | 0.85 deg | extracted | met |
 | I/Q phase error, 30 mismatch samples (integ) | 2 deg | 1.01 deg worst | 1.68 deg worst | 1.77 deg worst | extracted | met, with 0.2 to 0.3 deg to spare |
 | I/Q amplitude ratio, 30 samples (integ) | reported | 1.083 to 1.121 | 1.066 to 1.116 | 1.103 to 1.136 | extracted | sigma 0.96, 1.14 and 0.85 % |
 | amplitude I / Q (osc) | 360 to 440 mVpp | 430 / 392 | 432 / 397 | 426 / 382 | extracted | met |
