@@ -42,7 +42,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of commit 162c5f2 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1266 s on 8 cores), which gives every other figure again with the same values. The commits after it change documents, a comment-free line of the layout script and the line numbers of the planted layout fault only. "Open" rows stand in signoff/pending with their reason.
+The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of commit 162c5f2 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1266 s on 8 cores), which gives every other figure again with the same values. The commits after it change documents, an unused variable of the layout script and the line numbers of the planted layout fault only. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
