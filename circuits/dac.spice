@@ -10,7 +10,6 @@ XMNI2 codet codeb vss vss sg13_hv_nmos w=1u l=0.45u   ; minimum-length logic
 XMNT cg codet pbc vss sg13_hv_nmos w=1u l=0.45u       ; short, low on-resistance
 XMPT cg codeb pbc vdd sg13_hv_pmos w=1u l=0.4u        ; short, low on-resistance
 XMPU cg codet vdd vdd sg13_hv_pmos w=1u l=0.4u        ; short pull-up, bit off
-
 .ends dac_switch
 
 .subckt dac code4 code3 code2 code1 code0 ibias ib1o ib1b0 ib1b1 ib1b2 ib1b3 ib1b4 ib2o ib2b0 ib2b1 ib2b2 ib2b3 ib2b4 vdd vss

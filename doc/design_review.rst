@@ -7,8 +7,9 @@ The plan was reviewed before design work by reviewers who had no part in it
 gave findings D1 to D8, a reviewer of the revised plan added E1 to E4, and
 building and drawing the revision gave F1 to F3. Each row gives the failing
 case, its severity, the fix and the test or run that covers it. In the first
-two tables, results are from the schematic at tt, in the runs named in the
-last column, unless a corner or the extracted core is named. Corner results of
+two tables, results are those of the first cut's schematic at tt, in the runs
+named in the last column, unless a corner, a later row or the extracted core
+is named. Corner results of
 the binding rows are in the sign-off report (``signoff run``), and the rows
 that still miss are listed in signoff/pending.
 
@@ -199,8 +200,8 @@ README.
        follower pole near 150 kHz, so the 2 MHz ripple it feeds back is in
        quadrature with the loss axis.
      - osc offsets: I -1.16, -0.94 and -1.56 mV, Q 1.35, 1.42 and 0.88 mV at tt,
-       slow and fast. Row pair_offset (servo bench, 30 samples at each
-       corner): worst 7.3 mV against 20 mV. stab: servo loop 80 deg of phase
+       slow and fast. Row pair_offset (servo bench, schematic, 30 samples
+       at tt in the CI run): worst 7.1 mV against 20 mV. stab: servo loop 80 deg of phase
        margin at 18 kHz. The servo's own loss on integrator 1 reads 0.02 deg
        (benches/review/servo.sp).
    * - D3

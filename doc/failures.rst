@@ -126,7 +126,8 @@ Loop latched at -40 C and 3.6 V
    latched run. XMEP is now 0.5u/80u, under 1 uA at every corner, which
    leaves dis at 20 to 40 mV from -40 to 125 C and 3.0 to 3.6 V.
    benches/review/a2_op.sp now prints dis_v, 2.21 V before the change and
-   0.04 V after it at tt/typ/-40/3.6. osc at -40 C and 3.6 V now gives 1.933,
+   0.04 V after it at tt/typ/-40/3.6. osc at -40 C and 3.6 V
+   (scripts/spice_run, schematic core) now gives 1.933,
    1.706 and 2.217 MHz at tt, ss and ff, with 418 to 420 mVpp on I and t90 of
    13.5 to 21.7 us, and the drift row holds 0.03 to 2.32 % at all twelve
    conditions (signoff sim ... drift at tt, slow and fast, schematic core).
@@ -159,26 +160,36 @@ Extracted core slow, low in frequency and out of balance
    the top level became one horizontal rail bus between the two elements
    with vss between the signal rails (z1 137 fF, z2 146 fF), and the A2
    stage's and the servos' rows were reordered. What the wiring still adds
-   is taken up in the circuit. The C1 and C2 units went from 20.4 to 19.2 um
-   squares and the lead capacitor from 40 to 149 fF. coreac then reads
-   0.44, 1.16 and 0.76 deg at tt, slow and fast.
+   is taken up in the circuit. The C1 and C2 units went from 20.4 to 19.6
+   um squares, which left osc at 1.910 MHz at tt, 0.5 % inside the 1.9 MHz
+   limit, and then to 19.2 um (1.966 MHz). The lead capacitor took three
+   steps against integ's 30 mismatch samples, whose worst cases at slow and
+   fast pull in opposite directions. With 123 fF the fast corner's worst
+   sample read 2.26 deg, with 149 fF the slow corner's read -2.07 deg, and
+   with 144 fF the worst are 1.01, 1.68 and 1.77 deg at tt, slow and fast.
+   coreac then reads -0.35, -1.06 and 0.85 deg. All of these are
+   ``signoff sim`` runs of integ, osc and coreac on the extracted core.
 
 vcm pickup from the drawn core
    With the extracted core the 2 MHz component of vcm was 0.70 mV at tt and
-   0.59 mV at fast in osc, over the 0.5 mV that the vcm_signal row allows.
+   0.59 mV at fast in osc (``signoff sim``, before the top level was
+   redrawn), over the 0.5 mV that the vcm_signal row allows.
    About 14 fF from z1 and z2 to vcm is left inside the gain cells and
    buffers, and vcm sits in the middle of refgen's string with one 10 pF
-   unit. A second 10 pF unit halves the pickup (0.32 mV at tt, 0.36 mV at
-   fast), and refgen's phase margin goes from about 80 to 61 to 68 deg (stab).
+   unit. A second 10 pF unit halves the pickup (0.34 mV at tt and 0.37 mV
+   at fast in the CI run), and refgen's phase margin goes from about 80 to
+   61 to 68 deg (stab, schematic).
 
 Extracted core three times slower to simulate
-   One 100 us osc run at tt took 737 s of CPU with Magic's netlist, against
-   218 s with the schematic, because Magic lists every one of the gain
+   One 100 us osc run at tt took 737 s with Magic's netlist (``signoff sim``
+   with the machine loaded, before the gain cells were rewired), against
+   218 s of CPU with the schematic (make benchmark), because Magic lists every one of the gain
    cells' 0.15 um fingers as its own transistor (1,026 in all). make layout
    now merges the fingers of each device into one multi-finger instance
    with their junction areas and perimeters summed (scripts/merge_fingers.py,
    260 instances), which signoff checks against the schematic. The same run
-   then takes 230 s, and coreac moves by 0.02 deg.
+   then took 230 s under the same load, make benchmark gives 210 s of CPU
+   on the final core, and coreac moves by 0.02 deg.
 
 Opened loop latched in the noise bench
    With the rebuilt gain cell the pn bench's operating point had one pair
@@ -186,7 +197,7 @@ Opened loop latched in the noise bench
    through an inductor, so A2 above the oscillation condition latched it.
    z1 and z2 are now held at the loop's DC level through inductors, as in
    integ, and vctl is held at 0.8 V. The bench prints the pairs' DC levels,
-   -0.57 and -0.56 mV at tt.
+   -0.57 and -0.56 mV at tt (``signoff sim ... pn``, extracted core).
 
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.

@@ -10,14 +10,14 @@ resistors and every other line pass unchanged. The merged netlist simulates in
 about the time of the schematic, with the same devices and the same wiring.
 """
 
-import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
+from netcaps import value
+
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class NetlistError(Exception):
@@ -25,11 +25,11 @@ class NetlistError(Exception):
 
 
 def number(text):
-    """A SPICE number with an optional scale letter."""
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise NetlistError(f"can't read the value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    """A SPICE number with an optional scale suffix."""
+    try:
+        return value(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from error
 
 
 def parse_mos(fields):

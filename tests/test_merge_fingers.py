@@ -67,17 +67,20 @@ def test_order_of_fingers_does_not_matter():
             assert on_net(first, net, kind) == pytest.approx(on_net(second, net, kind))
 
 
+def merge_file(source, target):
+    return subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)], capture_output=True, text=True)
+
+
 def test_script_writes_the_netlist(tmp_path):
     target = tmp_path / "merged.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASE), str(target)], capture_output=True, text=True)
+    result = merge_file(CASE, target)
     assert result.returncode == 0, result.stderr
     assert "5 transistors in 3 instances" in result.stdout
     assert target.read_text().startswith("* fingers merged")
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+    result = merge_file(tmp_path / "absent.spice", tmp_path / "out.spice")
     assert result.returncode != 0
     assert "no such file" in result.stderr
 
@@ -85,14 +88,12 @@ def test_missing_netlist_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     source = tmp_path / "garbled.spice"
     source.write_text(".subckt x a b\nX0 a b a b sg13_hv_nmos w=1u l= junk\n.ends x\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+    result = merge_file(source, tmp_path / "out.spice")
     assert result.returncode != 0
 
 
 def test_netlist_without_transistors_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt x a b\nC0 a b 1f\n.ends x\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+    result = merge_file(source, tmp_path / "out.spice")
     assert result.returncode != 0

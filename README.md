@@ -42,7 +42,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of commit 162c5f2 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1266 s on 8 cores), which gives every other figure again with the same values. The commits after it change documents, an unused variable of the layout script and the line numbers of the planted layout fault only. "Open" rows stand in signoff/pending with their reason.
+The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of commit 162c5f2 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1266 s on 8 cores), which gives every other figure again with the same values. The commits after it change documents, an unused variable of the layout script, a blank line of the DAC, the value parser that scripts/merge_fingers.py uses (the merged netlist is the same) and the line numbers of the planted layout fault only. "Open" rows stand in signoff/pending with their reason.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The servo row takes its 30 mismatch samples at tt only, as the row's samples are
 
 The core measures 572 x 397 um. The two elements sit above and below one horizontal rail bus that carries every core net to its port on the right edge, with vss rails between the signal nets. The gain cells place their diodes and output-pair groups in common centroid, C1 and C2 are four units each in an ABBA/BAAB array, and R1 to R3 are interdigitated. `signoff run signoff/core.toml` gives zero DRC errors in the kit's deck and an LVS match, and `make layout` runs the project's own check of the latch-up tie distance (LU.b) and of the wide-metal spacing rules (scripts/layout_rules.py): 143 N+ areas outside wells, none beyond 20 um of a substrate tie, and no wide-metal spacing violation. The picture is made by `scripts/plot_layout.py` from build/gds/core.gds.
 
-One 100 us osc run at tt takes 210 s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim. Without the merged fingers the same run took 737 s.
+One 100 us osc run at tt takes 210 s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim (listed in signoff/pending). With Magic's netlist as written, before the gain cells were rewired, an osc run at tt took 737 s under load (doc/failures.rst).
 
 ### Untrimmed spread and crossings
 

@@ -62,4 +62,4 @@ The wiring loads the gain cell's diode nodes d1 and d2 with about 110 fF each, d
 | slow | 0.96 deg | 2.57 deg | 0.975 (0.988) |
 | fast | 1.34 deg | 3.64 deg | 0.983 (0.995) |
 
-The extracted devices without their wiring give 0.86 deg at tt, so the wiring adds about 2.1 deg, mostly through d1 and d2 (0.9 deg each) and d3 and d4 (0.4 deg each). That is far beyond the 0.2 deg that the budget allows for layout parasitics at p and z, because the budget leaves out the diode nodes. The lead capacitor across R1 takes it back in the core (144 fF, doc/failures.rst). Fewer and wider units or more diode current would shorten it at the source: With 1.5 times iset and the DAC unit current, the bench with the extracted cell gives 2.33 deg at tt and 2.04 to 2.87 deg over the corners, for an estimated 0.35 mW more, which the 3 mW limit at tt does not leave room for. The lower B comes from the extracted devices themselves (0.985 without wiring) and is trimmed with the rest.
+The extracted devices without their wiring give 0.86 deg at tt, so the wiring adds about 2.1 deg, mostly through d1 and d2 (0.9 deg each) and d3 and d4 (0.4 deg each). That is far beyond the 0.2 deg that the budget allows for layout parasitics at p and z, because the budget leaves out the diode nodes. The lead capacitor across R1 takes it back in the core (144 fF, doc/failures.rst). Fewer and wider units or more diode current would shorten it at the source. With 1.5 times iset and the DAC unit current, the bench with the extracted cell gives 2.33 deg at tt and 2.04 to 2.87 deg over the corners, for an estimated 0.35 mW more, which the 3 mW limit at tt does not leave room for. The lower B comes from the extracted devices themselves (0.985 without wiring) and is trimmed with the rest.
