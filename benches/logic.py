@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim-search RTL in Icarus: the self-checking bench and the reset test."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -30,12 +31,24 @@ def final_count(text, name):
     return int(counts[0].split("=")[1])
 
 
-def simulate(bench, folder):
-    """Compile one bench with the RTL and run it, echoing its output."""
+def design_sources(netlist):
+    """Compiler options and files of the RTL, or of a netlist with the kit's cell models."""
+    if netlist is None:
+        return ["-Wall"], [RTL]
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    # The cell models' specify blocks hold only zero delays, and Icarus cannot read some of their paths
+    return ["-gno-specify"], [netlist, cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v"]
+
+
+def simulate(bench, folder, netlist=None):
+    """Compile one bench with the design and run it, echoing its output."""
     binary = folder / f"{bench.stem}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(bench), str(RTL)],
+    options, sources = design_sources(netlist)
+    compiled = subprocess.run(["iverilog", "-g2012", *options, "-o", str(binary), str(bench), *map(str, sources)],
                               capture_output=True, text=True)
-    sys.stderr.write(compiled.stdout + compiled.stderr)
+    messages = [line for line in (compiled.stdout + compiled.stderr).splitlines()
+                if "sorry: ifnone with an edge-sensitive path" not in line]
+    sys.stderr.write("".join(line + "\n" for line in messages))
     if compiled.returncode != 0:
         raise BenchError(f"{bench.name}: iverilog exited with {compiled.returncode}")
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
@@ -46,12 +59,19 @@ def simulate(bench, folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", type=Path, help="gate-level netlist in place of the RTL")
+    parser.add_argument("--folder", type=Path, help="run folder")
+    args = parser.parse_args()
+    if args.netlist is not None and not args.netlist.is_file():
+        raise BenchError(f"missing {args.netlist}")
+
+    folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     counts = {}
     for name, bench in BENCHES.items():
-        print(f"logic: {bench.name}", file=sys.stderr, flush=True)
-        counts[name] = final_count(simulate(bench, folder), name)
+        print(f"logic: {bench.name} on {args.netlist or 'the RTL'}", file=sys.stderr, flush=True)
+        counts[name] = final_count(simulate(bench, folder, args.netlist), name)
     for name, count in counts.items():
         print(f"{name} = {count}")
 

@@ -96,6 +96,9 @@ module trim_search_tb;
       end
     join
     took_us = ($realtime - t0) / 1000.0;
+
+    // Read the outputs away from the clock edge, as a netlist settles after it
+    @(negedge clk);
   endtask
 
   // One search at one process point
