@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 
-.PHONY: deps run test signoff review review-slow crossings benchmark spread plot gds layout clean
+.PHONY: deps run test signoff review review-slow crossings benchmark spread plot gds layout logic flow clean
 
 # Python packages that the measurement code imports
 deps:
@@ -61,6 +61,14 @@ gds: deps
 layout: gds
 	signoff extract layout/extract.toml core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
+# trim-search RTL: the self-checking bench and the reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# trim search through the stock OpenROAD flow, with its timing and violations
+flow:
+	flow/run
 
 clean:
 	rm -rf build
