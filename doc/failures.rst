@@ -199,5 +199,28 @@ Opened loop latched in the noise bench
    integ, and vctl is held at 0.8 V. The bench prints the pairs' DC levels,
    -0.57 and -0.56 mV at tt (``signoff sim ... pn``, extracted core).
 
+Trim-search bench read the code one delta too early
+   The routed netlist of the trim search failed three cases of the
+   self-checking bench, each with the lower code of the final pair, while
+   the RTL passed. The bench read code in the time step where busy fell, and
+   in the zero-delay netlist code settles a few deltas after busy, so the
+   bench saw the code from before the final step. The design was right: a
+   yosys equivalence run and a trace of the final comparison agreed with
+   the RTL. The bench now reads its outputs at the next falling clk edge,
+   and the flow runs both Icarus benches on the routed netlist.
+
+Clock root of the trim search over its fanout limit
+   With CTS_BUF_DISTANCE of 100 the clock tree's root buffer drove 16 leaf
+   buffers, against Liberty's fanout limit of 8, and the flow's final report
+   showed one fanout violation. With 40 the tree has a middle level, and the
+   report shows none (``make flow``).
+
+Density markers on the routed trim search
+   The flow's KLayout deck flagged 15 markers on the routed block, one for
+   each global density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1
+   and 2, LBE), each over the whole 150 um die. These rules judge a chip
+   with its fill, so the flow report prints them apart from the violation
+   count. Every other rule of the deck is clean.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
