@@ -204,10 +204,10 @@ Trim-search bench read the code one delta too early
    self-checking bench, each with the lower code of the final pair, while
    the RTL passed. The bench read code in the time step where busy fell, and
    in the zero-delay netlist code settles a few deltas after busy, so the
-   bench saw the code from before the final step. The design was right: a
-   yosys equivalence run and a trace of the final comparison agreed with
-   the RTL. The bench now reads its outputs at the next falling clk edge,
-   and the flow runs both Icarus benches on the routed netlist.
+   bench saw the code from before the final step. A trace of the trial
+   codes and stored counts was the same in the RTL and the netlist. The
+   bench now reads its outputs at the next falling clk edge, the netlist
+   passes it, and the flow runs both Icarus benches on the routed netlist.
 
 Clock root of the trim search over its fanout limit
    With CTS_BUF_DISTANCE of 100 the clock tree's root buffer drove 16 leaf
