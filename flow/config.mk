@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # Small fixed die
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.75
 
 # The platform's tracks miss the cell grid
 export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl

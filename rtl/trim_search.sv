@@ -5,7 +5,7 @@
 module trim_search #(
   parameter int TARGET  = 256,   // clk cycles over PERIODS oscillator periods at 2 MHz
   parameter int PERIODS = 32,
-  parameter int SETTLE  = 4,     // oscillator periods after a code change
+  parameter int SETTLE  = 4,     // oscillator edges after a code change
   parameter int TIMEOUT = 255    // clk cycles without an oscillator edge
 ) (
   input  logic       clk,

@@ -116,16 +116,16 @@ Results of `make flow` on this revision (routed block):
 
 | figure | value |
 |---|---|
-| setup slack, slow / fast | 48.776 / 49.427 ns |
-| hold slack, slow / fast | 0.373 / 0.099 ns |
+| setup slack, slow / fast | 48.780 / 49.427 ns |
+| hold slack, slow / fast | 0.372 / 0.095 ns |
 | detailed routing violations | 0 |
 | antenna violations | 0 |
 | KLayout DRC, other than density | 0 |
 | slew, capacitance and fanout violations | 0 |
 | global density markers (left to the chip's fill) | 15 |
-| cells (no fill) | 489, of which 72 flip-flops |
-| cell area | 7766 um2, 67 % of the core |
-| run time of the flow to GDS and DRC | 126 s on two threads |
+| cells (no fill) | 488, of which 72 flip-flops |
+| cell area | 7758 um2, 67 % of the core |
+| run time of the flow to GDS and DRC | 134 s on two threads |
 | Icarus benches on the routed netlist | failures 0, unknowns 0 |
 
 The SPEF comes from the flow's one extraction corner, so the slow and fast corners differ in their cells only.
