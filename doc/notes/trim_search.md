@@ -93,7 +93,7 @@ The self-checking bench (benches/logic/trim_search_tb.sv) models the oscillator 
 
 The reset test (benches/logic/trim_search_reset_tb.sv) asserts reset before any register has a value, then checks every output bit for x or z at each clk cycle during reset, for 200 cycles after it, and again after a reset in the middle of a search. It prints each unknown bit.
 
-Results of `make logic` on this revision (RTL, behavioural oscillator model):
+Results of `signoff sim signoff/quadrature.toml logic` on this revision, which runs the same benches as `make logic` (RTL, behavioural oscillator model):
 
 | figure | value |
 |---|---|
@@ -112,7 +112,7 @@ The block is placed on a 150 x 150 um die with a 110 x 110 um core. The flow rep
 
 The violation count adds the detailed router's last iteration, the antenna check of the final wiring, the flow's KLayout DRC and the slew, capacitance and fanout violations of its final report. The KLayout deck's global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and 2, LBE) judge the density of a whole chip, and a block without fill reports each of them once. They are printed apart and left to the chip's fill.
 
-Results of `make flow` on this revision (routed block):
+Results of `signoff sim signoff/quadrature.toml flow` on this revision, which runs flow/run (routed block):
 
 | figure | value |
 |---|---|
