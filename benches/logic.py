@@ -33,11 +33,18 @@ def final_count(text, name):
 
 def design_sources(netlist):
     """Compiler options and files of the RTL, or of a netlist with the kit's cell models."""
+    # The benches read the RTL's internal registers, which a netlist renames
     if netlist is None:
-        return ["-Wall"], [RTL]
+        return ["-Wall", "-DPROBE_INTERNALS"], [RTL]
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     # The cell models' specify blocks hold only zero delays, and Icarus cannot read some of their paths
     return ["-gno-specify"], [netlist, cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v"]
+
+
+def probes_match(text, netlist):
+    """The bench must say that its internal probes are on for the RTL and off for a netlist."""
+    wanted = "internal probes: off" if netlist is not None else "internal probes: on"
+    return any(line.strip() == wanted for line in text.splitlines())
 
 
 def simulate(bench, folder, netlist=None):
@@ -55,6 +62,8 @@ def simulate(bench, folder, netlist=None):
     sys.stderr.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"{bench.name}: vvp exited with {run.returncode}")
+    if not probes_match(run.stdout, netlist):
+        raise BenchError(f"{bench.name}: the internal probes are not as the design needs")
     return run.stdout
 
 

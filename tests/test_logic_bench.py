@@ -31,3 +31,20 @@ def test_missing_finish_fails():
     text = (CASES / "bench.out").read_text().replace("$finish called", "stopped")
     with pytest.raises(logic.BenchError):
         logic.final_count(text, "failures")
+
+
+def test_probes_on_for_the_rtl():
+    text = "internal probes: on\nfailures = 0\n"
+    assert logic.probes_match(text, None)
+    assert not logic.probes_match(text, Path("6_final.v"))
+
+
+def test_probes_off_for_a_netlist():
+    text = "internal probes: off\nfailures = 0\n"
+    assert logic.probes_match(text, Path("6_final.v"))
+    assert not logic.probes_match(text, None)
+
+
+def test_missing_probe_line_fails():
+    assert not logic.probes_match((CASES / "bench.out").read_text(), None)
+    assert not logic.probes_match((CASES / "bench.out").read_text(), Path("6_final.v"))
