@@ -17,8 +17,8 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Small fixed die
-export DIE_AREA  = 0 0 150 150
-export CORE_AREA = 20 20 130 130
+export DIE_AREA  = 0 0 170 170
+export CORE_AREA = 20 20 150 150
 export PLACE_DENSITY = 0.75
 
 # The platform's tracks miss the cell grid

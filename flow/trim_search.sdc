@@ -19,7 +19,7 @@ set_input_delay -max [expr {0.2 * $clk_period}] -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs
 
 # osc, start, load and rst_n are asynchronous and enter through synchronisers, and code_in is
-# held while load is high, so none of them has a hold requirement
+# taken two to four cycles after load rises and held until then, so none of them has a hold requirement
 set_false_path -hold -from $inputs
 
 # Outputs with a fifth of the period
