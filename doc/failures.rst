@@ -222,5 +222,46 @@ Density markers on the routed trim search
    with its fill, so the flow report prints them apart from the violation
    count. Every other rule of the deck is clean.
 
+Trim search set a wrong code after one glitch on osc
+   A single 70 ns pulse in the low half of a period, 10 us into a search
+   at f16 = 1.95 MHz, was counted as a period, and the search returned
+   code 16 (-2.50 %) with done high and fault low, where code 18 gives
+   +0.45 %. A glitch at each microsecond of the search left 15 to 30 of 94
+   positions beyond 2 % at f16 of 1.70 to 2.30 MHz, and a 6 us dropout,
+   shorter than the 16 us time-out, gave code 17 (+4.05 %) at 2.05 MHz.
+   Every synchronised rising edge was taken, and each count was used once.
+   osc now changes level only after two equal samples, each counted period
+   must lie within 2 clk cycles of the one before, the time-out is 3.9 us,
+   and the final pair is counted again. A failed check starts the search
+   once more and a second one sets fault. The self-checking bench runs 213
+   glitch positions at three values of f16 and both dropouts, and each
+   ends with done and a code that passes its pick rule (``signoff sim ...
+   logic``, RTL).
+
+Trim search ended with done on a dead oscillator
+   With the core stopped and the comparator toggling on noise every trial
+   read fast and the search ended with code 0, done high and fault low. An
+   oscillator at 200 kHz saturated every count and ended with code 31 after
+   923 us. No count was checked for plausibility. A count must now lie
+   between 150 and 450 (3.41 to 1.14 MHz), and the period check rejects
+   the noise, which after the two-sample filter reads near 2 MHz on
+   average. In the bench 50 searches on comparator noise, osc held low or
+   high and osc at 200 kHz each end with fault within 20 us.
+
+Load held high overwrote the trim result
+   With load raised during a search at f16 = 1.75 MHz and kept high, done
+   rose for one clk cycle at the end of the search, then code became
+   code_in and done fell. load acted as a level whenever no search ran.
+   code now takes code_in once, on the synchronised rising edge of load,
+   which also removes the path from a changing code_in into the code
+   flip-flops while load stays high.
+
+Reset test passed with the state register left out of reset
+   The Icarus reset test on the RTL passed a version without the reset of
+   the state register, because the case default sent the unknown state to
+   IDLE and every output stayed known. Only the gate-level run of the flow
+   caught it. The reset test now reads every internal register of the RTL
+   in each sample, and that version gives 11 unknowns.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
