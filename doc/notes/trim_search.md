@@ -207,7 +207,7 @@ Results of `signoff sim signoff/quadrature.toml flow --out build/signoff/flow` o
 | global density markers (left to the chip's fill) | 15 |
 | cells (no fill) | 767, of which 76 flip-flops |
 | cell area | 10670 um2, 63 % of the core |
-| run time of the flow to GDS and DRC | 231 s on two threads, with the machine shared |
+| run time of the flow to GDS and DRC | 227 s on two threads, with the machine shared |
 | Icarus benches on the routed netlist | failures 0, unknowns 0 |
 
 The fast hold slack of 0.099 ns lies just under the flow's repair margin of 0.1 ns, and above zero. The SPEF comes from the flow's one extraction corner, so the slow and fast corners differ in their cells only.
