@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and once more by reading the plan and the specification
 (cases C1 to C4). The first cut's sign-off run and runs at three crossings
 gave findings D1 to D8, a reviewer of the revised plan added E1 to E4, and
-building and drawing the revision gave F1 to F3. Each row gives the failing
+building and drawing the revision gave F1 to F3. A review of the trim-search
+logic gave G1 to G8. Each row gives the failing
 case, its severity, the fix and the test or run that covers it. In the first
 two tables, results are those of the first cut's schematic at tt, in the runs
 named in the last column, unless a corner, a later row or the extracted core
@@ -326,6 +327,115 @@ README.
        10 pF unit on vcm against the pickup.
      - coreac: 0.35, 1.06 and 0.85 deg at 1.957, 1.744 and 2.190 MHz. integ
        as D5. osc vcm_2mhz_mv 0.34, 0.30 and 0.37 mV (row 0.5 mV).
+
+Findings of the trim-search review
+----------------------------------
+
+The first cut of the trim-search logic was reviewed by a reviewer who had no
+part in it, with the specification, the plan and the RTL, its benches and its
+flow. Each failing case below was shown in the reviewer's own Icarus runs on
+copies of the files (behavioural oscillator, f16 the frequency at code 16).
+The fixes were run with ``signoff sim signoff/quadrature.toml logic`` and
+``flow`` on the revision that carries this table (doc/notes/trim_search.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - G1
+     - One 70 ns glitch on osc 10 us after start at f16 = 1.95 MHz counted 31
+       periods as 32 and gave code 16 (-2.50 %) where code 18 gives +0.45 %.
+       A glitch at each microsecond of the search put 15 to 30 of 94
+       positions beyond 2 %, and a 6 us dropout gave +4.05 %, all with done
+       high and fault low.
+     - high
+     - osc changes level only after two equal samples, each counted period
+       must lie within 2 clk cycles of the one before, the time-out is 63
+       cycles (3.9 us), and c and c + 1 are counted again after the binary
+       search. A failed check restarts the search once from code 16, a second
+       one sets fault.
+     - logic: 213 glitch positions and 2 us, 6 us and lasting dropouts in
+       274 disturbed searches, failures 0. The reviewer's own glitch sweep on
+       the new RTL: 0 of 94 positions beyond 2 % at 1.70 to 2.30 MHz.
+   * - G2
+     - A stopped core whose comparator toggles on noise ended with code 0,
+       done high and fault low; a 200 kHz oscillator saturated the count and
+       ended with code 31 after 923 us.
+     - high
+     - Every count must lie between 150 and 450 (1.1 to 3.4 MHz), and the
+       period check of G1 catches the noise, which after the filter reads
+       near 2 MHz on average.
+     - logic: 50 noise searches, osc stuck low and high, 200 kHz and 3.8 MHz
+       all end with fault within 20 us (failures 0).
+   * - G3
+     - The bench accepted a code within 2.5 counts of the best one's error,
+       so a design without the final comparison failed 1 case in 36, and a
+       1-count bias or no settling failed none. The random cases depended on
+       the design's own timing.
+     - medium
+     - Each count is checked against the model (1 count, 1.3 with jitter),
+       the search is replayed from the design's own counts, the model's
+       frequency settles after a code change, and cases, jitter and noise
+       have seeded generators of their own. Directed cases put the 2 MHz
+       crossing at 0.2, 0.5 and 0.8 of a step and run f16 of 2.6 and
+       2.7 MHz.
+     - logic: 67 undisturbed cases, 468 counts checked, failures 0. The
+       reviewer's 12 mutants, ported to the new RTL, are all caught (two by
+       the reset test).
+   * - G4
+     - The error budget left out the DAC's nonlinearity. With 0.3 code on
+       two adjacent codes the pick at f16 = 2.5081 MHz was -1.77 %.
+     - medium
+     - The budget now carries the measured B law (0.26 %, about 0.17 code)
+       and states the sum with the drift plainly.
+     - doc/notes/trim_search.md: 1.41 % at tt and 1.68 % at 2.5 MHz with the
+       measured law; plus 2.2 % of drift 3.6 to 3.9 %. With a 0.3-code
+       nonlinearity the sum is 4.1 %, above the drift row's 4 %; the drift
+       row itself is run with the one-step trim's code.
+   * - G5
+     - load held high through a search overwrote the result 62.5 ns after
+       done rose.
+     - medium
+     - code takes code_in once, on the synchronised rising edge of load.
+     - logic: load during a search and load held across reset, failures 0.
+   * - G6
+     - code followed code_in for 2 to 3 cycles after load fell, so a
+       code_in change then could leave the code flops metastable into the
+       DAC.
+     - medium
+     - The edge capture of G5. The notes give code_in's set-up and hold
+       around load in clk cycles.
+     - logic: load timing cases, failures 0.
+   * - G7
+     - The RTL reset test passed with the state register left out of the
+       reset, because the case default sent an unknown state to IDLE. Only
+       the gate-level run of the flow saw it.
+     - medium
+     - The reset test checks every internal register as well as the
+       outputs, and every register is reset.
+     - logic: unknowns 0 over 264 output and 3960 register samples; the two
+       reset mutants give 11 and 209 unknowns.
+   * - G8
+     - Nothing said how soon after en a search may start. At tt f16 lies
+       1.7 % below the bit-4 threshold, so a start-up error in the first
+       count could cap the code at 16.
+     - medium
+     - Start at least 30 us after en, stated in the notes and the datasheet.
+       The recount of G1 catches a start-up error.
+     - logic: an 8 % start-up error, started 5 us after the oscillator, ends
+       with code 17 after one retry (263 us).
+
+A start held high while reset is released no longer starts a search, because
+start and load leave reset as if they were high. The least start pulse is
+given in the notes, and the jitter sentence now says that averaging over 32
+periods of a free-running oscillator reduces it by the square root of 32.
+The repairs cost time and area: a search takes 118 to 140 us (87 to 101 us
+before) and the routed block has 767 cells (488 before).
 
 Cases that the reviewers left open
 ----------------------------------
