@@ -43,6 +43,11 @@ benchmark: layout
 spread: layout
 	$(PYTHON) scripts/spread.py 4
 
+# trim search on transistors at tt, the logic in Icarus through d_cosim
+.PHONY: search
+search: layout
+	$(PYTHON) scripts/search.py tt
+
 # start-up envelope and steady-state waveforms at tt
 plot: run
 	$(PYTHON) scripts/plot_osc.py build/signoff/quadrature.sim.osc/spec/osc/tt/osc.dat doc/osc_tt.png

@@ -199,5 +199,33 @@ Opened loop latched in the noise bench
    integ, and vctl is held at 0.8 V. The bench prints the pairs' DC levels,
    -0.57 and -0.56 mV at tt (``signoff sim ... pn``, extracted core).
 
+Squarer hysteresis twice the aim
+   The first squarer (benches/review/trimio.sp at tt, schematic) had 75 mV
+   of hysteresis and 60 ns of delay at 2 MHz, where about 30 mV was meant.
+   Its cross-coupled loads were 1.5 times the diodes, which gives
+   n UT ln(1.5) either way only in weak inversion, and the 4u/1u pair at
+   1.25 uA a side runs nearer moderate inversion. The ratio is now 1.2, and
+   the hysteresis is 35 to 45 mV over the corners with 49 to 56 ns of delay
+   at 2 MHz (doc/notes/trim_io.md).
+
+Block bench of the squarer without a start at slow
+   benches/review/trimio.sp stopped at the slow corner with "Transient
+   solution failed" before its first step, and every figure was empty,
+   because the deck lacked the rshunt of the other benches. It now has
+   rshunt=1e12 and starts at every corner.
+
+Trim search run of an hour
+   The first whole-circuit search at tt (benches/search.sp, extracted core)
+   took 57 minutes of CPU for 153 us, against about 6 minutes for an osc run
+   of that length. A 10 us run of the same deck took 200 s with the clock,
+   69 s with the clock source held low and 124 s with the clock's 10 fF pin
+   capacitor removed, because the solver stepped through every 2 ns edge of
+   the 16 MHz clock on that capacitor. The clock pin now has no capacitor,
+   and the search of 183 us with the revised logic takes 2829 s of CPU,
+   still seven times the rate of osc because of the clock's breakpoints.
+   The same run also failed its reading, because ngspice wrote one time
+   point twice at a logic event, which the table reader refused. The search
+   script now keeps the later sample of a repeated time point.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.

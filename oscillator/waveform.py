@@ -10,11 +10,13 @@ class WaveformError(ValueError):
     """A waveform that cannot give a figure."""
 
 
-def read_table(path, names):
+def read_table(path, names, repeats=False):
     """Read a wrdata table written with wr_singlescale and wr_vecnames.
 
     Returns the time axis and a dict of the named columns. Every column must
     be finite, the time strictly increasing, and every named vector present.
+    With repeats, a time point written twice (an XSPICE event does this)
+    keeps its later sample.
     """
     path = Path(path)
     if not path.is_file():
@@ -41,6 +43,9 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: NaN or infinite samples")
 
+    if repeats:
+        later = np.append(np.diff(data[:, 0]) != 0, True)
+        data = data[later]
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise WaveformError(f"{path}: time does not increase")
