@@ -73,7 +73,17 @@ Each corner was run with `signoff sim signoff/quadrature.toml trimio --corner CO
 | down-shifter static current, both supplies and states, nA | 0.19 | 0.05 | 30.3 |
 | up-shifter static current, both supplies and states, nA | 0.17 | 0.11 | 13.8 |
 
-The phase that the squarer adds to I is under 4 mdeg, against the 2 deg limit of the quadrature, and the distortion it adds is under 0.02 %. The duty cycle stays within 0.6 % of 50 % without mismatch. Under mismatch the trip point moves by the pair's and the loads' offset, and each millivolt of it moves the duty by about 0.16 % at 200 mV peak. No mismatch samples were run. The count of the trim search uses rising edges only, so the duty does not enter the frequency it measures. The static currents at fast are the leakage of the thin-oxide devices at 125 C.
+The phase that the squarer adds to I is under 4 mdeg, against the 2 deg limit of the quadrature, and the distortion it adds is under 0.02 %. The duty cycle stays within 0.6 % of 50 % without mismatch. The static currents at fast are the leakage of the thin-oxide devices at 125 C.
+
+Under mismatch the trip points move by the offset of the pair and its loads, and each millivolt moves the duty by about 0.16 % at 200 mV peak. `python3 scripts/squarer_offset.py 30` runs benches/review/squarer_offset.sp over 30 samples of the kit's MOS mismatch at tt, with one squarer on the slow triangle and another, with its own draw, on a 2 MHz pair through 100 Ohm (schematic):
+
+| figure | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| trip point centre, mV | -0.06 | 5.06 | -11.06 | 10.96 |
+| hysteresis, mV | 39.4 | 6.4 | 23.9 | 52.0 |
+| duty of ckosc at 2 MHz, % | 50.11 | 0.75 | 48.41 | 51.53 |
+
+The search counts rising edges only, so the duty does not enter the frequency it measures.
 
 ## Trim search on transistors
 
@@ -99,8 +109,8 @@ The run at tt was made with `python3 scripts/search.py tt`, which is what `make 
 | fault | low throughout |
 | CPU time of the run, one thread | 2829 s |
 
-Code 17 is also what the one-step trim picks at tt (1.995 MHz in the trim bench), and code 18 would lie about 1.3 % above 2 MHz.
+Code 17 is also what the one-step trim picks at tt (1.995 MHz in the trim bench), and by the linear B law code 18 lies about 1.3 % above 2 MHz.
 
 The run takes 47 minutes of CPU, about seven times the rate of an osc run. Runs of the first 10 us of the same deck show where the time goes: 55 s with the clock held low and the squarer disabled, 69 s with the squarer running, 105 s with the clock running and 124 s with both. The 2 ns edges of the 16 MHz clock put four breakpoints into every 62.5 ns, after each of which the solver restarts with short steps. A capacitor on the clock pin doubled the time again (doc/failures.rst), so the pin has none.
 
-Not run: the search at slow and fast, the squarer under mismatch, and the search with the oscillator disturbed. The logic's own benches cover the disturbed cases.
+Not run: the search at slow and fast, the search under mismatch, and the search with the oscillator disturbed. The logic's own benches cover the disturbed cases.
