@@ -12,17 +12,18 @@ XMSB pb en nb1 vss sg13_hv_nmos w=1u l=0.45u          ; short switch, off while 
 XMPB pb pb vdd vdd sg13_hv_pmos w=2u l=4u             ; long reference for the tail
 
 * input pair, PMOS so that vcm at 1.35 V leaves the tail headroom at slow
-* The pair runs in weak inversion, so the hysteresis is n UT ln(1.5) either way.
 XMPT tail pb vdd vdd sg13_hv_pmos w=4u l=4u           ; 2.5 uA tail, twice the reference
 XMP1 a inp tail tail sg13_hv_pmos w=4u l=1u           ; 4 um2, a few fF of gate; well on tail
 XMP2 b inn tail tail sg13_hv_pmos w=4u l=1u           ; matched to XMP1
 
-* loads: diodes with a cross-coupled pair of 1.5 times their size
-* The drains move by a diode's Vgs only, so little charge kicks back into the gates.
+* loads: diodes with a cross-coupled pair of 1.2 times their size
+* A side trips once its current exceeds 1.2 times the other's, about 20 mV
+* either way at 1.25 uA a side. The drains move by part of a diode's Vgs
+* only, so little charge kicks back into the gates.
 XMN3 a a vss vss sg13_hv_nmos w=2u l=2u               ; 4 um2 diode for matching
 XMN4 b b vss vss sg13_hv_nmos w=2u l=2u               ; matched to XMN3
 XMN5 a b vss vss sg13_hv_nmos w=2.4u l=2u             ; 1.2 times XMN3, sets the hysteresis
-XMN6 b a vss vss sg13_hv_nmos w=2.4u l=2u               ; matched to XMN5
+XMN6 b a vss vss sg13_hv_nmos w=2.4u l=2u             ; matched to XMN5
 
 * second stage: each side mirrors its diode, the PMOS mirror turns b into out
 XMN7 c b vss vss sg13_hv_nmos w=2u l=2u               ; copy of XMN4, the whole tail once b wins

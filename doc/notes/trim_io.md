@@ -20,7 +20,7 @@ While en is low the squarer draws no current and ckosc is low. The shifters draw
 
 The bias comes from the macro's iref diodes (two 2u/4u devices in `bias`): a 1u/8u copy gives about 1.25 uA through an enable switch into a PMOS reference, and the tail runs at twice that. The squarer takes 5 to 7.7 uA in all.
 
-The inputs are the I pair itself, which also drives 2 pF on each pin, 40 kOhm across the pair and the AGC, so any charge that the squarer kicks back lands on I and not on Q. The pair's drains move by only part of a diode's Vgs when the stage trips, and the pair's gates are about 10 fF each, so the kick is tens of microvolts. The block bench reads it as the difference between a loaded buffer pair and an unloaded twin driven by the same sine.
+The inputs are the I pair itself, which also drives 2 pF on each pin, 40 kOhm across the pair and the AGC, so any charge that the squarer kicks back lands on I and not on Q. The pair's drains move by only part of a diode's Vgs when the stage trips, and the pair's gates are small (4u/1u), so the kick is tens of microvolts. The block bench reads it as the difference between a loaded buffer pair and an unloaded twin driven by the same sine.
 
 | device | size | reason |
 |---|---|---|
@@ -111,6 +111,6 @@ The run at tt was made with `python3 scripts/search.py tt`, which is what `make 
 
 Code 17 is also what the one-step trim picks at tt (1.995 MHz in the trim bench), and by the linear B law code 18 lies about 1.3 % above 2 MHz.
 
-The run takes 47 minutes of CPU, about seven times the rate of an osc run. Runs of the first 10 us of the same deck show where the time goes: 55 s with the clock held low and the squarer disabled, 69 s with the squarer running, 105 s with the clock running and 124 s with both. The 2 ns edges of the 16 MHz clock put four breakpoints into every 62.5 ns, after each of which the solver restarts with short steps. A capacitor on the clock pin doubled the time again (doc/failures.rst), so the pin has none.
+The run takes 47 minutes of CPU, about seven times the rate of an osc run. Runs of the first 10 us of the same deck show where the time goes: 55 s with the clock held low and the squarer disabled, 69 s with the squarer running, 105 s with the clock running and 124 s with both. The 2 ns edges of the 16 MHz clock put four breakpoints into every 62.5 ns, after each of which the solver restarts with short steps. A 10 fF capacitor on the clock pin made the first 10 us take 200 s (doc/failures.rst), so the pin has none.
 
 Not run: the search at slow and fast, the search under mismatch, and the search with the oscillator disturbed. The logic's own benches cover the disturbed cases.
