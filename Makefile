@@ -62,5 +62,13 @@ layout: gds
 	signoff extract layout/extract.toml core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
+# Verilog-A loop model for ngspice
+.PHONY: model
+model: build/models/quadrature_loop.osdi
+
+build/models/quadrature_loop.osdi: models/quadrature_loop.va
+	mkdir -p build/models
+	openvaf models/quadrature_loop.va -o $@
+
 clean:
 	rm -rf build
