@@ -70,5 +70,20 @@ build/models/quadrature_loop.osdi: models/quadrature_loop.va
 	mkdir -p build/models
 	openvaf models/quadrature_loop.va -o $@
 
+# long records of the model from block benches on the extracted core (make layout first)
+.PHONY: model-agc model-codes model-temp model-plot
+model-agc: model deps
+	$(PYTHON) scripts/model_records.py agc
+
+model-codes: model deps
+	$(PYTHON) scripts/model_records.py codes
+
+model-temp: model deps
+	$(PYTHON) scripts/model_records.py temp
+
+# frequency against code and temperature, from the records of make model-codes and make model-temp
+model-plot: deps
+	$(PYTHON) scripts/plot_model.py build/model doc
+
 clean:
 	rm -rf build

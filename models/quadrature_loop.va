@@ -3,27 +3,25 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// Current-gain integrator with its output buffers
-//
-// The input p is held at vcm through rp. The cell puts b times the input
-// current, lagged by tau, into z, where gz and cz load it; the integrating
-// capacitor itself is outside. wp and wn follow z around vcm with their own
-// gains and lags. gz is the real part of the measured admittance at the
-// oscillation frequency and may be negative.
+// Current-gain integrator and its output buffers
+// C1 or C2 sits outside, on z. gz is the real part of the admittance at z
+// at the oscillation frequency, which the cell's inner phase can make negative.
+// The current gain and the buffers delay their signals through first-order
+// all-pass sections, which keep the gain flat as the measured ones are.
 module integrator(p, z, wp, wn, vcm, en);
     inout p, z, wp, wn, vcm, en;
     electrical p, z, wp, wn, vcm, en;
     electrical lag, bufp, bufn;
 
     parameter real b = 1.0 from (0:inf);
-    parameter real tau = 0 from [0:inf);
+    parameter real delay = 0 from [0:inf);
     parameter real rp = 800 from (0:inf);
     parameter real gz = 0;
     parameter real cz = 0 from [0:inf);
     parameter real kp = 1 from (0:inf);
-    parameter real taup = 0 from [0:inf);
+    parameter real delayp = 0 from [0:inf);
     parameter real kn = 1 from (0:inf);
-    parameter real taun = 0 from [0:inf);
+    parameter real delayn = 0 from [0:inf);
 
     real on;
 
@@ -33,31 +31,29 @@ module integrator(p, z, wp, wn, vcm, en);
         // input held at vcm
         I(p, vcm) <+ V(p, vcm) / rp;
 
-        // current gain, lagged
+        // current gain, delayed
         I(lag) <+ V(lag) - V(p, vcm);
-        I(lag) <+ tau * ddt(V(lag));
-        I(vcm, z) <+ on * b * V(lag) / rp;
+        I(lag) <+ 0.5 * delay * ddt(V(lag));
+        I(vcm, z) <+ on * b * (2 * V(lag) - V(p, vcm)) / rp;
 
         // output conductance and capacitance at z
         I(z, vcm) <+ on * gz * V(z, vcm) + cz * ddt(V(z, vcm));
 
-        // buffers w+ and w-
+        // buffers w+ and w-, delayed
         I(bufp) <+ V(bufp) - V(z, vcm);
-        I(bufp) <+ taup * ddt(V(bufp));
+        I(bufp) <+ 0.5 * delayp * ddt(V(bufp));
         I(bufn) <+ V(bufn) - V(z, vcm);
-        I(bufn) <+ taun * ddt(V(bufn));
-        V(wp, vcm) <+ kp * V(bufp);
-        V(wn, vcm) <+ -kn * V(bufn);
+        I(bufn) <+ 0.5 * delayn * ddt(V(bufn));
+        V(wp, vcm) <+ kp * (2 * V(bufp) - V(z, vcm));
+        V(wn, vcm) <+ -kn * (2 * V(bufn) - V(z, vcm));
     end
 endmodule
 
-// A2 stage: voltage gain from z to w set by vctl
-//
-// The gain follows the square root of the control current, which rises
-// smoothly from v0 with width s; m is the pair's degeneration. The pair
-// limits at vpair = kpair A2 on the input side, and w saturates at vpos
-// above and vneg below vcm. The measured phase at the oscillation frequency
-// is a lag tau of the gain plus a term tauf dv/dt that does not scale with A2.
+// A2 stage, gain from z to w set by vctl
+// A2 follows the square root of the control current, which rises from v0
+// over a width s, and m stands for the pair's degeneration. The phase at the
+// oscillation frequency is a lag tau of the gain and a part tauf dv/dt that
+// does not scale with A2.
 module a2stage(z, w, vctl, vcm, en);
     inout z, w, vctl, vcm, en;
     electrical z, w, vctl, vcm, en;
@@ -82,13 +78,13 @@ module a2stage(z, w, vctl, vcm, en);
         control = 0.5 * (V(vctl) - v0 + sqrt(pow(V(vctl) - v0, 2) + s * s));
         gain = k * sqrt(control) / (1 + m * sqrt(control));
 
-        // pair limit, then the lag
+        // input limit of the pair, then the lag
         vpair = kpair * gain + 1e-3;
         pair = gain * vpair * tanh(V(z, vcm) / vpair);
         I(lag) <+ V(lag) - pair;
         I(lag) <+ tau * ddt(V(lag));
 
-        // output swing
+        // output swing, and the part of the phase that does not scale with A2
         if (V(lag) > 0)
             out = vpos * tanh(V(lag) / vpos);
         else
@@ -99,14 +95,11 @@ module a2stage(z, w, vctl, vcm, en);
     end
 endmodule
 
-// Amplitude control: rectifier against its replica, envelope filter, error
-// OTA into the loop filter, attack and boost on the loop capacitor, clamp
-// and preset
-//
-// The rectifier is a soft maximum of the four outputs with width vsm and
-// follower gain grect, so it reads zero at zero amplitude. The replica
-// reads margin above that. Internal nodes rs, rf and cz are the rectifier
-// source, the filtered envelope and the loop capacitor.
+// AGC: rectifier against its replica, envelope filter, error OTA, loop
+// filter, attack and boost, clamp and preset
+// The rectifier reads zero at zero amplitude and the replica reads margin,
+// so the internal nodes rs and rf carry levels relative to that reading.
+// cz is the loop capacitor's top plate.
 module agc(ip, in, qp, qn, vcm, en, vctl);
     inout ip, in, qp, qn, vcm, en, vctl;
     electrical ip, in, qp, qn, vcm, en, vctl;
@@ -123,7 +116,7 @@ module agc(ip, in, qp, qn, vcm, en, vctl);
     parameter real iattack = 0.6e-6 from [0:inf);
     parameter real vn = 0.036 from (0:inf);
     parameter real ratio = 1.2 from (0:inf);
-    parameter real share = 0.3333 from [0:inf);
+    parameter real share = 1.0 / 3.0 from [0:inf);
     parameter real gk = 20e-6 from [0:inf);
     parameter real vk = 0.9;
     parameter real sk = 0.02 from (0:inf);

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from .waveform import WaveformError
 
@@ -111,13 +111,18 @@ def at(freq, response, where):
     return complex(np.interp(point, logf, response.real), np.interp(point, logf, response.imag))
 
 
-def lag(value, omega):
-    """Gain k and time constant tau with value = k / (1 + j omega tau)."""
+def delay(value, omega):
+    """Gain k and delay d with value = k (1 - j omega d/2) / (1 + j omega d/2)."""
     angle = np.angle(value)
-    if not -math.pi / 2 < angle <= 0:
-        raise ModelError(f"a phase of {math.degrees(angle):.2f} deg is no lag")
-    tau = math.tan(-angle) / omega
-    return abs(value) * math.hypot(1.0, omega * tau), tau
+    if not -math.pi < angle <= 0:
+        raise ModelError(f"a phase of {math.degrees(angle):.2f} deg is no delay")
+    return abs(value), 2 * math.tan(-angle / 2) / omega
+
+
+def allpass(delay_s, omega):
+    """Response of the model's delay section."""
+    half = 0.5j * omega * delay_s
+    return (1 - half) / (1 + half)
 
 
 # Laws of the A2 stage
@@ -145,20 +150,26 @@ def fit_a2_law(vctl, a2, least=1.0):
     return dict(zip(("k", "v0", "s", "m"), result.x)), worst
 
 
-def fit_a2_phase(a2, omega, near=None, width=0.6):
+def fit_a2_phase(a2, omega, near=None, steep=1.5):
     """tau and tauf with imag(A2) = -omega (tau real(A2) + tauf).
 
-    With near, only points whose real A2 lies within width of it take part.
+    The slope comes from the points with A2 of steep or more, since the
+    stage is slow near its knee, and it is never negative. With near, tauf
+    puts the line through the measured phase interpolated at that A2, so that
+    the model holds exactly where the loop settles.
     """
     a2 = np.asarray(a2)
-    keep = a2.real >= 1.0
-    if near is not None:
-        keep &= np.abs(a2.real - near) <= width
-    if keep.sum() < 2:
-        raise ModelError("fewer than two A2 points for the phase of A2")
-    matrix = np.vstack([a2.real[keep], np.ones(keep.sum())]).T
-    solution = np.linalg.lstsq(matrix, -a2.imag[keep] / omega, rcond=None)[0]
-    return float(solution[0]), float(solution[1])
+    a2 = a2[np.argsort(a2.real)]
+    upper = a2[a2.real >= steep]
+    if len(upper) < 2:
+        raise ModelError(f"fewer than two A2 points of {steep} or more for the phase of A2")
+    slope, intercept = np.polyfit(upper.real, -upper.imag / omega, 1)
+    tau = max(float(slope), 0.0)
+    if near is None:
+        return tau, float(np.mean(-upper.imag / omega - tau * upper.real))
+    if not a2.real[0] <= near <= a2.real[-1]:
+        raise ModelError(f"A2 of {near:.3f} lies outside the A2 points")
+    return tau, float(-np.interp(near, a2.real, a2.imag) / omega - tau * near)
 
 
 def limit(x, gain, kpair, vpos, vneg):
@@ -417,23 +428,29 @@ def assemble(freq, drive_z1, drive_z2, points, bench_vctl, sweeps):
         raise ModelError(f"the loop settles at A2 = {settled_a2:.3f}, outside the bench's range")
     settled_vctl = float(np.interp(settled_a2, a2.real, vctl))
     tau_a, tauf_a = fit_a2_phase(a2, 2 * math.pi * POINT_HZ, near=settled_a2)
+
+    # vctl at which the fitted law gives that A2, so that the law's error stays out of gz2
+    low, high = vctl[0] - 0.5, vctl[-1] + 0.5
+    if not a2_law(low, **law) < settled_a2 < a2_law(high, **law):
+        raise ModelError(f"the A2 law does not reach {settled_a2:.3f}")
+    law_vctl = brentq(lambda value: a2_law(value, **law) - settled_a2, low, high)
     w = 2 * math.pi * where
 
     # integrators at the oscillation point
     rp1 = float(np.interp(where, freq, rp1_curve))
     rp2 = float(np.interp(where, freq, rp2_curve))
-    b1, tau1 = lag(at(freq, gain1 * y_r1, where) / branch(r1, kit["c_lead"], rp1, w), w)
-    b2, tau2 = lag(at(freq, gain2 * y_r2, where) / branch(r2, 0.0, rp2, w), w)
-    kp1, taup1 = lag(at(freq, w_plus, where), w)
-    kn1, taun1 = lag(at(freq, w_minus, where), w)
-    kp2, taup2 = lag(at(freq, (drive_z2["v(outqp)"] - drive_z2["v(vcm)"]) / v2, where), w)
-    kn2, taun2 = lag(at(freq, -(drive_z2["v(outqn)"] - drive_z2["v(vcm)"]) / v2, where), w)
+    b1, delay1 = delay(at(freq, gain1 * y_r1, where) / branch(r1, kit["c_lead"], rp1, w), w)
+    b2, delay2 = delay(at(freq, gain2 * y_r2, where) / branch(r2, 0.0, rp2, w), w)
+    kp1, delayp1 = delay(at(freq, w_plus, where), w)
+    kn1, delayn1 = delay(at(freq, w_minus, where), w)
+    kp2, delayp2 = delay(at(freq, (drive_z2["v(outqp)"] - drive_z2["v(vcm)"]) / v2, where), w)
+    kn2, delayn2 = delay(at(freq, -(drive_z2["v(outqn)"] - drive_z2["v(vcm)"]) / v2, where), w)
     load1 = at(freq, y_z1, where)
     cz1 = load1.imag / w - c1
 
     # z2 at the settled A2, less what the model puts there itself
     load2 = (at(freq, y_z2, where) - a2_shift * step_there
-             - (1 - a2_model(settled_vctl, law, tau_a, tauf_a, w)) / r3
+             - (1 - a2_model(law_vctl, law, tau_a, tauf_a, w)) / r3
              - branch(r1, kit["c_lead"], rp1, w))
     cz2 = load2.imag / w - c2
 
@@ -441,15 +458,15 @@ def assemble(freq, drive_z1, drive_z2, points, bench_vctl, sweeps):
     limits, limit_error = fit_limit(sweeps)
 
     loop = {"c1": c1, "c2": c2, "r1": r1, "r2": r2, "r3": r3, "clead": kit["c_lead"]}
-    first = {"b": b1, "tau": tau1, "rp": rp1, "gz": load1.real, "cz": cz1,
-             "kp": kp1, "taup": taup1, "kn": kn1, "taun": taun1}
-    second = {"b": b2, "tau": tau2, "rp": rp2, "gz": load2.real, "cz": cz2,
-              "kp": kp2, "taup": taup2, "kn": kn2, "taun": taun2}
+    first = {"b": b1, "delay": delay1, "rp": rp1, "gz": load1.real, "cz": cz1,
+             "kp": kp1, "delayp": delayp1, "kn": kn1, "delayn": delayn1}
+    second = {"b": b2, "delay": delay2, "rp": rp2, "gz": load2.real, "cz": cz2,
+              "kp": kp2, "delayp": delayp2, "kn": kn2, "delayn": delayn2}
     stage = dict(law, tau=tau_a, tauf=tauf_a, **limits)
     for name, value in {"cz1": cz1, "cz2": cz2}.items():
         if value < 0:
             raise ModelError(f"{name} comes out negative ({value * 1e15:.1f} fF)")
-    figures = {"f_linear_hz": where, "vctl_linear_v": settled_vctl, "a2_linear": settled_a2,
+    figures = {"f_linear_hz": where, "vctl_linear_v": settled_vctl, "vctl_law_v": law_vctl, "a2_linear": settled_a2,
                "a2_law_error": law_error, "a2_limit_error_v": limit_error}
     return loop, first, second, stage, kit, figures
 

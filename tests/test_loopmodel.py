@@ -60,16 +60,17 @@ def test_too_few_a2_points_fail():
 
 # single laws
 
-def test_lag_recovers_gain_and_time_constant():
+def test_delay_recovers_gain_and_delay():
     omega = 2 * math.pi * 2e6
-    gain, tau = loopmodel.lag(0.98 / (1 + 1j * omega * 4e-9), omega)
+    gain, delay = loopmodel.delay(0.98 * loopmodel.allpass(4e-9, omega), omega)
     assert gain == pytest.approx(0.98, rel=1e-9)
-    assert tau == pytest.approx(4e-9, rel=1e-9)
+    assert delay == pytest.approx(4e-9, rel=1e-9)
+    assert abs(loopmodel.allpass(4e-9, 3 * omega)) == pytest.approx(1.0)
 
 
-def test_a_lead_is_no_lag():
+def test_a_lead_is_no_delay():
     with pytest.raises(ModelError):
-        loopmodel.lag(1 + 0.05j, 2 * math.pi * 2e6)
+        loopmodel.delay(1 + 0.05j, 2 * math.pi * 2e6)
 
 
 def test_a2_law_fit():
@@ -87,6 +88,16 @@ def test_a2_phase_fit():
     tau, tauf = loopmodel.fit_a2_phase(a2, omega)
     assert tau == pytest.approx(2.7e-9, rel=1e-6)
     assert tauf == pytest.approx(3.3e-9, rel=1e-6)
+
+
+def test_a2_phase_holds_at_the_settled_a2_and_ignores_the_knee():
+    omega = 2 * math.pi * 2e6
+    a2 = np.array([0.1 - 0.02j, 1.0 - 0.126j, 1.9 - 0.106j, 2.6 - 0.134j, 3.1 - 0.157j, 3.6 - 0.176j])
+    tau, tauf = loopmodel.fit_a2_phase(a2, omega, near=1.7)
+    assert tau > 0
+    assert -omega * (tau * 1.7 + tauf) == pytest.approx(np.interp(1.7, a2.real, a2.imag), rel=1e-9)
+    with pytest.raises(ModelError):
+        loopmodel.fit_a2_phase(a2[:3], omega)
 
 
 def test_limit_fit():
@@ -216,8 +227,8 @@ def synthetic_core(bench_vctl=0.8):
     omega = 2 * np.pi * freq
     c = 4 * UNIT
     kp, taup, kn, taun = BUFFERS
-    plus = kp / (1 + 1j * omega * taup)
-    minus = kn / (1 + 1j * omega * taun)
+    plus = kp * loopmodel.allpass(taup, omega)
+    minus = kn * loopmodel.allpass(taun, omega)
     zero = np.zeros_like(omega, dtype=complex)
     one = np.ones_like(omega, dtype=complex)
 
@@ -227,7 +238,7 @@ def synthetic_core(bench_vctl=0.8):
     input2 = outin * branch2
     drive_z1 = {"v(vcm)": zero, "v(z1)": one, "i(vz1)": -(GZ1 + 1j * omega * (c + CZ1)),
                 "v(outip)": plus, "v(outin)": outin, "v(r2)": outin, "v(p2)": input2 * RP2,
-                "i(vjoin2)": input2, "i(vz2)": B2 / (1 + 1j * omega * TAU2) * input2}
+                "i(vjoin2)": input2, "i(vz2)": B2 * loopmodel.allpass(TAU2, omega) * input2}
     drive_z1.update(passive_columns(freq))
 
     # z2 driven, R1 joined
@@ -236,7 +247,7 @@ def synthetic_core(bench_vctl=0.8):
     load = GZ2 + 1j * omega * (c + CZ2) + (1 - a2) / R + branch1
     drive_z2 = {"v(vcm)": zero, "v(z2)": one, "i(vz2)": -load, "v(xcore.w2)": a2, "v(outqp)": plus,
                 "v(outqn)": -minus, "v(r1)": one, "v(p1)": branch1 * RP1, "i(vjoin1)": branch1,
-                "i(vz1)": B1 / (1 + 1j * omega * TAU1) * branch1}
+                "i(vz1)": B1 * loopmodel.allpass(TAU1, omega) * branch1}
 
     # A2 points at 2 MHz and the limit sweeps
     vctl = np.round(np.arange(0.6, 1.31, 0.1), 3)
@@ -255,9 +266,9 @@ def expected_oscillation():
 
     def parts(freq, vctl):
         omega = 2 * math.pi * freq
-        forward = (B1 / (1 + 1j * omega * TAU1) * loopmodel.branch(R, CLEAD, RP1, omega)
-                   / (GZ1 + 1j * omega * (c + CZ1)) * (-kn) / (1 + 1j * omega * taun)
-                   * B2 / (1 + 1j * omega * TAU2) * loopmodel.branch(R, 0.0, RP2, omega))
+        forward = (B1 * loopmodel.allpass(TAU1, omega) * loopmodel.branch(R, CLEAD, RP1, omega)
+                   / (GZ1 + 1j * omega * (c + CZ1)) * (-kn) * loopmodel.allpass(taun, omega)
+                   * B2 * loopmodel.allpass(TAU2, omega) * loopmodel.branch(R, 0.0, RP2, omega))
         load = (GZ2 + 1j * omega * (c + CZ2) + loopmodel.branch(R, CLEAD, RP1, omega)
                 + (1 - loopmodel.a2_model(vctl, LAW, TAU_A, TAUF_A, omega)) / R)
         return load - forward
@@ -280,13 +291,13 @@ def test_assembly_recovers_the_synthetic_loop():
     assert loop["clead"] == pytest.approx(CLEAD, rel=1e-9)
     assert first["b"] == pytest.approx(B1, rel=1e-4)
     assert second["b"] == pytest.approx(B2, rel=1e-4)
-    assert first["tau"] == pytest.approx(TAU1, rel=1e-3)
+    assert first["delay"] == pytest.approx(TAU1, rel=1e-3)
     assert first["rp"] == pytest.approx(RP1, rel=1e-6)
     assert second["rp"] == pytest.approx(RP2, rel=1e-6)
     assert first["cz"] == pytest.approx(CZ1, rel=1e-3)
     assert second["cz"] == pytest.approx(CZ2, rel=2e-2)
     assert first["kn"] == pytest.approx(BUFFERS[2], rel=1e-4)
-    assert first["taun"] == pytest.approx(BUFFERS[3], rel=1e-3)
+    assert first["delayn"] == pytest.approx(BUFFERS[3], rel=1e-3)
     assert stage["tau"] == pytest.approx(TAU_A, rel=1e-3)
     assert stage["vneg"] == pytest.approx(0.6, rel=1e-3)
 
