@@ -199,5 +199,49 @@ Opened loop latched in the noise bench
    integ, and vctl is held at 0.8 V. The bench prints the pairs' DC levels,
    -0.57 and -0.56 mV at tt (``signoff sim ... pn``, extracted core).
 
+Loop model from the ideal relation 4 % high
+   With R', C' and B from the model's block benches on the extracted core,
+   f0 = sqrt(B1 B2 / (R1' R2' C1' C2')) / 2 pi gave 2.044 MHz at tt, where
+   the whole circuit runs at 1.966 MHz. The inverting buffer that drives R2
+   delays z1 by 12.6 deg at 2 MHz and each gain cell by about 3 deg, and
+   the AGC cancels that phase with a negative conductance at z2, which
+   lowers the frequency by the square root of its cosine. The A2 stage's own
+   phase of 3.2 deg at A2 = 1.9 adds about 280 fF across C2 through R3.
+   The model carries the delays of the gain cells and buffers and the phase
+   of the A2 stage, and its parameters are taken where the measured loop
+   oscillates. Its first runs on the schematic core had given 2.149 MHz for
+   the same reason and for the 130 to 160 fF of wiring at each z that only
+   the extracted core holds.
+
+Verilog-A A2 stage stopped the loop run at 0.18 ns
+   ngspice stopped with a time step too small on the vcm source as soon as
+   the model's loop started. The A2 stage wrote its tauf dv/dt term into the
+   voltage contribution of w, which OpenVAF's model does not solve. The term
+   now comes from an internal node whose current contribution holds the
+   derivative, and w's voltage contribution has no ddt.
+
+Model frequency off at the ends of the code range
+   With first-order lags for the gain cells and buffers, the model gave
+   f(31)/f(16) = 1.2117 at tt, where the transistors give 1.2203, because a
+   lag loses gain above its fitting frequency while the buffers' gain rises
+   slightly. The lags are now all-pass delays with flat gain, and the model
+   gives 1.2187 at code 31 and 0.7625 at code 0 (transistors 0.7619).
+
+A2 phase from the stage's knee
+   At -40 C the A2 points around the settled A2 were 1.03 and 1.90, and a
+   line through them gave the A2 stage a negative time constant, which
+   ngspice refused. The stage is slow near its knee. The slope of the phase
+   now comes from the points with A2 of 1.5 or more, and the line is moved
+   to pass through the measured phase at the settled A2.
+
+B law on the extracted core at every code
+   Each operating point of the extracted core at a new code needed gmin
+   stepping (6 to 15 s at tt). Nodesets from code 16 made it slower, and a
+   DC sweep that moved the code bits gradually took 2 s a point, because
+   the DAC's bit inverters pass through their high-gain region. The b_law
+   bench runs codes 0, 15, 16 and 31 as separate runs with a DC step at the
+   far ends (37 s at tt), and make model-codes runs all 32 codes the same
+   way, two at a time.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.

@@ -5,7 +5,8 @@ Usage: scripts/model_records.py agc|codes|temp
 agc    the AGC settling over 1 ms at tt, slow and fast
 codes  the frequency at codes 0 to 31 at tt, with B from a block bench at each code
 temp   the frequency from -40 to 125 C at tt and 3.3 V with the code trimmed at 27 C held
-Each writes its table to build/model/ and prints its figures.
+Each writes its table to build/model/ and prints its figures. codes and temp
+also run the whole circuit on transistors at three of their points.
 """
 
 import sys
@@ -17,12 +18,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from oscillator import corners, loopmodel, measure, modelrun, spice, trim  # noqa: E402
+from oscillator import bench, corners, loopmodel, measure, modelrun, spice, trim  # noqa: E402
 from oscillator.waveform import WaveformError, read_table  # noqa: E402
 
 EXTRACTED = corners.ROOT / "build" / "extracted" / "core_merged.spice"
 OUT = corners.ROOT / "build" / "model"
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
+CHECKED_CODES = (0, 16, 31)
+CHECKED_TEMPERATURES = (-40, 27, 125)
 AGC_STOP = 1e-3
 
 
@@ -47,6 +50,18 @@ def write_table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"model_records: wrote {path}", flush=True)
+
+
+def transistors(folder, header, cases):
+    """45 us whole-circuit runs at (code, temp) cases, two at a time; frequencies in Hz."""
+    def run(case):
+        code, temp = case
+        name = f"code{code}" if temp is None else f"code{code}_t{temp}"
+        vdd = None if temp is None else 3.3
+        return bench.frequency(folder / "transistors" / name, header, EXTRACTED, code, temp, vdd)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(run, cases))
 
 
 def agc_record():
@@ -103,6 +118,15 @@ def codes_record():
     write_table(OUT / "codes_tt.dat", ["code", "f_model_hz", "b1", "b2", "law_error_pct"],
                 np.column_stack([rows, error]))
 
+    # the whole circuit at three codes
+    checked = transistors(folder, header, [(code, None) for code in CHECKED_CODES])
+    write_table(OUT / "codes_transistors_tt.dat", ["code", "f_transistor_hz", "f_model_hz"],
+                [(code, value, freq[code]) for code, value in zip(CHECKED_CODES, checked)])
+    for code, value in zip(CHECKED_CODES, checked):
+        print(f"code {code}: transistors {value / 1e6:.5f} MHz ({value / checked[1]:.4f} of code 16), "
+              f"model {freq[code] / 1e6:.5f} MHz ({freq[code] / freq[16]:.4f}), "
+              f"model off by {100 * (freq[code] / value - 1):+.2f} %")
+
     b_error = max((loopmodel.b_law_error_pct(codes, gains[:, k]) for k in (0, 1)), key=lambda item: abs(item[0]))
     steps = 100 * (freq[1:] / freq[:-1] - 1)
     print(f"f_code0_mhz = {freq[0] / 1e6:.5f}")
@@ -127,11 +151,21 @@ def temp_record():
         case = folder / f"t{temp}"
         model = model_at(case, header, code, temp, 3.3)
         figures = modelrun.loop_figures(modelrun.run_loop(case / "loop", model))
-        rows.append((temp, figures["freq"], trim.error_pct(figures["freq"]), figures["amp_i"] * 1e3,
+        rows.append((temp, figures["freq"], trim.error_pct(figures["freq"]), code, figures["amp_i"] * 1e3,
                      model["integrator1"]["b"], model["integrator1"]["rp"], model["integrator1"]["cz"] * 1e15))
         print(f"model_records: {temp} C {figures['freq'] / 1e6:.5f} MHz", flush=True)
-    write_table(OUT / "temp_tt.dat", ["temp_c", "f_model_hz", "dev_pct", "amp_mvpp", "b1", "rp1_ohm", "cz1_ff"], rows)
+    write_table(OUT / "temp_tt.dat", ["temp_c", "f_model_hz", "dev_pct", "code", "amp_mvpp", "b1", "rp1_ohm", "cz1_ff"],
+                rows)
     rows = np.array(rows)
+
+    # the whole circuit at three temperatures with the same code
+    checked = transistors(folder, header, [(code, temp) for temp in CHECKED_TEMPERATURES])
+    model_freq = [rows[TEMPERATURES.index(temp), 1] for temp in CHECKED_TEMPERATURES]
+    write_table(OUT / "temp_transistors_tt.dat", ["temp_c", "f_transistor_hz", "f_model_hz"],
+                zip(CHECKED_TEMPERATURES, checked, model_freq))
+    for temp, value, model_value in zip(CHECKED_TEMPERATURES, checked, model_freq):
+        print(f"{temp} C: transistors {value / 1e6:.5f} MHz, model {model_value / 1e6:.5f} MHz, "
+              f"model off by {100 * (model_value / value - 1):+.2f} %")
     print(f"code = {code}")
     print(f"dev_pct = {rows[:, 2].min():+.3f} to {rows[:, 2].max():+.3f}")
     print(f"f_span_mhz = {rows[:, 1].min() / 1e6:.5f} to {rows[:, 1].max() / 1e6:.5f}")
