@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 
-.PHONY: deps run test signoff review review-slow crossings benchmark spread plot gds layout logic flow clean
+.PHONY: deps run test signoff review review-slow crossings benchmark spread plot gds layout logic flow search model model-agc model-codes model-temp model-plot clean
 
 # Python packages that the measurement code imports
 deps:
@@ -44,13 +44,13 @@ spread: layout
 	$(PYTHON) scripts/spread.py 4
 
 # trim search on transistors at tt, the logic in Icarus through d_cosim
-.PHONY: search
 search: layout
 	$(PYTHON) scripts/search.py tt
 
 # start-up envelope and steady-state waveforms at tt
 plot: run
 	$(PYTHON) scripts/plot_osc.py build/signoff/quadrature.sim.osc/spec/osc/tt/osc.dat doc/osc_tt.png
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/quadrature.sim.osc/spec/osc/tt/osc.dat doc/spectrum_tt.png "tt, extracted core"
 	$(PYTHON) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png 900
 
 # drawn core from the Magic script, with EXTBlock added over the rppd bodies and the project's
@@ -74,6 +74,27 @@ logic:
 # trim search through the stock OpenROAD flow, with its timing and violations
 flow:
 	flow/run
+
+# Verilog-A loop model for ngspice
+model: build/models/quadrature_loop.osdi
+
+build/models/quadrature_loop.osdi: models/quadrature_loop.va
+	mkdir -p build/models
+	openvaf models/quadrature_loop.va -o $@
+
+# long records of the model from block benches on the extracted core (make layout first)
+model-agc: model deps
+	$(PYTHON) scripts/model_records.py agc
+
+model-codes: model deps
+	$(PYTHON) scripts/model_records.py codes
+
+model-temp: model deps
+	$(PYTHON) scripts/model_records.py temp
+
+# frequency against code and temperature, from the records of make model-codes and make model-temp
+model-plot: deps
+	$(PYTHON) scripts/plot_model.py build/model doc
 
 clean:
 	rm -rf build
