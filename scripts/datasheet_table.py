@@ -28,8 +28,19 @@ SOURCE = {
     "stab": "schematic",
     "servo": "schematic",
     "model": "model against extracted",
+    "blaw": "extracted",
     "logic": "RTL",
     "flow": "routed logic",
+}
+
+
+# words for rows whose limits file gives none
+LABELS = {
+    "logic_bench": ("failures of the trim search's self-checking bench", "failures"),
+    "logic_reset": ("unknown outputs and registers after reset", "bits"),
+    "logic_setup": ("setup slack of the routed trim search, worst of slow and fast, 5 % derate", "ns"),
+    "logic_hold": ("hold slack of the routed trim search, worst of slow and fast, 5 % derate", "ns"),
+    "logic_violations": ("routing, antenna and DRC violations of the routed trim search", "violations"),
 }
 
 
@@ -87,9 +98,10 @@ def table_rows(values, rows):
         swept = any(isinstance(value, list) for value in row.get("at", {}).values())
         typ = sum(typical) / len(typical) if typical and not swept else None
         bench = row["figure"].split(".")[0]
+        label, unit = LABELS.get(name, (row.get("about", name), row.get("unit", "")))
         lines.append([
-            row.get("about", name), limit_text(row), number(min(every)), number(typ),
-            number(max(every)), row.get("unit", ""), SOURCE.get(bench, "schematic"),
+            label, limit_text(row), number(min(every)), number(typ),
+            number(max(every)), row.get("unit", unit), SOURCE.get(bench, "schematic"),
         ])
     return lines
 

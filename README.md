@@ -40,9 +40,9 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 ## Results
 
-The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC and the AGC are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
+The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC, the AGC, the squarer and the level shifters are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH --corner CORNER` runs of this revision (integ with 30 mismatch samples at each corner), and coreac from `signoff sim signoff/core.toml coreac`. The trim, osctrim, drift, stab, pn and servo figures come from the CI run of commit 162c5f2 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/quadrature.toml, 1266 s on 8 cores), which gives every other figure again with the same values. The commits after it change documents, an unused variable of the layout script, a blank line of the DAC, the value parser that scripts/merge_fingers.py uses (the merged netlist is the same) and the line numbers of the planted layout fault only. "Open" rows stand in signoff/pending with their reason.
+Every figure in the table comes from the CI run of commit 0916015 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml and for signoff/quadrature.toml, 1484 s on 8 cores), except coreac, which comes from the same run's signoff/core.toml, and the rows marked otherwise. Every figure of the earlier rows equals that of the CI runs of 162c5f2 and 5deba57, because the circuits of `quadrature` did not change. The commits after 0916015 change documents and the datasheet's table generator only. Nothing is open in signoff/pending apart from the run-time aim of `make benchmark`.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
@@ -65,6 +65,12 @@ The osc and integ figures come from `signoff sim signoff/quadrature.toml BENCH -
 | 2 MHz on vcm (osc) | 0.5 mV | 0.34 mV | 0.30 mV | 0.37 mV | extracted | met |
 | open-loop spot noise at 2 MHz, I / Q (pn) | reported | 526 / 386 nV/rtHz | 399 / 296 nV/rtHz | 700 / 487 nV/rtHz | extracted | |
 | phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -91.6 dBc/Hz | -94.0 dBc/Hz | -89.1 dBc/Hz | extracted | estimate, missed |
+| model frequency against the transistors (model) | 2 % | 0.54 % | 0.77 % | 0.46 % | model against extracted | met |
+| B law, worst of codes 0, 15 and 31 (blaw, own row) | 0.5 % | 0.27 % | 0.30 % | 0.24 % | extracted | met |
+| trim search, failures of the self-checking bench (logic) | 0 | 0 | | | RTL | met |
+| trim search, unknowns after reset (logic) | 0 | 0 | | | RTL | met |
+| trim search, setup / hold slack, worst of slow and fast Liberty with 5 % derate (flow) | 0 ns | 48.72 / 0.099 ns | | | routed logic | met |
+| trim search, routing, antenna and DRC violations (flow) | 0 | 0 | | | routed logic | met; the 15 global density markers are left to the chip's fill |
 
 The servo row takes its 30 mismatch samples at tt only, as the row's samples are drawn at the typical corner. osctrim picks its code from a code-16 run at the corner's own temperature and supply, so its codes differ from trim's by one at slow and fast. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The integ margin is thin: its worst samples at slow and fast sit 0.3 and 0.2 deg under the limit, because the drawn gain cells' diode nodes lag 2.6 to 3.6 deg at 2.5 MHz across the corners where the schematic lags 1.0 to 1.3 deg (doc/failures.rst).
 
@@ -115,11 +121,30 @@ Every block bench ran and every osc run stays inside the rows that hold at the c
 
 The plot is made by `scripts/plot_osc.py` from the osc run at tt of this revision (extracted core).
 
-Not built yet, and listed in signoff/pending: the Verilog-A model, the trim-search logic with its flow, and the two planted faults that come with them.
+### Loop model
+
+The Verilog-A model (models/quadrature_loop.va, compiled by `make model` with OpenVAF) is the loop in continuous time: two current-gain integrators with Rp, the admittance at z and all-pass delays for the gain cells and buffers, the A2 stage as A2(vctl) with its limits, and the AGC's rectifier, envelope filter, error OTA, attack, boost, clamp and preset. The model bench takes every parameter from block benches of the extracted core and the AGC at the same corner, runs the model loop from its start, and runs the whole circuit on transistors at code 16 for comparison (doc/notes/model.md). The long records are make targets: `make model-agc` (1 ms of AGC settling), `make model-codes` (all 32 codes, with transistor runs at codes 0, 16 and 31) and `make model-temp` (-40 to 125 C with the code held, with transistor runs at -40, 27 and 125 C), each recorded with its run in doc/notes/model.md.
+
+### Trim search
+
+The on-chip trim search (rtl/trim_search.sv, 1.2 V sg13g2 standard cells) counts 16 MHz clock cycles over 32 oscillator periods at each trial code, runs a binary search over the five bits, counts the final pair again and keeps the code nearer 2 MHz. A glitch filter, period, range and recount checks restart the search once and then set fault. Its benches are Icarus runs around a behavioural oscillator (the self-checking bench and the reset test, `make logic`), and `make flow` takes it through the stock OpenROAD flow (doc/notes/trim_search.md). The squarer of the I pair, the down-shifter to vddd and the five code up-shifters are sg13_hv circuits in circuits/, joined with `quadrature` in the trimmed macro `quadtrim` (doc/notes/trim_io.md). `make search` runs quadtrim with the extracted core and the RTL in ngspice's d_cosim at tt: the search settled on code 17 at 1.99593 MHz, -0.20 % from 2 MHz, with fault low (2829 s of CPU, doc/notes/trim_io.md). It was not run at slow or fast.
+
+The user guide of the macro is doc/datasheet.rst.
+
+### Planted faults
+
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, stand as [[fault]] entries, and the CI run of 0916015 caught every one:
+
+| patch | slip | caught by |
+|---|---|---|
+| r2_end_on_p1.patch | R2's last segment drawn onto p1 in the layout | LVS of signoff/core.toml |
+| servo_inputs_crossed.patch | the offset servo's inputs crossed | pair_offset (30.4 to 119.0 mV over 30 samples, limit 20 mV) |
+| dac_bit3_seven_units.patch | element 2's bit-3 DAC group with seven units in place of eight | b_law (1.064 to 1.071 % at the three corners, limit 0.5 %) |
+| logic_step_reversed.patch | the operands of the trim search's final comparison swapped | logic_bench (99 failures of the self-checking bench) |
 
 ## Using the project
 
-You need the tools of the chip machine on PATH (ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which the project needs and does not ship. signoff also extracts the drawn core for the benches. signoff's last line is its verdict, and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending.
+You need the tools of the chip machine on PATH (ngspice 45 with d_cosim, Magic, OpenVAF, Icarus Verilog, Yosys, OpenROAD and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`) and the sign-off command `signoff`, which the project needs and does not ship. signoff also extracts the drawn core for the benches. signoff's last line is its verdict, and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending.
 
 On a fresh machine two commands do all the set-up. Each installs the Python packages of requirements.txt first.
 
@@ -140,9 +165,15 @@ Other targets:
 | `make crossings` | each block's shortest bench and osc (extracted core) at the four crossings of the ranges |
 | `make spread` | the untrimmed frequency at code 16 and the trim over tt, ss, ff, sf and fs with typ, wcs and bcs passives (extracted core) |
 | `make benchmark` | CPU time of one 100 us whole-circuit run with the extracted core on one thread |
-| `make plot` | doc/osc_tt.png from a `make run`, and doc/core_layout.png |
+| `make plot` | doc/osc_tt.png and doc/spectrum_tt.png from a `make run`, and doc/core_layout.png |
+| `make model` | compiles the Verilog-A loop model into build/models/ |
+| `make model-agc`, `make model-codes`, `make model-temp` | the model's long records: AGC settling over 1 ms, frequency over the 32 codes, frequency over temperature with the code held |
+| `make model-plot` | doc/freq_code.png and doc/freq_temp.png from the records |
+| `make logic` | the trim search's self-checking bench and reset test in Icarus |
+| `make flow` | the trim search through the stock OpenROAD flow, with its slack at the slow and fast corners and its violations |
+| `make search` | the whole circuit with the trim search acting, on transistors at tt (about 47 minutes of CPU) |
 
-Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to ground, because without it the start from en low was several times slower at the slow corner (doc/failures.rst). `scripts/spice_run CORNER DECK` runs any bench standalone at tt, slow, fast or a crossing written as PROCESS/PASSIVES/TEMP/VDD (for example ff/bcs/125/3.0). `scripts/spice_run` runs the schematic core. CI runs `.ci/run`, which installs the packages, calls `make test`, runs `make layout`, runs `signoff run` whole on each configuration in signoff/ (signoff/quadrature.toml for the whole circuit, signoff/core.toml for the drawn core with DRC, LVS and coreac) and prints signoff/pending.
+Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to ground, because without it the start from en low was several times slower at the slow corner (doc/failures.rst). `scripts/spice_run CORNER DECK` runs any bench standalone at tt, slow, fast or a crossing written as PROCESS/PASSIVES/TEMP/VDD (for example ff/bcs/125/3.0). `scripts/spice_run` runs the schematic core. CI runs `.ci/run`, which installs the packages, calls `make test`, runs `make layout` and `make model`, runs `signoff run` whole on each configuration in signoff/ (signoff/quadrature.toml for the whole circuit, signoff/core.toml for the drawn core with DRC, LVS and coreac) and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -154,7 +185,10 @@ Every sign-off bench runs with ngspice's rshunt of 1 TOhm from each node to grou
 | oscillator/ | measurement and trim code (frequency, I/Q phase, amplitude, THD, envelope, trim rule, the oscillation point of the integrator benches) |
 | tests/ | pytest cases of the measurement code and the layout scripts; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures, block notes, the start-up plot and the layout picture |
+| models/ | the Verilog-A loop model |
+| rtl/ | the trim-search logic in SystemVerilog |
+| flow/ | the OpenROAD flow configuration, constraints and timing script of the trim search |
+| doc/ | datasheet, design review, design failures, block notes, plots and the layout picture |
 
 ## References
 

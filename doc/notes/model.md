@@ -75,7 +75,7 @@ The bench `blaw` (`benches/blaw.py`, `benches/blaw_core.sp`) measures B of both 
 | err_pct with the planted fault | 1.064 (code 31) | 1.071 (code 31) | 1.064 (code 31) |
 | wall time | 37 s | not timed | 22 s |
 
-The planted fault (`tests/faults/dac_bit3_seven_units.patch`, a `[[fault]]` of the configuration) draws element 2's bit-3 group of the DAC with seven units instead of eight. It does not reach the model bench, which runs at code 16, where bit 3 is off. The fault's figures above come from `signoff sim` runs with the patch applied in the worktree. `signoff run signoff/quadrature.toml --only faults` gave the same b_law figures with the patch (1.0642 to 1.0715 %, all three corners outside), but its run of the whole specification on a clean copy was stopped before it ended, so that check has not passed in full here.
+The planted fault (`tests/faults/dac_bit3_seven_units.patch`, a `[[fault]]` of the configuration) draws element 2's bit-3 group of the DAC with seven units instead of eight. It does not reach the model bench, which runs at code 16, where bit 3 is off. The fault's figures above come from `signoff sim` runs with the patch applied in the worktree. `signoff run signoff/quadrature.toml --only faults` gave the same b_law figures with the patch (1.0642 to 1.0715 %, all three corners outside), and the CI run of commit 0916015 passed the faults check in full: caught by b_law at 1.0642 to 1.0715 % at the three corners.
 
 ## Long records
 
