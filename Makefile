@@ -9,8 +9,8 @@ CONFIG := signoff/quadrature.toml
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# whole circuit at tt, with the extracted core
-run: layout
+# whole circuit at tt, with the extracted core and the loop model that the configuration loads
+run: layout model
 	signoff sim $(CONFIG) osc --corner tt
 
 # measurement code

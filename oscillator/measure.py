@@ -117,6 +117,22 @@ def settling(ends, values, final_start, edge):
     return t90, ring, float(values.max()) / mean
 
 
+def dip(ends, values, final_start):
+    """Lowest envelope after its peak, over the final value.
+
+    The final value is the mean envelope from final_start on, as in settling.
+    """
+    ends = np.asarray(ends)
+    values = np.asarray(values)
+    final = values[ends > final_start]
+    if len(final) < 2:
+        raise WaveformError("no envelope in the steady-state window")
+    mean = float(np.mean(final))
+    if mean <= 0:
+        raise WaveformError("no oscillation in the steady-state window")
+    return float(values[int(np.argmax(values)):].min()) / mean
+
+
 def worst(figures):
     """The largest of named figures, as (name, value)."""
     if not figures:

@@ -43,13 +43,15 @@ def analyse(path):
     figures["thd_pct"] = measure.worst(thd)[1]
 
     # start-up and settling of both envelopes
-    t90, ring, peak = {}, {}, {}
+    t90, ring, peak, low = {}, {}, {}, {}
     for name, signal in (("i", in_phase), ("q", quadrature)):
         ends, values = measure.envelope(time, signal, freq, EDGE)
         t90[name], ring[name], peak[name] = measure.settling(ends, values, STEADY[0], EDGE)
+        low[name] = -measure.dip(ends, values, STEADY[0])
     figures["t90_us"] = 1e6 * measure.worst(t90)[1]
     figures["ring_pct"] = measure.worst(ring)[1]
     figures["peak_ratio"] = measure.worst(peak)[1]
+    figures["dip_ratio"] = -measure.worst(low)[1]
 
     # differential DC offset of each pair
     steady_time, steady_i = window(time, in_phase, *STEADY)

@@ -102,6 +102,30 @@ def test_overshoot_counts_in_settling():
     assert peak == pytest.approx(1.8, rel=0.02)
 
 
+def test_dip_after_the_peak():
+    time = sampled(cycles=200, points=100)
+    edge = 3e-6
+    after = np.clip(time - edge, 0, None)
+    # overshoot to 1.6, undershoot to about 0.78 near 8 us, then final
+    scale = np.where(time > edge, 1.0 + 0.6 * np.exp(-after / 8e-6) * np.cos(2 * np.pi * after / 16e-6), 0.0)
+    value = 1.35 + 0.1 * scale * np.sin(2 * np.pi * F0 * time)
+    ends, values = measure.envelope(time, value, F0, edge)
+    low = measure.dip(ends, values, time[-1] - 20e-6)
+    grid = np.linspace(0, 40e-6, 40001)
+    lowest = (1.0 + 0.6 * np.exp(-grid / 8e-6) * np.cos(2 * np.pi * grid / 16e-6)).min()
+    assert low == pytest.approx(lowest, abs=0.01)
+    assert low < 0.9
+
+
+def test_dip_of_a_monotone_start_is_one():
+    time = sampled(cycles=200, points=100)
+    edge = 3e-6
+    growth = 1.0 - np.exp(-np.clip(time - edge, 0, None) / 8e-6)
+    value = 1.35 + 0.1 * growth * np.sin(2 * np.pi * F0 * time)
+    ends, values = measure.envelope(time, value, F0, edge)
+    assert measure.dip(ends, values, time[-1] - 20e-6) == pytest.approx(1.0, abs=0.01)
+
+
 @pytest.mark.parametrize("offset", [0.017, -0.043])
 def test_mean_level_of_offset_sine(offset):
     time = sampled()

@@ -65,3 +65,4 @@ def test_offsets_and_peak(figures):
     assert abs(figures["offset_i_mv"]) < 0.5
     assert abs(figures["offset_q_mv"]) < 0.5
     assert figures["peak_ratio"] == pytest.approx(1.0, abs=0.02)
+    assert figures["dip_ratio"] == pytest.approx(1.0, abs=0.02)
