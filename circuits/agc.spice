@@ -48,18 +48,10 @@ XMCM cx cd vdd vdd sg13_hv_pmos w=2u l=2u           ; 1:1 copy into the comparis
 XMKS cx ibias vss vss sg13_hv_nmos w=1.6u l=2u     ; Ik about 4.6 uA from XMNREF, sets the clamp
 XMCX cx cx rf vss sg13_hv_nmos w=2u l=1u            ; passes only the excess into rf
 
-* attack and boost pair, weak inversion, one tail shared by two split halves
-XMPA oa po vdd vdd sg13_hv_pmos w=1u l=4u           ; 0.6 uA tail, copy of XMPO
-XMA1 aa rp oa oa sg13_hv_pmos w=20u l=2u            ; wide for weak inversion and matching
-XMA2 ab rf oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
-XMB1 bb rp oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
-XMB2 ba rf oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMA1
-
-* fast attack: sinks from vctl once rf is about 6 mV above rp (1.1 of the target)
-XMAL1 ab ab vss vss sg13_hv_nmos w=5u l=4u          ; 5 of the 6:5 threshold ratio
-XMAL2 aa ab vss vss sg13_hv_nmos w=6u l=4u          ; 6:5 puts the trip about 6 mV above rp
-XMAD aa aa vss vss sg13_hv_nmos w=6u l=4u           ; takes the excess over the threshold
-XMAS cz aa vss vss sg13_hv_nmos w=2u l=4u           ; 1:3 sink on the loop capacitor, at most 0.1 uA
+* boost pair, weak inversion
+XMPA oa po vdd vdd sg13_hv_pmos w=0.5u l=4u         ; 0.3 uA tail, half of XMPO
+XMB1 bb rp oa oa sg13_hv_pmos w=20u l=2u            ; wide for weak inversion and matching
+XMB2 ba rf oa oa sg13_hv_pmos w=20u l=2u            ; matched to XMB1
 
 * boost: sources into the loop capacitor once rf is about 6 mV below rp (0.9 of the target)
 XMBL1 bb bb vss vss sg13_hv_nmos w=5u l=4u          ; 5 of the 6:5 threshold ratio
@@ -68,6 +60,26 @@ XMBD ba ba vss vss sg13_hv_nmos w=2u l=4u           ; takes the excess over the 
 XMBN bp ba vss vss sg13_hv_nmos w=2u l=4u           ; 1:1 copy of the excess
 XMBP bp bp vdd vdd sg13_hv_pmos w=2u l=4u           ; diode of the copied excess
 XMBS cz bp vdd vdd sg13_hv_pmos w=2u l=4u           ; 1:1 source, about 0.1 uA at zero amplitude
+
+* attack detector: the rectifier through its own 3 MHz pole
+XRA rs ra vss rppd w=0.5u l=100u b=0                ; 53 kOhm, as XRF
+XCA ra vss cap_cmim w=26u l=26u                     ; 1 pF, 3 MHz with XRA, so the 8 MHz ripple stays under the trip
+
+* attack comparator: an rises once ra is about 6 mV above rp (1.1 of the target)
+XMPK ok po vdd vdd sg13_hv_pmos w=4u l=4u           ; 2.4 uA tail, four of XMPO, for speed
+XMK1 an rp ok ok sg13_hv_pmos w=20u l=2u            ; wide for weak inversion and matching
+XMK2 ak ra ok ok sg13_hv_pmos w=20u l=2u            ; matched to XMK1
+XMKL1 ak ak vss vss sg13_hv_nmos w=5u l=4u          ; 10 of the 11:10 threshold ratio
+XMKL2 an ak vss vss sg13_hv_nmos w=5.5u l=4u        ; 11:10 puts the trip about 6 mV above rp
+
+* bounded attack sinks: a step of vctl through XRZ and a ramp of cz
+* The step stops the growth at once. The clamp sits up to about 130 mV
+* above the settled vctl, more than the step, so the ramp drains the rest
+* from cz while the attack holds the envelope near the trip.
+XMAW vctl an as vss sg13_hv_nmos w=1u l=1u          ; switch, off at the settled amplitude
+XMAK as ibias vss vss sg13_hv_nmos w=0.5u l=6u      ; 1:24 of XMNREF, 0.42 uA, a step of about 100 mV
+XMCW cz an cs2 vss sg13_hv_nmos w=1u l=1u           ; switch, as XMAW
+XMCK cs2 ibias vss vss sg13_hv_nmos w=0.5u l=4u     ; 1:16 of XMNREF, 0.6 uA, cz falls 25 mV/us
 
 * enable inverter
 XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.4u        ; minimum-length logic
@@ -88,4 +100,5 @@ XMZS rs enb vss vss sg13_hv_nmos w=1u l=0.45u       ; rectifier source and filte
 XMZP rp enb vss vss sg13_hv_nmos w=1u l=0.45u       ; replica source to vss
 XMZO po en vdd vdd sg13_hv_pmos w=1u l=0.4u         ; OTA and attack tails off
 XMZC cx enb vss vss sg13_hv_nmos w=1u l=0.45u       ; no clamp current into rf in reset
+XMZA an enb vss vss sg13_hv_nmos w=1u l=0.45u       ; attack switch off in reset
 .ends agc
