@@ -335,5 +335,37 @@ B law on the extracted core at every code
    far ends (37 s at tt), and make model-codes runs all 32 codes the same
    way, two at a time.
 
+Attack trip at 1.2 of the target
+   The attack comparator with a 6:5 mirror, as in the boost, tripped about
+   12 mV above rp, at 1.2 of the settled amplitude. Its pair carries 1.2 uA
+   a side for speed and runs in moderate inversion, where a 6:5 ratio is
+   more than nUT ln 1.2. The mirror is now 11:10, and the trip lies at 1.07,
+   1.10 and 1.14 of the settled amplitude at slow, tt and fast.
+
+Hold released at once kicked the loop
+   With transmission gates switched by an inverter, the release put the
+   current that the hold carried (1.7 uA on z1 and 1.0 uA on z2 at tt) into
+   the integrators as a step, and the envelope passed twice the target
+   within 250 ns of the release (extracted core, 30 us runs). Most of the
+   current comes from the offset servos, which start from their reset state
+   at their full range. The switch gates now follow the timing ramp, so the
+   hold fades over about 1 us.
+
+Bounded attack too small or too large on vctl alone
+   A 0.3 uA sink on vctl (75 mV through XRZ) did not stop the growth at tt,
+   because the clamp sits about 130 mV above the settled vctl there, and the
+   envelope reached 1.7 Vpp. A 0.6 uA sink collapsed the envelope on each
+   trip and ran in a relay cycle at tt, and the loop stopped at slow
+   (extracted core, 30 us runs). The attack now steps vctl with 0.42 uA and
+   drains cz with a second 0.6 uA sink on the same trip.
+
+Loop stopped at slow after the start-up hold
+   At slow the hold fades 1.5 to 2 us after the edge, before vcm has
+   settled, and the loop leaves with pair offsets near 150 mV. The
+   rectifier reads the offsets as amplitude, so the attack and the error OTA
+   drain cz to 0.28 V and the oscillation dies (extracted core, 100 us run).
+   This is not mended yet. The hold must end from a level that follows vcm,
+   and the cz sink must not run while the pairs carry a large offset.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.

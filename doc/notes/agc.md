@@ -90,6 +90,56 @@ The first cut gave t90 of 14.7, 14.4 and 30.8 us (tt, slow, fast, from 40 us run
 
 After en falls at 40 us and rises again at 45 us (scripts/en_toggle.py), the oscillator restarts to 407.0 mVpp at slow (407.0 before the drop) and 366.2 mVpp at fast (368.4 before). Counted from the second edge, the envelope settles within 10 % after 15.4 us at slow and 10.8 us at fast, with a peak of 4.0 and 4.3 times the final value.
 
+## Start-up hold and attack detector (first cut)
+
+The enable edge starts the bias, refgen and the loop together. While vcm rises from 0 to 1.35 V over about 1.5 us, the lossless integrator follows it with a lag and runs to its rail, and the loop is released from those railed states at about 1.7 Vpp. The start-up block (circuits/startup.spice) therefore holds z1 and z2 at vcm while en is low and for about 2 us after the edge, and the AGC has an attack of its own that catches the envelope as it grows from the small state that the hold leaves.
+
+The hold is one NMOS switch from each z to vcm, equal on both integrators. Its gate is the node t, which a PMOS precharges to vdd while en is low and a 0.6 uA copy of the AGC's bias current discharges through 2 pF after the edge. t falls at about 0.3 V/us, so the switches fade out over about 1 us as t nears vcm plus a threshold. The top level carries 15 fF of route load on each of z1 and z2 and 20 fF on the AGC's bias line to the block.
+
+The attack detector is its own RC (53 kOhm, 1 pF, 3 MHz) on the rectifier's output rs, so it does not wait for the 1 MHz envelope filter. A PMOS pair on a 2.4 uA tail compares it with the replica rp, and an 11:10 NMOS mirror sets the trip. Its output an drives two switches, one in series with a 0.42 uA sink on vctl (a step of about 100 mV through XRZ) and one with a 0.6 uA sink on cz. The sinks replace the 0.1 uA attack on cz. The boost pair keeps its own 0.3 uA tail, so its thresholds and current are unchanged.
+
+| device | size | reason |
+| --- | --- | --- |
+| XMTS | 0.5u/4u | 0.6 uA, a 1:16 copy of the AGC's 10 uA bias diode, discharges t |
+| XCT | 36u x 36u cap_cmim, 2 pF | t falls at 0.3 V/us, so the hold fades about 2 us after the edge at tt |
+| XMH1, XMH2 | 1u/0.45u | Small beside C1 and C2. Their gates follow t, so the hold fades and the current that it carried reaches the loop slowly |
+| XRA, XCA | 0.5u x 100u rppd, 53 kOhm, with 1 pF | 3 MHz pole. The rectifier's 8 MHz ripple at the settled amplitude is about 1 mVpp at rs, well under the trip |
+| XMPK | 4u/4u | 2.4 uA tail for the comparator's speed |
+| XMK1, XMK2 | 20u/2u | Matched pair. At 1.2 uA each it is in moderate inversion |
+| XMKL1 : XMKL2 | 5u/4u : 5.5u/4u | 11:10 puts the trip near 1.1 of the target. 6:5 tripped at 1.2 because of the moderate inversion |
+| XMAW, XMAK | 1u/1u switch over a 0.5u/6u sink | 0.42 uA bounded sink on vctl |
+| XMCW, XMCK | 1u/1u switch over a 0.5u/4u sink | 0.6 uA bounded sink on cz, 25 mV/us |
+| XMPA | 0.5u/4u | Boost tail, 0.3 uA, half of the former shared tail |
+
+### Trip of the attack (schematic, the four-phase source of benches/review/agc.sp swept from 0.09 to 0.16 V, vctl held at 0.6 V)
+
+The settled amplitude of this bench is about 0.104 V per phase (rf = rp). The attack sink is under 0.01 uA up to 0.110 V at every corner, half on at 0.115 V at tt and slow and at 0.120 V at fast, and fully on (0.27 to 0.29 uA with the first 1:32 sink) at 0.120 V at tt and slow and 0.125 V at fast. The trip therefore lies at 1.07, 1.10 and 1.14 of the settled amplitude at slow, tt and fast.
+
+### Results (extracted core, osc deck with 100 us runs in build/tune/full_tt and build/tune/full_fast)
+
+| figure | tt | fast | row |
+| --- | --- | --- | --- |
+| peak_ratio | 1.567 | 1.528 | 1.5 |
+| dip_ratio | 0.630 | 0.877 | 0.8 |
+| t90_us | 19.4 | 12.8 | 25 |
+| freq_mhz | 1.9545 | 2.1810 | 1.9 to 2.1 at tt |
+| phase_err_deg | 0.34 | 0.90 | 2 |
+| amp_i_mvpp / amp_q_mvpp | 429.9 / 392.3 | 422.4 / 379.2 | 360 to 440 |
+| thd_pct | 0.63 | 0.71 | 1 |
+| ring_pct | 0.009 | 0.020 | 2 |
+| offset_i_mv / offset_q_mv | -1.17 / 1.35 | -1.62 / 0.85 | 10 |
+| power_mw | 2.53 | 2.96 | 3 at tt |
+| vcm_2mhz_mv | 0.34 | 0.37 | 0.5 |
+
+The agc block bench (schematic, benches/review/agc.sp through the osc corners' headers) still gives agc_amp_mvpp of 417.9, 416.7 and 419.8 mVpp and agc_margin_mv of 35.6, 38.5 and 31.1 mV at tt, slow and fast, the figures of the previous revision.
+
+Before these changes osc at tt gave a peak of 4.45, a dip of 0.857 and t90 of 28.5 us. At the slow corner the loop of this revision does not oscillate at all (build/tune/full_slow), so this first cut does not hold.
+
+### Open problems of the start-up
+
+- At slow the hold fades 1.5 to 2 us after the edge because t starts from 3.0 V, before vcm has settled. The loop leaves with pair offsets near 150 mV, the rectifier reads them as amplitude, and the attack and the error OTA drain cz to 0.28 V, where the loop has no gain left and the boost cannot lift it within the run. A 3.8 pF timing capacitor did not cure it (30 us run at slow). The hold must end from a level that follows vcm rather than a fixed ramp, and the cz sink must not run while the pairs carry a large offset.
+- Each offset servo starts from its reset state with its integrator at vss, so it pulls its full 1.2 uA out of its z node for several microseconds. While the hold lasts the switches carry that current (1.7 uA into z1 and 1.0 uA into z2 at tt just before the release), and after it the current sets pair offsets of about 100 mV that decay with the servo's own time constant. The AGC reads them as amplitude, which causes the dip at tt. The servo is part of the drawn core and was left as it is.
+
 ## Headroom (schematic, benches/review/agc_op.sp, slow)
 
 Every saturated device of a2stage, its buffer and the AGC stays saturated at the end of a 1.125 us transient with 100 mV peak on z and the four phases. XRN and XRP are in triode by design and are not listed. The smallest Vds - Vdsat values are the AGC tails (XMRT 0.31 V, XMPT 0.31 V, at 6u/6u) and the NMOS follower sink XMFNS (0.40 V).
