@@ -51,12 +51,12 @@ def check_conditions(log, temp, vdd):
     return values
 
 
-def simulate(folder, header, netlist, code, stop=None, temp=None, vdd=None):
-    """Run the osc deck at a code; returns the run folder."""
+def simulate(folder, header, netlist, code, stop=None, temp=None, vdd=None, extra=""):
+    """Run the osc deck at a code, with extra netlist lines; returns the run folder."""
     params = {"code": code}
     if stop is not None:
         params["tstop"] = f"{{tedge+{stop * 1e6:g}u}}"
-    text = spice.body(OSC_DECK, netlist, params)
+    text = extra + "\n" + spice.body(OSC_DECK, netlist, params)
     head = f".include {header}\n{conditions(temp, vdd)}"
     log = spice.run(folder, TITLE, head, text)
     values = check_conditions(log, temp, vdd)

@@ -1,6 +1,7 @@
 """Steady-state and start-up figures of a quadrature oscillator."""
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from .waveform import WaveformError, check_signal, resample, uniform
 
@@ -131,6 +132,66 @@ def dip(ends, values, final_start):
     if mean <= 0:
         raise WaveformError("no oscillation in the steady-state window")
     return float(values[int(np.argmax(values)):].min()) / mean
+
+
+def phase_margin_deg(zeta):
+    """Phase margin of a two-pole loop whose closed-loop poles have damping zeta.
+
+    The same relation holds for an integrator with a pole and for two
+    integrators with a zero, so it serves a PI-controlled envelope loop.
+    """
+    if not 0 < zeta <= 1:
+        raise WaveformError(f"damping {zeta} outside (0, 1]")
+    return float(np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2))))
+
+
+def step_response(ends, values, step, settle=1e-6):
+    """Damping of the envelope's answer to a small step injected at step.
+
+    The envelope from step + settle on is fitted with final + exp(-s t)
+    (a cos(w t) + b sin(w t)), the response of the loop's dominant pole pair.
+    Returns the relative change of the final value, the overshoot in percent
+    of that change, the damping and the natural frequency in Hz.
+    """
+    ends = np.asarray(ends)
+    values = np.asarray(values)
+    before = values[(ends > step - 10e-6) & (ends <= step)]
+    after = ends > step + settle
+    if len(before) < 4 or np.count_nonzero(after) < 20:
+        raise WaveformError("too few periods before or after the step")
+    start = float(np.mean(before))
+    if np.ptp(before) > 0.01 * start:
+        raise WaveformError(f"the envelope moved {100 * np.ptp(before) / start:.3g} % in the 10 us before the step")
+    time = ends[after] - step
+    level = values[after] / start - 1.0
+    final_guess = float(np.mean(level[-len(level) // 5:]))
+    if abs(final_guess) < 0.005:
+        raise WaveformError(f"the envelope moved {100 * final_guess:.3g} % after the step, too little to read")
+
+    def model(params, t):
+        final, decay, omega, a, b = params
+        return final + np.exp(-decay * t) * (a * np.cos(omega * t) + b * np.sin(omega * t))
+
+    # fit from several natural frequencies and keep the best
+    best = None
+    span = time[-1]
+    for cycles in (0.25, 0.5, 1, 2, 4, 8):
+        omega = 2 * np.pi * cycles / span
+        guess = [final_guess, omega, omega, -final_guess, 0.0]
+        fit = least_squares(lambda params: model(params, time) - level, guess,
+                            bounds=([-1, 0, 0, -2, -2], [1, 1e8, 1e8, 2, 2]))
+        if best is None or fit.cost < best.cost:
+            best = fit
+    final, decay, omega, _, _ = best.x
+    residual = np.sqrt(np.mean(best.fun ** 2))
+    if residual > 0.1 * abs(final):
+        raise WaveformError(f"the step response fits a pole pair only to {100 * residual / abs(final):.3g} % of its step")
+    natural = np.hypot(decay, omega)
+    if natural <= 0:
+        raise WaveformError("the step response has no decay")
+    zeta = min(decay / natural, 1.0)
+    overshoot = 100.0 * max((level.max() - final) / final if final > 0 else (level.min() - final) / final, 0.0)
+    return float(final), float(overshoot), float(zeta), float(natural / (2 * np.pi))
 
 
 def worst(figures):

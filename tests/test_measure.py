@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from oscillator import measure
 from oscillator.waveform import WaveformError, check_signal
@@ -160,3 +161,57 @@ def test_flat_signal_has_no_frequency():
     time = sampled()
     with pytest.raises(WaveformError):
         measure.frequency(time, np.full_like(time, 1.35))
+
+
+def envelope_loop(zeta, natural_hz, step_size, zero=True, cycles=160):
+    """Sine whose envelope answers a step at 30 us as a PI-controlled loop does."""
+    time = sampled(cycles=cycles, points=100)
+    omega = 2 * np.pi * natural_hz
+    numerator = [2 * zeta * omega, omega ** 2] if zero else [omega ** 2]
+    system = signal.lti(numerator, [1, 2 * zeta * omega, omega ** 2])
+    grid = np.linspace(0, time[-1], 20001)
+    _, answer = signal.step(system, T=grid)
+    scale = 1.0 + step_size * np.interp(time - 30e-6, grid, answer, left=0.0)
+    value = 1.35 + 0.1 * scale * np.sin(2 * np.pi * F0 * time)
+    return measure.envelope(time, value, F0, 0.0)
+
+
+@pytest.mark.parametrize("zeta, margin", [(0.35, 38.6), (0.7, 65.2)])
+@pytest.mark.parametrize("zero", [True, False])
+def test_step_damping_and_margin(zeta, margin, zero):
+    ends, values = envelope_loop(zeta, 50e3, 0.04, zero)
+    final, overshoot, found, natural = measure.step_response(ends, values, 30e-6)
+    assert final == pytest.approx(0.04, rel=0.03)
+    assert found == pytest.approx(zeta, abs=0.03)
+    assert natural == pytest.approx(50e3, rel=0.05)
+    assert measure.phase_margin_deg(found) == pytest.approx(margin, abs=2.5)
+    assert overshoot > 0
+
+
+def test_step_down_reads_the_same_damping():
+    ends, values = envelope_loop(0.5, 40e3, -0.03)
+    final, _, found, _ = measure.step_response(ends, values, 30e-6)
+    assert final == pytest.approx(-0.03, rel=0.03)
+    assert found == pytest.approx(0.5, abs=0.03)
+
+
+def test_no_step_fails():
+    ends, values = envelope_loop(0.5, 40e3, 0.0)
+    with pytest.raises(WaveformError):
+        measure.step_response(ends, values, 30e-6)
+
+
+def test_unsettled_envelope_before_the_step_fails():
+    time = sampled(cycles=160, points=100)
+    scale = 1.0 + 0.2 * np.exp(-time / 15e-6)
+    value = 1.35 + 0.1 * scale * np.sin(2 * np.pi * F0 * time)
+    ends, values = measure.envelope(time, value, F0, 0.0)
+    with pytest.raises(WaveformError):
+        measure.step_response(ends, values, 30e-6)
+
+
+def test_margin_of_known_dampings():
+    assert measure.phase_margin_deg(0.5) == pytest.approx(51.8, abs=0.1)
+    assert measure.phase_margin_deg(1.0) == pytest.approx(76.3, abs=0.1)
+    with pytest.raises(WaveformError):
+        measure.phase_margin_deg(0.0)
