@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/quadrature.toml
 
-.PHONY: deps run test signoff review review-slow crossings benchmark spread plot gds layout logic flow search model model-agc model-codes model-temp model-plot clean
+.PHONY: deps run test signoff review review-slow crossings benchmark spread servo-range plot gds layout logic flow search model model-agc model-codes model-temp model-plot clean
 
 # Python packages that the measurement code imports
 deps:
@@ -34,6 +34,11 @@ review-slow: deps
 # block benches and osc at the crossings of process, passives, temperature and supply
 crossings: layout
 	$(PYTHON) scripts/crossings.py 4
+
+# offset servo range against its need over every process corner, -40 and 125 C, 3.0 and 3.6 V
+# and codes 0, 16 and 31, with 30 mismatch samples a process (schematic)
+servo-range: deps
+	$(PYTHON) scripts/servo_range.py 3 30
 
 # single-thread time of one 100 us whole-circuit run
 benchmark: layout

@@ -164,6 +164,7 @@ Other targets:
 | `make review-slow` | the block operating points and the saturation margin of every transistor at the slow corner |
 | `make crossings` | each block's shortest bench and osc (extracted core) at the four crossings of the ranges |
 | `make spread` | the untrimmed frequency at code 16 and the trim over tt, ss, ff, sf and fs with typ, wcs and bcs passives (extracted core) |
+| `make servo-range` | each offset servo's need at its z and its correction range over every process corner, -40 and 125 C, 3.0 and 3.6 V and codes 0, 16 and 31, with 30 mismatch samples a process, and the ratio of range to need (schematic, doc/notes/servo.md) |
 | `make benchmark` | CPU time of one 100 us whole-circuit run with the extracted core on one thread |
 | `make plot` | doc/osc_tt.png and doc/spectrum_tt.png from a `make run`, and doc/core_layout.png |
 | `make model` | compiles the Verilog-A loop model into build/models/ |
