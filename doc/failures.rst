@@ -335,5 +335,44 @@ B law on the extracted core at every code
    far ends (37 s at tt), and make model-codes runs all 32 codes the same
    way, two at a time.
 
+Offset servo out of range
+   At ff/bcs/125/3.0 the Q pair kept 19.2 mV, and at a cold skewed corner
+   at its trimmed code 124 mV, with the Q amplitude at 335 mVpp and 4.4 %
+   THD (osc, extracted core). Each servo can source or sink about 1.25 uA
+   (its XMT3 tail), 0.92 uA at 125 C and 3.0 V. The servo range bench
+   (make servo-range, schematic) shows that the current each servo must
+   cancel at its z reaches +3.74 uA at fs/typ/-40/3.6 at code 31 for the Q
+   pair's servo at z1, and that mismatch alone spreads it by 0.94 to
+   1.22 uA at 1 sigma, five times the gain cell's own 0.2 uA that the
+   servo was sized for. The extra spread comes from the input offset of
+   each gain cell's p node and of the buffers, which R1 and R2 turn into
+   current at z (10 mV is 0.33 uA). A whole-circuit run at tt with
+   mismatch seed 4 (schematic), whose need is 2.87 uA at z1, kept 100.4 mV
+   on the Q pair, 291 mVpp of Q amplitude and 2.24 % THD. The pair_offset
+   row did not see this, because its bench closes the servo around a
+   resistor with a 40 mV source. The range must be at least 14.1 uA,
+   twice the worst need plus three sigma (doc/notes/servo.md). Not fixed
+   yet. The candidate of doc/notes/servo.md (a 20 uA tail) gives 14.2 uA
+   at the worst condition, but it doubles to triples the servo's loss on
+   the integrator and slows the servo's start, and it was not drawn.
+
+Opened servo loop with no operating point
+   The first need bench replaced each servo with a 0.1 S transconductance
+   from its pair into its z. With both loops closed through the gain cells
+   at that gain, the operating point failed in gmin and source stepping
+   and then in the transient fallback (timestep too small at the DAC). The
+   bench now holds z1 and z2 about vcm with voltage sources on a 3 x 3
+   grid, fits each pair difference and each holding current as a plane in
+   the two z levels, and reads the currents where both pairs read zero.
+   Every block is linear over the +/-20 mV grid to a few nanoamperes.
+
+refgen at 1.79 V with gate loads only
+   The first range bench took vcm from refgen, whose only loads there were
+   the servos' gates. At fs/typ/125/3.0 its operating point settled with
+   vcm at 1.79 V, which put the servo's XMT3 out of saturation, and a
+   candidate servo with a 20 uA tail read 6.5 uA of range. In the whole circuit and in the need
+   bench vcm sits at 1.350 V at every condition. The range bench now sets
+   vcm from a source at the level that the need bench measured.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
