@@ -38,7 +38,7 @@ Passives move the need by 4 % or less (tt, fs and sf at 27 C and 3.3 V with wcs 
 
 ## Results
 
-Every figure below is from the schematic, run by `make servo-range` on this revision (build/servo_range/, one folder a condition and a sample), with the servo of circuits/servo.spice. A positive need is a current that the servo must source into its z.
+Every figure below is from the schematic with the servo of circuits/servo.spice, run by `scripts/servo_range.py 3 30` (what `make servo-range` runs) one commit before the benches were committed, with one folder a condition and a sample. In that run the range bench took vcm from refgen. Its range figures were checked again at every code-16 condition with the committed range bench, which sets vcm, and agree to within 1 nA. The committed need bench only adds vcm to its table. A positive need is a current that the servo must source into its z.
 
 | condition | vctl | need_i at code 0 / 16 / 31 (uA) | need_q at code 0 / 16 / 31 (uA) | range, least of source and sink (uA) |
 |---|---|---|---|---|
