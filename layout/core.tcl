@@ -513,34 +513,50 @@ proc draw_a2dummy {} {
 # Output offset servo
 proc draw_servo {} {
     row::begin servo {
-        vdd pb t1 t2 t3 ina inb d1 a vcm d3 g nb d5 off vss out
+        vdd pb t1 t2 t3 pd x ina inb d1 a vcm d3 g nb d5 d6 s off vss y out
     } {ina inb vcm nb vdd vss out} {out}
 
-    # integrating and follower capacitors; the generator stops at 30 um, so
-    # XCP is four equal units in parallel
+    # integrating, follower and release capacitors; the generator stops at
+    # 30 um, so each is a set of equal units in parallel
     row::devices c {
-        {cap XCI {a vss} {w 25.8 l 25.8}}
-        {cap XCPA {g vss} {w 18.25 l 18.25}}
-        {cap XCPB {g vss} {w 18.25 l 18.25}}
+        {cap XCI1 {a vss} {w 30 l 30}}
+        {cap XCI2 {a vss} {w 30 l 30}}
+        {cap XCI3 {a vss} {w 30 l 30}}
+        {cap XCI4 {a vss} {w 30 l 30}}
     }
     row::devices d {
+        {cap XCI5 {a vss} {w 30 l 30}}
+        {cap XCI6 {a vss} {w 30 l 30}}
+        {cap XCI7 {a vss} {w 30 l 30}}
+        {cap XCOA {off vss} {w 30 l 30}}
+    } "" right
+    row::devices e {
+        {cap XCOB {off vss} {w 30 l 30}}
+        {cap XCOC {off vss} {w 30 l 30}}
+        {cap XCOD {off vss} {w 30 l 30}}
+        {cap XCPA {g vss} {w 18.25 l 18.25}}
+    } "" right
+    row::devices f {
+        {cap XCPB {g vss} {w 18.25 l 18.25}}
         {cap XCPC {g vss} {w 18.25 l 18.25}}
         {cap XCPD {g vss} {w 18.25 l 18.25}}
     } "" right
 
-    # PMOS reference, tails and the weak pull-up
+    # PMOS reference, tails, output mirror and the weak pull-up
     row::devices p {
         {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
-        {pmos XMPB {pb pb vdd vdd} {w 2 l 4}}
-        {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 4}}
-        {pmos XMT2 {t2 pb vdd vdd} {w 1 l 4}}
-        {pmos XMT3 {t3 pb vdd vdd} {w 2 l 4}}
+        {pmos XMPB {pb pb vdd vdd} {w 4 l 4}}
+        {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 6.5}}
+        {pmos XMT2 {t2 pb vdd vdd} {w 2 l 4}}
+        {pmos XMT3 {t3 pb vdd vdd} {w 16 l 4 nf 4}}
+        {pmos XMP7 {pd pd vdd vdd} {w 8 l 4 nf 2}}
+        {pmos XMP8 {x pd vdd vdd} {w 8 l 4 nf 2}}
     } "" right
 
     # integrator pair and follower, each pair in a well on its tail
     row::devices q {
-        {pmos XM1 {d1 ina t1 t1} {w 2 l 20}}
-        {pmos XM2 {a inb t1 t1} {w 2 l 20}}
+        {pmos XM1 {d1 ina t1 t1} {w 1 l 24}}
+        {pmos XM2 {a inb t1 t1} {w 1 l 24}}
         {pmos XM3 {d3 a t2 t2} {w 1 l 10}}
         {pmos XM4 {g g t2 t2} {w 1 l 10}}
     } "" right
@@ -552,21 +568,27 @@ proc draw_servo {} {
         {nmos XML2 {a d1 vss vss} {w 2 l 16}}
         {nmos XML3 {d3 d3 vss vss} {w 1 l 8}}
         {nmos XML4 {g d3 vss vss} {w 1 l 8}}
+        {nmos XML7 {d6 d6 vss vss} {w 2 l 4}}
+        {nmos XML8 {pd d6 vss vss} {w 8 l 4 nf 2}}
     } "" right
 
     # Transconductor pair, and every device on out in the two rows under
-    # the ports at the right end, so that out stays short.
+    # the ports at the right end, so that out stays short. XMPC sits in a
+    # well of its own on x.
     row::devices t {
-        {pmos XM5 {d5 g t3 t3} {w 1 l 8}}
-        {pmos XM6 {out vcm t3 t3} {w 1 l 8}}
+        {pmos XM5 {d5 g t3 t3} {w 3 l 4}}
+        {pmos XM6 {d6 vcm t3 t3} {w 3 l 4}}
+        {pmos XMPC {out vcm x x} {w 16 l 2 nf 4}}
     } "" right
     row::devices m {
-        {nmos XMNS {off nb vss vss} {w 2 l 4}}
-        {nmos XMDA {a off vss vss} {w 0.5 l 1}}
-        {nmos XMDG {g off vss vss} {w 0.5 l 1}}
-        {nmos XML5 {d5 d5 vss vss} {w 1 l 8}}
-        {nmos XML6 {out d5 vss vss} {w 1 l 8}}
-        {nmos XMDZ {out off vss vss} {w 0.5 l 1}}
+        {nmos XMNV {off vcm s vss} {w 2 l 1}}
+        {nmos XMNS {s nb vss vss} {w 2 l 4}}
+        {nmos XMDA {a off vcm vss} {w 1 l 1}}
+        {nmos XMDG {g off vcm vss} {w 1 l 1}}
+        {nmos XML5 {d5 d5 vss vss} {w 2 l 4}}
+        {nmos XML6 {y d5 vss vss} {w 8 l 4 nf 2}}
+        {nmos XMNC {out vcm y vss} {w 8 l 2 nf 2}}
+        {nmos XMDZ {out off vcm vss} {w 1 l 1}}
     } "" right
     row::finish
 }
