@@ -14,6 +14,7 @@ RANGE_DECK = corners.ROOT / "benches" / "review" / "servo_range.sp"
 GRID = ["dz1", "dz2", "pair_i", "pair_q", "cm_i", "cm_q", "into_z1", "into_z2", "vctl_run", "vcm_run"]
 RANGE = ["source_i_ua", "sink_i_ua", "source_q_ua", "sink_q_ua"]
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+SECTION = re.compile(r"^(\.lib\s+\S*/corner(?:MOShv|MOSlv|RES|CAP)\.lib\s+)((mos|res|cap)_[a-z]+)[ \t]*$", re.M)
 
 # Each pair moves by about 2 V per volt of its z. The A2 stage bends the
 # current at z2 by a few nanoamperes over the +/-20 mV grid, and more than
@@ -100,39 +101,46 @@ def values(log, names):
 
 def mismatch_header(corner, seed):
     """A corner's header with the kit's mismatch sections and one seed."""
-    text = corners.header(corner)
-    process, passives, *_ = corners.parse(corner)
-    for section in (f"mos_{process}", f"res_{passives}", f"cap_{passives}"):
-        if f" {section}\n" not in text:
-            raise ServoError(f"no section {section} in the header of {corner}")
-        text = text.replace(f" {section}\n", f" {section}_mismatch\n")
-    return text.replace(".option seed=1", f".option seed={seed}")
+    return mismatch(corners.header(corner), seed)
 
 
-def operating_point(folder, header, code):
+def mismatch(text, seed):
+    """A header with the kit's mismatch sections for its MOS, resistors and capacitors, and one seed."""
+    kinds = {found[3] for found in SECTION.finditer(text)}
+    if kinds != {"mos", "res", "cap"}:
+        raise ServoError(f"the header names sections of {sorted(kinds)}, not of mos, res and cap")
+    text = SECTION.sub(lambda found: f"{found[1]}{found[2]}_mismatch", text)
+    text, count = re.subn(r"^(\.option\b.*\bseed=)\d+", rf"\g<1>{seed}", text, flags=re.M)
+    if count != 1:
+        raise ServoError("the header sets no seed")
+    return text
+
+
+def operating_point(folder, header, code, netlist=None):
     """Nodesets from a plain operating point of the need bench at a code."""
-    circuit = spice.body(NEED_DECK, params={"code": code}).split(".control", 1)[0]
+    circuit = spice.body(NEED_DECK, netlist, {"code": code}).split(".control", 1)[0]
     log = spice.run(folder, "Offset servo need, operating point", header,
                     circuit + ".control\nop\nset width=400\nprint all\n.endc\n.end\n")
     return modelrun.nodesets(log)
 
 
-def need(folder, header, code, vctl=None, nodesets=None):
+def need(folder, header, code, vctl=None, nodesets=None, netlist=None):
     """Need of both servos at a code, with vctl searched near the given value.
 
     Without a vctl the search runs over the whole AGC range in 20 mV steps.
     Without nodesets a plain operating point is run first for them, because
     each analysis of the deck would otherwise start with gmin stepping.
+    A netlist given (signoff's cells) takes the place of their schematics.
     """
     folder = Path(folder)
     if nodesets is None:
-        nodesets = operating_point(folder / "op", header, code)
+        nodesets = operating_point(folder / "op", header, code, netlist)
     params = {"code": code}
     if vctl is None:
         params.update(vctl_low=0.4, vctl_high=1.2, vctl_step=0.02)
     else:
         params.update(vctl=vctl, vctl_low=round(vctl - 0.03, 4), vctl_high=round(vctl + 0.03, 4), vctl_step=0.03)
-    circuit, control = spice.body(NEED_DECK, params=params).split(".control", 1)
+    circuit, control = spice.body(NEED_DECK, netlist, params).split(".control", 1)
     log = spice.run(folder, "Offset servo need with each servo opened", header,
                     f"{circuit}\n{nodesets}\n.control{control}")
     if "vctl_settled" not in log:
@@ -142,10 +150,10 @@ def need(folder, header, code, vctl=None, nodesets=None):
     return result
 
 
-def correction_range(folder, header, point):
+def correction_range(folder, header, point, netlist=None):
     """Most current that each servo sources and sinks at its z's level, uA."""
     params = {name: f"{point[name]:.6g}" for name in ("vcm_level", "dz1", "dz2", "cm_i", "cm_q")}
-    log = spice.run(folder, "Offset servo correction range", header, spice.body(RANGE_DECK, params=params))
+    log = spice.run(folder, "Offset servo correction range", header, spice.body(RANGE_DECK, netlist, params))
     figures = values(log, RANGE)
     for name, value in figures.items():
         if not value > 0:
@@ -171,6 +179,38 @@ def ratio(least_range, worst_need, sigma):
     if not total > 0:
         raise ServoError("no need to compare the range with")
     return least_range / total
+
+
+def ratios(point, needs):
+    """Each servo's range over its nominal need plus three sigma of its sampled needs."""
+    result = {}
+    for key in SERVOS:
+        mean, sigma = spread(needs[key])
+        result[f"sigma_{key}_ua"] = sigma
+        result[f"ratio_{key}"] = ratio(point[f"range_{key}_ua"], point[f"need_{key}_ua"], sigma)
+    return result
+
+
+def corner_ratio(folder, header, samples, code=16, netlist=None):
+    """Need, range and mismatch spread of both servos at one corner, with their ratios.
+
+    Every sample starts from the nominal run's vctl and nodesets and takes
+    its own seed, 1 to samples, in the kit's mismatch sections.
+    """
+    folder = Path(folder)
+    point = need(folder / "need", header, code, netlist=netlist)
+    point.update(correction_range(folder / "range", header, point, netlist))
+    log(f"servo: nominal need {point['need_i_ua']:+.3f} / {point['need_q_ua']:+.3f} uA, "
+        f"range {point['range_i_ua']:.3f} / {point['range_q_ua']:.3f} uA")
+    needs = {key: [] for key in SERVOS}
+    for seed in range(1, samples + 1):
+        drawn = need(folder / f"seed{seed}", mismatch(header, seed), code, point["vctl"], point["nodesets"], netlist)
+        for key in SERVOS:
+            needs[key].append(drawn[f"need_{key}_ua"])
+        log(f"servo: seed {seed}, need {drawn['need_i_ua']:+.3f} / {drawn['need_q_ua']:+.3f} uA")
+    point.update(ratios(point, needs))
+    point["samples"] = needs
+    return point
 
 
 def log(message):

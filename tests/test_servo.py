@@ -73,3 +73,47 @@ def test_mismatch_header():
     text = servo.mismatch_header("sf/wcs/27/3.3", 7)
     assert " mos_sf_mismatch\n" in text and " res_wcs_mismatch\n" in text and " cap_wcs_mismatch\n" in text
     assert ".option seed=7" in text
+
+
+SIGNOFF_HEADER = """* run at ss, 3 V, -40 C, res wcs, cap wcs, hbt wcs
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=1 method=gear reltol=1e-4 rshunt=1e12
+.temp -40
+"""
+
+
+def test_mismatch_keeps_corner():
+    text = servo.mismatch(SIGNOFF_HEADER, 23)
+    assert "cornerMOSlv.lib mos_ss_mismatch\n" in text and "cornerMOShv.lib mos_ss_mismatch\n" in text
+    assert "cornerRES.lib res_wcs_mismatch\n" in text and "cornerCAP.lib cap_wcs_mismatch\n" in text
+    assert "hbt_wcs\n" in text and "dio_ss\n" in text and "mismatch_mismatch" not in text
+    assert ".option seed=23 method=gear" in text and ".temp -40" in text
+
+
+@pytest.mark.parametrize("text", ["", SIGNOFF_HEADER.replace("cap_wcs", "cap"), SIGNOFF_HEADER.replace("seed=1 ", "")])
+def test_mismatch_without_sections_or_seed_fails(text):
+    with pytest.raises(servo.ServoError):
+        servo.mismatch(text, 3)
+
+
+def test_ratios():
+    # servo_i: 10 uA over 2 + 3 x 1; servo_q: 8 uA over 1 + 3 x 2
+    point = {"range_i_ua": 10.0, "need_i_ua": -2.0, "range_q_ua": 8.0, "need_q_ua": 1.0}
+    needs = {"i": [-1.0, 0.0, 1.0], "q": [-2.0, 0.0, 2.0]}
+    result = servo.ratios(point, needs)
+    assert result["ratio_i"] == pytest.approx(2.0)
+    assert result["ratio_q"] == pytest.approx(8.0 / 7.0)
+    assert result["sigma_q_ua"] == pytest.approx(2.0)
+
+
+def test_ratios_with_few_samples_fail():
+    point = {"range_i_ua": 10.0, "need_i_ua": 1.0, "range_q_ua": 10.0, "need_q_ua": 1.0}
+    with pytest.raises(servo.ServoError):
+        servo.ratios(point, {"i": [1.0, 2.0], "q": [1.0, 2.0, 3.0]})
+    with pytest.raises(KeyError):
+        servo.ratios(point, {"i": [1.0, 2.0, 3.0]})
