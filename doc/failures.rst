@@ -351,10 +351,55 @@ Offset servo out of range
    on the Q pair, 291 mVpp of Q amplitude and 2.24 % THD. The pair_offset
    row did not see this, because its bench closes the servo around a
    resistor with a 40 mV source. The range must be at least 14.1 uA,
-   twice the worst need plus three sigma (doc/notes/servo.md). Not fixed
-   yet. The candidate of doc/notes/servo.md (a 20 uA tail) gives 14.2 uA
-   at the worst condition, but it doubles to triples the servo's loss on
-   the integrator and slows the servo's start, and it was not drawn.
+   twice the worst need plus three sigma (doc/notes/servo.md). The servo
+   now mirrors a 5 uA pair 1:4 into z through cascodes on vcm, and holds
+   a, g and z at vcm until vcm has settled. Its least range is 18.94 uA
+   (ss/typ/125/3.0) and the ratios are 4.08 and 2.68 (scripts/servo_range.py
+   2 30, schematic), and the rows servo_range_i and servo_range_q hold the
+   ratio at tt, slow and fast.
+
+Servo loss from a long integrator pair
+   The first servo sized for range (a 20 uA tail, XM1 and XM2 1u/40u, 8 pF)
+   put 0.15 deg of loss on the integrator at slow, where the first servo
+   put 0.047 deg. Below its crossing the loss grows with the crossover, but
+   a long pair also couples the 2 MHz pair voltage into a through its gate
+   capacitance, 90 deg ahead of its gm, and that part is not turned away
+   by the follower's pole. In otherwise equal servos with 8.1 pF, XM1 and
+   XM2 at 1u/32u gave 3.8 mdeg of loss per kHz of crossover against 3.0
+   at 1u/24u (servo.sp, tt, schematic). The pair stays at 1u/24u, the integrator's gm is cut
+   by its tail (0.09 uA), and its capacitor is 9.4 pF.
+
+Servo released before vcm had settled
+   With the switches on a, g and z returned to vcm and off discharged from
+   the enable edge, the servo let go while vcm was still rising at slow:
+   a stayed at 1.15 V against vcm at 1.35 V, g 130 mV under vcm, and the
+   servo sank 7.2 uA from z for several microseconds (release bench of
+   the bias, refgen and one servo, schematic). Off could only start to
+   fall once vcm passed the threshold of a new device in series with its
+   sink (XMNV), and the switches were widened to 1 um so that they hold a
+   and g at vcm until off falls near vcm plus a threshold. At slow the
+   release now comes about 1 us after vcm has settled within 5 mV, and
+   z takes at most 0.56 uA (doc/notes/servo.md).
+
+Two release capacitors missing in the drawn servo
+   With XCOB to XCOD in a row of their own above a row that ended in
+   XCOA, Magic reported that XCOB and XCOC would end up on top of
+   identical copies of themselves and dropped them, and LVS found 1800
+   um2 of cmim on off against 3600 um2 in the schematic. The cause was not
+   traced further. The capacitor rows were reordered so that XCOA to XCOD
+   follow the integrator units, and LVS matches.
+
+Servo tail too narrow for Metal1 rules
+   XMT1 drawn at 0.3u/4u gave Metal1 area (M1.d) and space (M1.b) errors at
+   its source and drain contacts, two in each servo. It is now 0.5u/6.5u,
+   the same ratio, and DRC is clean.
+
+Servo range row that read no netlist of signoff
+   The first servorange bench ran the need and range decks with every
+   block's schematic, and signoff voided its figures because the command
+   never read $SIGNOFF_NETLIST. The decks now take signoff's dac, bias and
+   refgen from that netlist, and the schematic core, which the need bench
+   must open, from circuits/.
 
 Opened servo loop with no operating point
    The first need bench replaced each servo with a 0.1 S transconductance
