@@ -61,6 +61,17 @@ benches/review/servo.sp closes one servo around a 60 kOhm resistor with a 40 mV 
 | margin_least (XML6) | 0.120 V | 0.085 V | 0.146 V |
 | pair_offset, worst of 30 samples | 9.60 mV | 9.18 mV | 9.96 mV |
 
+## Drawn servo
+
+proc draw_servo of layout/core.tcl draws the same devices, with the wide ones in fingers and the capacitors as rows of units. The core grows from 572 x 397 um to 584 x 496 um. `make layout` passes its latch-up and wide-metal checks, and `signoff run signoff/core.toml` ends SIGNOFF PASS with the extracted core:
+
+| coreac, unsigned (extracted core) | tt | slow | fast |
+|---|---|---|---|
+| first servo (CI run of 0916015) | 0.35 deg | 1.06 deg | 0.85 deg |
+| this servo | 0.22 deg | 0.91 deg | 1.06 deg |
+
+The figure falls by 0.13 and 0.15 deg at tt and slow and rises by 0.21 deg at fast, where it reads +1.056 deg signed. At fast the schematic core reads -1.28 deg with the first servo and -1.31 deg with this one (benches/integ.sp on the schematic, build/tune/coreac), and moving the extracted coupling of the servos' nets to z1 and z2 onto ground changes the extracted figure from 1.056 to 1.054 deg. The shift therefore comes from the redrawn core's wiring elsewhere, which was not traced further.
+
 ## Need and range
 
 You measure the servo's need and range with `make servo-range` (scripts/servo_range.py, three workers, schematic). The need bench (benches/review/servo_need.sp) is the whole loop from the same blocks as quadrature (bias, refgen, DAC at the code, both elements with C1, C2, R1 to R3 and the z1 dummy), with each servo opened: the bench defines an empty `servo`, so neither servo loads its pair or its z. z1 and z2 are held about vcm by voltage sources on a 3 x 3 grid of +/-20 mV. Each pair difference and each holding current is fitted as a plane in the two z levels, and the need of a servo is the current into its z at the point where both pairs read no DC difference. That point is the loop's own DC point with an ideal servo, because the I pair follows z1 alone, the Q pair z2 alone, and the rest of the loop has one DC solution once both are fixed. A fit that departs from its plane by more than 10 nA fails the condition.
