@@ -373,8 +373,8 @@ Servo released before vcm had settled
    With the switches on a, g and z returned to vcm and off discharged from
    the enable edge, the servo let go while vcm was still rising at slow:
    a stayed at 1.15 V against vcm at 1.35 V, g 130 mV under vcm, and the
-   servo sank 7.2 uA from z for several microseconds (release bench of
-   the bias, refgen and one servo, schematic). Off could only start to
+   servo sank 7.2 uA from z for several microseconds
+   (benches/review/servo_release.sp, schematic). Off could only start to
    fall once vcm passed the threshold of a new device in series with its
    sink (XMNV), and the switches were widened to 1 um so that they hold a
    and g at vcm until off falls near vcm plus a threshold. At slow the

@@ -10,12 +10,12 @@ Once the current that z needs is beyond the range, the integrator rails and the 
 
 While en is low the bias is off, vcm is at vss, and node off is pulled to vdd by XMPW. Off turns on XMDA, XMDG and XMDZ, which hold the integrator output a, the follower output g and z at vcm. With g on vcm the transconductor is balanced, so the servo starts from a neutral state. After the enable edge off can fall only once vcm has passed the threshold of XMNV, and XMNS then discharges the 5.4 pF of XCO at about 0.25 V/us. The switches let go gradually as off falls through vcm plus their threshold, about 1.5 us after vcm has settled at slow.
 
-The release was checked with a bench of the bias block, refgen and one servo around a 60 kOhm plant with no offset (schematic, three runs of 20 us from an edge at 3 us):
+The release is checked by benches/review/servo_release.sp, the bias block, refgen and one servo around a 60 kOhm plant with no offset, run for 20 us with the edge at 3 us (schematic, one run a corner with corners.header):
 
 | corner | vcm settled within 5 mV | off at 2.2 V | current into z at balance | most current into z |
 |---|---|---|---|---|
 | tt | 5.70 us | 7.40 us | +0.45 uA | +0.64 uA |
-| slow | 6.14 us | 7.05 us | +0.45 uA | +0.56 uA |
+| slow | 6.13 us | 7.05 us | +0.45 uA | +0.56 uA |
 | fast | 5.95 us | 7.49 us | +0.45 uA | +0.77 uA |
 
 The 0.45 uA at balance is the systematic offset of the output mirrors, which the integrator takes out once it is released. Before XMNV was added, off started to fall at the edge, and at slow the switches had let go while vcm was still rising: a stayed at 1.15 V with vcm at 1.35 V and the servo sank 7.2 uA from z.
