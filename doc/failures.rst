@@ -367,5 +367,89 @@ Loop stopped at slow after the start-up hold
    This is not mended yet. The hold must end from a level that follows vcm,
    and the cz sink must not run while the pairs carry a large offset.
 
+Offset servo out of range
+   At ff/bcs/125/3.0 the Q pair kept 19.2 mV, and at a cold skewed corner
+   at its trimmed code 124 mV, with the Q amplitude at 335 mVpp and 4.4 %
+   THD (osc, extracted core). Each servo can source or sink about 1.25 uA
+   (its XMT3 tail), 0.92 uA at 125 C and 3.0 V. The servo range bench
+   (make servo-range, schematic) shows that the current each servo must
+   cancel at its z reaches +3.74 uA at fs/typ/-40/3.6 at code 31 for the Q
+   pair's servo at z1, and that mismatch alone spreads it by 0.94 to
+   1.22 uA at 1 sigma, five times the gain cell's own 0.2 uA that the
+   servo was sized for. The extra spread comes from the input offset of
+   each gain cell's p node and of the buffers, which R1 and R2 turn into
+   current at z (10 mV is 0.33 uA). A whole-circuit run at tt with
+   mismatch seed 4 (schematic), whose need is 2.87 uA at z1, kept 100.4 mV
+   on the Q pair, 291 mVpp of Q amplitude and 2.24 % THD. The pair_offset
+   row did not see this, because its bench closes the servo around a
+   resistor with a 40 mV source. The range must be at least 14.1 uA,
+   twice the worst need plus three sigma (doc/notes/servo.md). The servo
+   now mirrors a 5 uA pair 1:4 into z through cascodes on vcm, and holds
+   a, g and z at vcm until vcm has settled. Its least range is 18.94 uA
+   (ss/typ/125/3.0) and the ratios are 4.08 and 2.68 (scripts/servo_range.py
+   2 30, schematic), and the rows servo_range_i and servo_range_q hold the
+   ratio at tt, slow and fast.
+
+Servo loss from a long integrator pair
+   The first servo sized for range (a 20 uA tail, XM1 and XM2 1u/40u, 8 pF)
+   put 0.15 deg of loss on the integrator at slow, where the first servo
+   put 0.047 deg. Below its crossing the loss grows with the crossover, but
+   a long pair also couples the 2 MHz pair voltage into a through its gate
+   capacitance, 90 deg ahead of its gm, and that part is not turned away
+   by the follower's pole. In otherwise equal servos with 8.1 pF, XM1 and
+   XM2 at 1u/32u gave 3.8 mdeg of loss per kHz of crossover against 3.0
+   at 1u/24u (servo.sp, tt, schematic). The pair stays at 1u/24u, the integrator's gm is cut
+   by its tail (0.09 uA), and its capacitor is 9.4 pF.
+
+Servo released before vcm had settled
+   With the switches on a, g and z returned to vcm and off discharged from
+   the enable edge, the servo let go while vcm was still rising at slow:
+   a stayed at 1.15 V against vcm at 1.35 V, g 130 mV under vcm, and the
+   servo sank 7.2 uA from z for several microseconds
+   (benches/review/servo_release.sp, schematic). Off could only start to
+   fall once vcm passed the threshold of a new device in series with its
+   sink (XMNV), and the switches were widened to 1 um so that they hold a
+   and g at vcm until off falls near vcm plus a threshold. At slow the
+   release now comes about 1 us after vcm has settled within 5 mV, and
+   z takes at most 0.56 uA (doc/notes/servo.md).
+
+Two release capacitors missing in the drawn servo
+   With XCOB to XCOD in a row of their own above a row that ended in
+   XCOA, Magic reported that XCOB and XCOC would end up on top of
+   identical copies of themselves and dropped them, and LVS found 1800
+   um2 of cmim on off against 3600 um2 in the schematic. The cause was not
+   traced further. The capacitor rows were reordered so that XCOA to XCOD
+   follow the integrator units, and LVS matches.
+
+Servo tail too narrow for Metal1 rules
+   XMT1 drawn at 0.3u/4u gave Metal1 area (M1.d) and space (M1.b) errors at
+   its source and drain contacts, two in each servo. It is now 0.5u/6.5u,
+   the same ratio, and DRC is clean.
+
+Servo range row that read no netlist of signoff
+   The first servorange bench ran the need and range decks with every
+   block's schematic, and signoff voided its figures because the command
+   never read $SIGNOFF_NETLIST. The decks now take signoff's dac, bias and
+   refgen from that netlist, and the schematic core, which the need bench
+   must open, from circuits/.
+
+Opened servo loop with no operating point
+   The first need bench replaced each servo with a 0.1 S transconductance
+   from its pair into its z. With both loops closed through the gain cells
+   at that gain, the operating point failed in gmin and source stepping
+   and then in the transient fallback (timestep too small at the DAC). The
+   bench now holds z1 and z2 about vcm with voltage sources on a 3 x 3
+   grid, fits each pair difference and each holding current as a plane in
+   the two z levels, and reads the currents where both pairs read zero.
+   Every block is linear over the +/-20 mV grid to a few nanoamperes.
+
+refgen at 1.79 V with gate loads only
+   The first range bench took vcm from refgen, whose only loads there were
+   the servos' gates. At fs/typ/125/3.0 its operating point settled with
+   vcm at 1.79 V, which put the servo's XMT3 out of saturation, and a
+   candidate servo with a 20 uA tail read 6.5 uA of range. In the whole circuit and in the need
+   bench vcm sits at 1.350 V at every condition. The range bench now sets
+   vcm from a source at the level that the need bench measured.
+
 Block failures found on the block benches are kept with their blocks:
 doc/notes/cfdoba.md, doc/notes/agc.md, doc/notes/a2stage.md and doc/notes/bias.md.
