@@ -7,7 +7,6 @@ SPRY-QUADRATURE trim search on transistors
 .include circuits/servo.spice
 .include circuits/core.spice
 .include circuits/agc.spice
-.include circuits/startup.spice
 .include circuits/dac.spice
 .include circuits/bias.spice
 .include circuits/refgen.spice

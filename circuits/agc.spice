@@ -65,34 +65,46 @@ XMBS cz bp vdd vdd sg13_hv_pmos w=2u l=4u           ; 1:1 source, about 0.1 uA a
 XRA rs ra vss rppd w=0.5u l=100u b=0                ; 53 kOhm, as XRF
 XCA ra vss cap_cmim w=26u l=26u                     ; 1 pF, 3 MHz with XRA, so the 8 MHz ripple stays under the trip
 
-* attack comparator: an rises once ra is about 6 mV above rp (1.1 of the target)
-XMPK ok po vdd vdd sg13_hv_pmos w=4u l=4u           ; 2.4 uA tail, four of XMPO, for speed
+* attack pair: an takes the excess of the rp side over 1.1 times the ra side
+XMPK okt po vdd vdd sg13_hv_pmos w=4u l=4u          ; 2.4 uA tail, four of XMPO, for speed
+XMKW ok wt okt vdd sg13_hv_pmos w=4u l=0.4u         ; tail switch, on once wt has fallen
+
+* start wait: preset held and no attack until the references have settled
+* While vcm rises after the enable edge the outputs swing apart and the
+* rectifier reads them as amplitude, so the error OTA and the attack would
+* drain cz. The preset therefore holds vctl for about 3 us after the edge.
+XMWP wt en vdd vdd sg13_hv_pmos w=1u l=0.4u         ; precharge while en is low
+XMWN wt ibias vss vss sg13_hv_nmos w=0.5u l=4u      ; 1:16 of XMNREF, 0.6 uA
+XCW wt vss cap_cmim w=30u l=30u                     ; 1.35 pF, wt falls 0.46 V/us after the edge
+XMWIP wtb wt vdd vdd sg13_hv_pmos w=1u l=4u         ; weak pull-up, so wtb rises only once wt is near 1 V
+XMWIN wtb wt vss vss sg13_hv_nmos w=4u l=0.45u      ; strong pull-down, XMSP turns off after XMSN and XMSC
 XMK1 an rp ok ok sg13_hv_pmos w=20u l=2u            ; wide for weak inversion and matching
 XMK2 ak ra ok ok sg13_hv_pmos w=20u l=2u            ; matched to XMK1
 XMKL1 ak ak vss vss sg13_hv_nmos w=5u l=4u          ; 10 of the 11:10 threshold ratio
 XMKL2 an ak vss vss sg13_hv_nmos w=5.5u l=4u        ; 11:10 puts the trip about 6 mV above rp
 
-* bounded attack sinks: a step of vctl through XRZ and a ramp of cz
-* The step stops the growth at once. The clamp sits up to about 130 mV
-* above the settled vctl, more than the step, so the ramp drains the rest
-* from cz while the attack holds the envelope near the trip.
-XMAW vctl an as vss sg13_hv_nmos w=1u l=1u          ; switch, off at the settled amplitude
-XMAK as ibias vss vss sg13_hv_nmos w=0.5u l=6u      ; 1:24 of XMNREF, 0.42 uA, a step of about 100 mV
-XMCW cz an cs2 vss sg13_hv_nmos w=1u l=1u           ; switch, as XMAW
-XMCK cs2 ibias vss vss sg13_hv_nmos w=0.5u l=4u     ; 1:16 of XMNREF, 0.6 uA, cz falls 25 mV/us
+* attack sinks, proportional to the excess and bounded by the tail
+* The vctl sink steps A2 down through XRZ at once. Alone it would hold the
+* envelope above the trip while cz relaxes through XRZ (6 us), so the cz
+* sink drains the loop capacitor alongside it.
+XMAD an an vss vss sg13_hv_nmos w=2.5u l=4u         ; diode of the excess, low impedance so it acts within tens of ns
+XMAS vctl an vss vss sg13_hv_nmos w=1u l=4u         ; 0.4 of the excess, at most about 1 uA, a step of 0.25 V
+XMAC cz an vss vss sg13_hv_nmos w=1u l=4u           ; 0.4 of the excess into the loop capacitor
 
 * enable inverter
 XMIP enb en vdd vdd sg13_hv_pmos w=1u l=0.4u        ; minimum-length logic
 XMIN enb en vss vss sg13_hv_nmos w=1u l=0.45u       ; minimum-length logic
 
-* start-up preset: a 4:1 copy of the control device fed by XRP1 while en is low
-* vctl starts where XMC carries 1/4 of the 12 uA, which tracks the threshold
+* start-up preset: a 5:1 copy of the control device fed by XRP1 while en is
+* low and during the start wait
+* vctl starts where XMC carries 1/5 of the 12 uA, which tracks the threshold
 * of the control device as the clamp does.
-XMSP pt en vdd vdd sg13_hv_pmos w=2u l=0.4u         ; short switch, small beside XRP1
+XMSP pt wtb vdd vdd sg13_hv_pmos w=2u l=0.4u        ; short switch, small beside XRP1
 XRP1 pt pm vss rppd w=0.5u l=400u b=0               ; 213 kOhm, 12 uA only in reset
-XMPR pm pm ps vss sg13_hv_nmos w=8u l=1u            ; four copies of XMC in width
-XRPR ps vss vss rppd w=2u l=38u b=0                   ; four copies of XRC in width, 4.8 kOhm
-XMSN vctl enb pm vss sg13_hv_nmos w=2u l=0.45u      ; short switch onto vctl
+XMPR pm pm ps vss sg13_hv_nmos w=10u l=1u           ; five copies of XMC in width
+XRPR ps vss vss rppd w=2.5u l=38u b=0               ; five copies of XRC in width, 3.8 kOhm
+XMSN vctl wt pm vss sg13_hv_nmos w=2u l=0.45u       ; short switch onto vctl
+XMSC cz wt pm vss sg13_hv_nmos w=2u l=0.45u         ; and onto cz, so that no current flows in XRZ at the release
 
 * defined levels while en is low
 XMZB ibias enb vss vss sg13_hv_nmos w=1u l=0.45u    ; holds the reference and every mirror off
@@ -100,5 +112,5 @@ XMZS rs enb vss vss sg13_hv_nmos w=1u l=0.45u       ; rectifier source and filte
 XMZP rp enb vss vss sg13_hv_nmos w=1u l=0.45u       ; replica source to vss
 XMZO po en vdd vdd sg13_hv_pmos w=1u l=0.4u         ; OTA and attack tails off
 XMZC cx enb vss vss sg13_hv_nmos w=1u l=0.45u       ; no clamp current into rf in reset
-XMZA an enb vss vss sg13_hv_nmos w=1u l=0.45u       ; attack switch off in reset
+XMZA an enb vss vss sg13_hv_nmos w=1u l=0.45u       ; attack sinks off in reset
 .ends agc

@@ -13,19 +13,11 @@ Xcore p1 z1 p2 z2 z2 outin outip outin outqp outqn vcm ib1o ib1b0 ib1b1 ib1b2 ib
 * amplitude control
 Xagc outip outin outqp outqn vcmp vcmn vcm en vctl ibias_agc vdd vss agc
 
-* integrator hold from en low until the bias and vcm have settled
-Xstartup z1 z2 vcm en ibias_agc vdd vss startup
-
 * estimated loads of the top-level routes from the core to the AGC and the pins
 * The core's own wiring comes with its extracted netlist.
 CWIP outip vss 50f
 CWIN outin vss 50f
 CWQP outqp vss 50f
 CWQN outqn vss 50f
-
-* estimated loads of the routes to the start-up block beside the core's z ports
-CWZ1 z1 vss 15f
-CWZ2 z2 vss 15f
-CWSB ibias_agc vss 20f
 
 .ends quadrature
