@@ -51,6 +51,14 @@ XMPC out vcm x x sg13_hv_pmos w=16u l=2u            ; cascode on vcm, well on it
 * transconductor is balanced. Once the bias appears XMNS pulls off down, and
 * XCO delays the release until vcm has settled, at slow too.
 XMPW off vss vdd vdd sg13_hv_pmos w=0.5u l=40u      ; weak pull-up, about 1 uA
+
+* fast reset of off once the bias has gone
+* XMPW alone takes about 15 us to lift the release capacitors, so an en
+* pulse of a few microseconds would restart the servo from a state that is
+* no longer neutral.
+XMRP u vss vdd vdd sg13_hv_pmos w=0.5u l=40u        ; weak load, u high without bias
+XMRN u nb vss vss sg13_hv_nmos w=1u l=1u            ; pulls u low while nb is biased
+XMRU vdd u off vss sg13_hv_nmos w=2u l=0.5u         ; lifts off to a threshold under vdd within 1 us
 XMNV off vcm s vss sg13_hv_nmos w=2u l=1u           ; lets off fall only once vcm is up
 XMNS s nb vss vss sg13_hv_nmos w=2u l=4u            ; 2.5 uA sink overrides XMPW while biased
 XCOA off vss cap_cmim w=30u l=30u                   ; four 1.35 pF units delay the release

@@ -364,8 +364,69 @@ Loop stopped at slow after the start-up hold
    settled, and the loop leaves with pair offsets near 150 mV. The
    rectifier reads the offsets as amplitude, so the attack and the error OTA
    drain cz to 0.28 V and the oscillation dies (extracted core, 100 us run).
-   This is not mended yet. The hold must end from a level that follows vcm,
-   and the cz sink must not run while the pairs carry a large offset.
+   The separate hold block was then dropped. The servos themselves now hold
+   their outputs at vcm and release them once vcm has settled, so the loop
+   no longer starts against their full range, and the AGC waits for vcm
+   before its attack and error OTA act (see below).
+
+Burst of the enable edge from the servos' reset
+   The first burst after the edge was the servos, not the references. Their
+   reset held each integrator output at vss, so after the edge each servo
+   sank its whole 1.2 uA out of its z while vcm and the bias came up, z1
+   ran to 0.05 V and the I pair read -1.36 V from 3.6 to 6.2 us at tt,
+   and the loop left the rails at about 1.7 Vpp (osc at tt on the extracted
+   core, before the fix). The servo's reset now holds a, g and z at vcm,
+   where its transconductor is balanced (doc/notes/servo.md).
+
+Relay attack in a limit cycle
+   The attack of the first cut switched fixed sinks (0.42 uA on vctl and
+   0.6 uA on cz) from a comparator. Each trip over-corrected, the envelope
+   fell to about 0.45 of the target, the boost lifted it, and the loop
+   cycled between 180 and 550 mVpp up to the end of 30 us runs at tt, slow
+   and fast (schematic core). A second gain stage made the comparator
+   switch in about 100 ns but did not stop the cycle. The attack is now
+   proportional to the excess over the trip and bounded by its tail.
+
+Attack on vctl alone held the envelope high
+   With the proportional sink on vctl alone, the attack held vctl at its
+   settled value while cz relaxed through the 250 kOhm zero resistor with
+   its 6 us time constant, so the envelope stayed 10 to 15 % above its
+   final value for about 20 us (schematic core, tt). A second sink of the
+   same excess on cz drains the loop capacitor alongside, and the envelope
+   was within 10 % by 12 to 15 us. Larger cz sinks (0.8 and 1.6 of the
+   excess) collapsed the loop at slow after the first trip.
+
+False attack while vcm rises
+   While vcm rises after the edge the output pairs swing apart by up to
+   0.4 V, the rectifier reads that as amplitude, and the error OTA and the
+   attack drained vctl and cz to 0.66 V at tt and 0.41 V at fast, so the
+   loop started only 15 to 20 us later (schematic core, 30 us runs). A
+   start wait (a bias current discharging 1.35 pF from vdd) now holds the
+   preset on vctl and cz and keeps the attack's tail off for about 3 us.
+
+Preset released onto a collapsing node
+   The first start wait switched the preset's feed (XMSP) off through an
+   ordinary inverter, which flipped before the NMOS switches onto vctl and
+   cz had opened, so both were pulled towards vss by about 6 uA at the end
+   of the wait. The inverter is now skewed (weak PMOS, strong NMOS) so that
+   it flips only once wt is near 1 V, after the switches have opened.
+
+Start-up envelope still above 1.5 of its final value
+   Three designs were run for the peak and dip aims (at most 1.5 times the
+   final value, no dip under 0.8): a start-up block holding z1 and z2 with
+   a relay attack (peak 1.57 and dip 0.63 at tt, no start at slow), the
+   servos' neutral start with the relay attack (limit cycle, above), and
+   the servos' neutral start with the proportional attack and the start
+   wait of this revision. The last gives a peak of 2.04, 1.57 and 2.04 and
+   a dip of 0.82, 0.30 and 0.98 at tt, slow and fast, with t90 of 10.2,
+   17.2 and 24.2 us (extracted core, 100 us runs). Releasing the servos'
+   hold puts the need current that the hold carried into the integrators,
+   so the envelope passes twice its final value within two periods, before
+   the attack acts. A faster start wait (0.9 and 0.6 pF in place of
+   1.35 pF) left the peak at 1.59 to 2.04 and cut the dip at tt to 0.23,
+   and four preset copies in place of five raised the first envelope to
+   2.1 times final at tt (schematic core, 30 us). Both aims stay open in
+   signoff/pending.
 
 Offset servo out of range
    At ff/bcs/125/3.0 the Q pair kept 19.2 mV, and at a cold skewed corner

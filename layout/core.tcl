@@ -513,7 +513,7 @@ proc draw_a2dummy {} {
 # Output offset servo
 proc draw_servo {} {
     row::begin servo {
-        vdd pb t1 t2 t3 pd x ina inb d1 a vcm d3 g nb d5 d6 s off vss y out
+        vdd pb t1 t2 t3 pd x ina inb d1 a vcm d3 g nb d5 d6 s u off vss y out
     } {ina inb vcm nb vdd vss out} {out}
 
     # integrating, follower and release capacitors; the generator stops at
@@ -545,6 +545,7 @@ proc draw_servo {} {
     # PMOS reference, tails, output mirror and the weak pull-up
     row::devices p {
         {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
+        {pmos XMRP {u vss vdd vdd} {w 0.5 l 40}}
         {pmos XMPB {pb pb vdd vdd} {w 4 l 4}}
         {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 6.5}}
         {pmos XMT2 {t2 pb vdd vdd} {w 2 l 4}}
@@ -581,6 +582,8 @@ proc draw_servo {} {
         {pmos XMPC {out vcm x x} {w 16 l 2 nf 4}}
     } "" right
     row::devices m {
+        {nmos XMRN {u nb vss vss} {w 1 l 1}}
+        {nmos XMRU {vdd u off vss} {w 2 l 0.5}}
         {nmos XMNV {off vcm s vss} {w 2 l 1}}
         {nmos XMNS {s nb vss vss} {w 2 l 4}}
         {nmos XMDA {a off vcm vss} {w 1 l 1}}

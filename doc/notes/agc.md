@@ -27,7 +27,7 @@ The oscillator amplitude follows vctl almost statically. At tt, 13 mV of vctl mo
 
 The loop filter is an integrator, so while the amplitude is low it winds vctl up, and the first cut reached 1.0 V at fast and tt where the loop settles near 0.62 and 0.72 V. A copy of the A2 control device (XMCR, XRCR) now carries the current that vctl would set in the A2 stage. Its mirror (XMCD, XMCM) is compared with Ik from XMKS at node cx. While the copied current is below Ik, cx sits near vss and XMCX is reverse biased, so nothing leaks into rf or vctl. Above Ik, the excess flows through XMCX into rf and lifts it to the replica level, and the error OTA stops integrating. The clamp therefore stops the wind-up without a device on vctl, whose leakage through the 0.85 uS OTA would become an amplitude offset.
 
-A second PMOS pair in weak inversion reads the same rf and rp and is split into two halves on one 0.6 uA tail. In the attack half, the rf-side current is mirrored 6:5 against the rp side, and only the excess flows into XMAD. Once rf is about 6 mV above rp (1.1 times the target amplitude), XMAS sinks up to 0.1 uA from the loop capacitor. In the boost half the roles are swapped. Once rf is about 6 mV below rp (0.9 times the target), XMBS sources about 0.1 uA into cz, which lifts vctl at 12 mV/us at tt against 3.5 mV/us from the error OTA alone. The clamp also ends the boost, because it lifts rf above the boost threshold. Within 0.9 to 1.1 times the target, all three paths are off (XMCX reverse biased, the gates of XMAS and XMBS at their rails), and the small-signal loop and its phase margin are those of the first cut. No new loop-gain figure was taken, and the settled ring is below 0.01 % at every corner.
+The attack described in this paragraph was later replaced by the one under Start-up below. A second PMOS pair in weak inversion reads the same rf and rp and is split into two halves on one 0.6 uA tail. In the attack half, the rf-side current is mirrored 6:5 against the rp side, and only the excess flows into XMAD. Once rf is about 6 mV above rp (1.1 times the target amplitude), XMAS sinks up to 0.1 uA from the loop capacitor. In the boost half the roles are swapped. Once rf is about 6 mV below rp (0.9 times the target), XMBS sources about 0.1 uA into cz, which lifts vctl at 12 mV/us at tt against 3.5 mV/us from the error OTA alone. The clamp also ends the boost, because it lifts rf above the boost threshold. Within 0.9 to 1.1 times the target, all three paths are off (XMCX reverse biased, the gates of XMAS and XMBS at their rails), and the small-signal loop and its phase margin are those of the first cut. No new loop-gain figure was taken, and the settled ring is below 0.01 % at every corner.
 
 While en is low, a PMOS switch feeds XRP1 into six width copies of the control device (XMPR, XRPR), and an NMOS switch connects that node to vctl. vctl starts where the A2 control device carries a quarter of the reset current, which tracks its threshold as the clamp does. The reset also holds ibias, rs and rp at vss and po at vdd, so every mirror is off, and it pulls cx to vss, so the clamp copy does not charge rf while the preset holds vctl.
 
@@ -90,55 +90,49 @@ The first cut gave t90 of 14.7, 14.4 and 30.8 us (tt, slow, fast, from 40 us run
 
 After en falls at 40 us and rises again at 45 us (scripts/en_toggle.py), the oscillator restarts to 407.0 mVpp at slow (407.0 before the drop) and 366.2 mVpp at fast (368.4 before). Counted from the second edge, the envelope settles within 10 % after 15.4 us at slow and 10.8 us at fast, with a peak of 4.0 and 4.3 times the final value.
 
-## Start-up hold and attack detector (first cut)
+## Start-up
 
-The enable edge starts the bias, refgen and the loop together. While vcm rises from 0 to 1.35 V over about 1.5 us, the lossless integrator follows it with a lag and runs to its rail, and the loop is released from those railed states at about 1.7 Vpp. The start-up block (circuits/startup.spice) therefore holds z1 and z2 at vcm while en is low and for about 2 us after the edge, and the AGC has an attack of its own that catches the envelope as it grows from the small state that the hold leaves.
+The loop starts from the enable edge alone. While en is low the servos hold both integrators and their own outputs at vcm (doc/notes/servo.md), and the AGC holds vctl and cz at its preset. After the edge the bias and vcm come up, the servos release z1 and z2 once vcm has settled, and the envelope grows from the small state that the release leaves. An attack of its own then removes the excess gain as the envelope passes about 1.1 times the target, and the error OTA settles the rest.
 
-The hold is one NMOS switch from each z to vcm, equal on both integrators. Its gate is the node t, which a PMOS precharges to vdd while en is low and a 0.6 uA copy of the AGC's bias current discharges through 2 pF after the edge. t falls at about 0.3 V/us, so the switches fade out over about 1 us as t nears vcm plus a threshold. The top level carries 15 fF of route load on each of z1 and z2 and 20 fF on the AGC's bias line to the block.
+### Start wait
 
-The attack detector is its own RC (53 kOhm, 1 pF, 3 MHz) on the rectifier's output rs, so it does not wait for the 1 MHz envelope filter. A PMOS pair on a 2.4 uA tail compares it with the replica rp, and an 11:10 NMOS mirror sets the trip. Its output an drives two switches, one in series with a 0.42 uA sink on vctl (a step of about 100 mV through XRZ) and one with a 0.6 uA sink on cz. The sinks replace the 0.1 uA attack on cz. The boost pair keeps its own 0.3 uA tail, so its thresholds and current are unchanged.
+While vcm rises the output pairs swing apart by up to 0.4 V, and the rectifier reads that as amplitude. Node wt is precharged to vdd while en is low and discharged after the edge by a 0.6 uA copy of the bias current through 1.35 pF, so it falls at about 0.46 V/us. While it is high, the preset stays switched onto vctl and onto cz (XMSN, XMSC), so no current flows in XRZ at the end of the wait, and the attack's tail switch (XMKW) is open. The preset's feed (XMSP) follows wtb from a skewed inverter that flips only once wt is near 1 V, after both preset switches have opened. The preset is five width copies of the A2 control device, 25 to 30 mV above the settled vctl at tt and fast.
+
+### Attack
+
+The attack detector is its own RC (53 kOhm, 1 pF, 3 MHz) on the rectifier's output rs, so it does not wait for the 1 MHz envelope filter. A PMOS pair on a 2.4 uA tail compares it with the replica rp, and an 11:10 NMOS mirror sets the trip near 1.1 of the target. The excess of the rp side over 1.1 times the ra side flows into the diode XMAD, a low-impedance node, so the sinks follow within tens of nanoseconds. XMAS sinks 0.4 of the excess from vctl, which steps A2 down through XRZ, and XMAC sinks 0.4 of it from cz, so the loop capacitor is drained alongside and the step does not decay with XRZ's 6 us time constant. Both are proportional to the excess and bounded by the tail (about 1 uA each, a vctl step of at most 0.25 V). At the settled amplitude the excess is zero and both sinks are off, so the small-signal loop is that of the error OTA alone. A relay form with fixed sinks ran in a limit cycle (doc/failures.rst).
 
 | device | size | reason |
 | --- | --- | --- |
-| XMTS | 0.5u/4u | 0.6 uA, a 1:16 copy of the AGC's 10 uA bias diode, discharges t |
-| XCT | 36u x 36u cap_cmim, 2 pF | t falls at 0.3 V/us, so the hold fades about 2 us after the edge at tt |
-| XMH1, XMH2 | 1u/0.45u | Small beside C1 and C2. Their gates follow t, so the hold fades and the current that it carried reaches the loop slowly |
+| XMWP | 1u/0.4u | precharges wt while en is low |
+| XMWN | 0.5u/4u | 0.6 uA, 1:16 of the 10 uA bias diode, discharges wt |
+| XCW | 30u x 30u cap_cmim, 1.35 pF | wt falls at 0.46 V/us, so the wait ends about 3 us after the edge |
+| XMWIP : XMWIN | 1u/4u : 4u/0.45u | skewed inverter, flips near 1 V so the preset's feed stops after its switches |
+| XMSC | 2u/0.45u | holds cz on the preset with vctl during the wait |
+| XMPR, XRPR | 10u/1u with 3.8 kOhm rppd | five width copies of the control device; four started the loop too hard |
 | XRA, XCA | 0.5u x 100u rppd, 53 kOhm, with 1 pF | 3 MHz pole. The rectifier's 8 MHz ripple at the settled amplitude is about 1 mVpp at rs, well under the trip |
-| XMPK | 4u/4u | 2.4 uA tail for the comparator's speed |
-| XMK1, XMK2 | 20u/2u | Matched pair. At 1.2 uA each it is in moderate inversion |
+| XMPK, XMKW | 4u/4u tail, 4u/0.4u switch | 2.4 uA for speed, off during the wait |
+| XMK1, XMK2 | 20u/2u | matched pair, moderate inversion at 1.2 uA each |
 | XMKL1 : XMKL2 | 5u/4u : 5.5u/4u | 11:10 puts the trip near 1.1 of the target. 6:5 tripped at 1.2 because of the moderate inversion |
-| XMAW, XMAK | 1u/1u switch over a 0.5u/6u sink | 0.42 uA bounded sink on vctl |
-| XMCW, XMCK | 1u/1u switch over a 0.5u/4u sink | 0.6 uA bounded sink on cz, 25 mV/us |
-| XMPA | 0.5u/4u | Boost tail, 0.3 uA, half of the former shared tail |
+| XMAD | 2.5u/4u | diode of the excess |
+| XMAS, XMAC | 1u/4u each | 0.4 of the excess on vctl and on cz |
+| XMPA | 0.5u/4u | boost tail, 0.3 uA |
 
-### Trip of the attack (schematic, the four-phase source of benches/review/agc.sp swept from 0.09 to 0.16 V, vctl held at 0.6 V)
+### Results (extracted core, 100 us runs of benches/osc.sp at tt, slow and fast on this revision)
 
-The settled amplitude of this bench is about 0.104 V per phase (rf = rp). The attack sink is under 0.01 uA up to 0.110 V at every corner, half on at 0.115 V at tt and slow and at 0.120 V at fast, and fully on (0.27 to 0.29 uA with the first 1:32 sink) at 0.120 V at tt and slow and 0.125 V at fast. The trip therefore lies at 1.07, 1.10 and 1.14 of the settled amplitude at slow, tt and fast.
+| figure | tt | slow | fast | aim or row |
+| --- | --- | --- | --- | --- |
+| peak_ratio | 2.04 | 1.57 | 2.04 | 1.5, missed |
+| dip_ratio | 0.82 | 0.30 | 0.98 | 0.8, missed at slow |
+| t90_us | 10.2 | 17.2 | 24.2 | 25 |
+| ring_pct | 0.003 | 0.008 | 0.029 | 2 |
+| amp_i_mvpp / amp_q_mvpp | 429.2 / 392.7 | 431.0 / 397.5 | 423.3 / 381.1 | 360 to 440 |
+| thd_pct | 0.64 | 0.77 | 0.73 | 1 |
+| power_mw | 2.70 | 2.32 | 3.14 | 3 at tt |
 
-### Results (extracted core, osc deck with 100 us runs in build/tune/full_tt and build/tune/full_fast)
+Before these changes osc at tt gave a peak of 4.45, a dip of 0.857 and t90 of 28.5 us. The peak now comes from the release of the servos' hold, which puts the need current that the hold carried into the integrators, so the envelope passes twice its final value within two periods, before the attack acts. At slow the attack then removes more than the excess and the envelope dips to 0.30 before the boost and the error OTA bring it back.
 
-| figure | tt | fast | row |
-| --- | --- | --- | --- |
-| peak_ratio | 1.567 | 1.528 | 1.5 |
-| dip_ratio | 0.630 | 0.877 | 0.8 |
-| t90_us | 19.4 | 12.8 | 25 |
-| freq_mhz | 1.9545 | 2.1810 | 1.9 to 2.1 at tt |
-| phase_err_deg | 0.34 | 0.90 | 2 |
-| amp_i_mvpp / amp_q_mvpp | 429.9 / 392.3 | 422.4 / 379.2 | 360 to 440 |
-| thd_pct | 0.63 | 0.71 | 1 |
-| ring_pct | 0.009 | 0.020 | 2 |
-| offset_i_mv / offset_q_mv | -1.17 / 1.35 | -1.62 / 0.85 | 10 |
-| power_mw | 2.53 | 2.96 | 3 at tt |
-| vcm_2mhz_mv | 0.34 | 0.37 | 0.5 |
-
-The agc block bench (schematic, benches/review/agc.sp through the osc corners' headers) still gives agc_amp_mvpp of 417.9, 416.7 and 419.8 mVpp and agc_margin_mv of 35.6, 38.5 and 31.1 mV at tt, slow and fast, the figures of the previous revision.
-
-Before these changes osc at tt gave a peak of 4.45, a dip of 0.857 and t90 of 28.5 us. At the slow corner the loop of this revision does not oscillate at all (build/tune/full_slow), so this first cut does not hold.
-
-### Open problems of the start-up
-
-- At slow the hold fades 1.5 to 2 us after the edge because t starts from 3.0 V, before vcm has settled. The loop leaves with pair offsets near 150 mV, the rectifier reads them as amplitude, and the attack and the error OTA drain cz to 0.28 V, where the loop has no gain left and the boost cannot lift it within the run. A 3.8 pF timing capacitor did not cure it (30 us run at slow). The hold must end from a level that follows vcm rather than a fixed ramp, and the cz sink must not run while the pairs carry a large offset.
-- Each offset servo starts from its reset state with its integrator at vss, so it pulls its full 1.2 uA out of its z node for several microseconds. While the hold lasts the switches carry that current (1.7 uA into z1 and 1.0 uA into z2 at tt just before the release), and after it the current sets pair offsets of about 100 mV that decay with the servo's own time constant. The AGC reads them as amplitude, which causes the dip at tt. The servo is part of the drawn core and was left as it is.
+STEPSECTION
 
 ## Headroom (schematic, benches/review/agc_op.sp, slow)
 
