@@ -11,10 +11,12 @@ from oscillator.waveform import read_table, window  # noqa: E402
 
 # A current into vctl must come back out of the error OTA once the loop has
 # settled again, so the step acts as a step of the OTA's offset. 3 nA moved
-# the envelope by 20 % at tt, so 0.5 nA keeps the answer small-signal.
-STEP_AT = 30e-6
+# the envelope by 20 % at tt, so 0.5 nA keeps the answer small-signal. At
+# slow the envelope still drifts 6 % from 20 to 30 us, so the step waits
+# until 45 us.
+STEP_AT = 45e-6
 STEP_A = 0.5e-9
-STOP = 70e-6
+STOP = 85e-6
 
 header, netlist, folder = bench.environment()
 
@@ -23,8 +25,9 @@ at = osc.EDGE + STEP_AT
 source = f"Istep 0 xdut.vctl pwl(0 0 {at:.9g} 0 {at + 10e-9:.9g} {STEP_A:g})"
 run = bench.simulate(folder, header, netlist, 16, STOP, extra=source)
 
-# fit the answer of each pair's envelope
-time, columns = read_table(run / "osc.dat", ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"])
+# fit the answer of each pair's envelope; the step's breakpoint can write a
+# time point twice
+time, columns = read_table(run / "osc.dat", ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"], repeats=True)
 pairs = {"i": columns["v(outip)"] - columns["v(outin)"], "q": columns["v(outqp)"] - columns["v(outqn)"]}
 margins = {}
 for name, signal in pairs.items():

@@ -58,7 +58,9 @@ XMPW off vss vdd vdd sg13_hv_pmos w=0.5u l=40u      ; weak pull-up, about 1 uA
 * no longer neutral.
 XMRP u vss vdd vdd sg13_hv_pmos w=0.5u l=40u        ; weak load, u high without bias
 XMRN u nb vss vss sg13_hv_nmos w=1u l=1u            ; pulls u low while nb is biased
-XMRU vdd u off vss sg13_hv_nmos w=2u l=0.5u         ; lifts off to a threshold under vdd within 1 us
+XMIP ub u vdd vdd sg13_hv_pmos w=1u l=0.4u          ; minimum-length inverter
+XMIN ub u vss vss sg13_hv_nmos w=1u l=0.45u         ; minimum-length inverter
+XMRU off ub vdd vdd sg13_hv_pmos w=2u l=0.4u        ; lifts off to vdd within 1 us
 XMNV off vcm s vss sg13_hv_nmos w=2u l=1u           ; lets off fall only once vcm is up
 XMNS s nb vss vss sg13_hv_nmos w=2u l=4u            ; 2.5 uA sink overrides XMPW while biased
 XCOA off vss cap_cmim w=30u l=30u                   ; four 1.35 pF units delay the release

@@ -6,7 +6,9 @@ The plan was reviewed before design work by reviewers who had no part in it
 (cases C1 to C4). The first cut's sign-off run and runs at three crossings
 gave findings D1 to D8, a reviewer of the revised plan added E1 to E4, and
 building and drawing the revision gave F1 to F3. A review of the trim-search
-logic gave G1 to G8. Each row gives the failing
+logic gave G1 to G8, and a review of the drawn core gave H1 to H14 and J1 to
+J5, of which the start-up, the servo's range and the agc rows are answered
+here. Each row gives the failing
 case, its severity, the fix and the test or run that covers it. In the first
 two tables, results are those of the first cut's schematic at tt, in the runs
 named in the last column, unless a corner, a later row or the extracted core
@@ -436,6 +438,117 @@ given in the notes, and the jitter sentence now says that averaging over 32
 periods of a free-running oscillator reduces it by the square root of 32.
 The repairs cost time and area: a search takes 118 to 140 us (87 to 101 us
 before) and the routed block has 767 cells (488 before).
+
+Findings of the drawn core's review: start-up, servo range, agc rows
+--------------------------------------------------------------------
+
+A review of the drawn core with its sign-off run, osc runs at crossings that
+no document named, and a new user's first run gave findings H1 to H14, and
+one more reviewer of the revised plan added J1 to J5. The rows below are
+those of the start-up, the offset servo's range, the agc bench and the main
+job on a fresh clone. Figures are from the extracted core in the whole
+circuit (osc, 100 us runs of benches/osc.sp at tt, slow and fast on the
+revision that carries this table) unless a block bench (schematic) is named.
+The other findings (H1 to H6, H9 to H12, J2 to J5) concern the drawing, the
+model and the trim search and are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - H7
+     - The envelope peaks at 3.9 to 4.4 times its final value 4 to 5 us
+       after the enable edge at every corner, and dips to 0.42 of final at
+       ff/bcs/125/3.0. osc at tt before the fix: peak 4.45, dip 0.857, t90
+       28.5 us. The first burst, about 1 Vpp at 0.5 us, was traced to the
+       offset servos: their reset held the integrator output at vss, so
+       after the edge each servo sank its whole range out of its z for
+       several microseconds and ran both integrators to the rails while the
+       bias and vcm came up (z1 at 0.05 V, I at -1.36 V from 3.6 to 6.2 us at
+       tt). The loop then left the rails at about 1.7 Vpp.
+     - high
+     - The servo's reset now holds its integrator, its follower and z at
+       vcm, where its transconductor is balanced, and releases them
+       gradually once vcm has settled (doc/notes/servo.md). The AGC gets a
+       start wait that holds the preset on vctl and cz and keeps the attack
+       off while vcm rises, and the attack of J1 (doc/notes/agc.md).
+     - osc, extracted core, tt / slow / fast: peak_ratio 2.04 / 1.57 / 2.04
+       (4.45 at tt before), dip_ratio 0.82 / 0.30 / 0.98, t90_us 10.2 / 17.2
+       / 24.2 (28.5 at tt before). The rows startup_settling (25 us) holds;
+       startup_peak (1.5) and startup_dip (0.8) are missed and stand in
+       signoff/pending after three designs (doc/failures.rst). The rails of
+       the first burst are gone; what remains is the release of the servos'
+       hold, which puts the current that the hold carried into the
+       integrators. Restart after en falls for 5 us (scripts/en_toggle.py,
+       schematic core): 432.4 mVpp before the drop and 424.3 after it at slow,
+       424.8 and 411.2 at fast. Crossings: ss/wcs/-40/3.0, ff/bcs/125/3.0,
+       ss/bcs/-40/3.0 and ff/wcs/125/3.6 give a peak of 1.57, 1.47, 1.50 and
+       2.22 and t90 of 17.2, 27.9, 18.4 and 29.4 us (make crossings, this
+       revision before the servo's fast reset was added, which acts only
+       while en is low).
+   * - J1
+     - The first revised attack (a 0.1 uA sink on cz) slews vctl 4 mV/us
+       against an envelope that grows with a 0.5 us time constant; an open
+       sink of 2 uA on vctl would step A2 by 2.5.
+     - high
+     - Own attack detector on the rectifier output (53 kOhm and 1 pF, 3 MHz),
+       a pair that takes the excess over 1.1 times the target in a diode, and
+       sinks proportional to that excess on vctl (0.4 of it, a step through
+       the zero resistor) and on cz (0.4 of it), bounded by the pair's 2.4 uA
+       tail. A relay form of the same attack, with fixed 0.42 uA and 0.6 uA
+       sinks, ran in a limit cycle between 0.45 and 1.5 of the target
+       (doc/failures.rst).
+     - agcstep, a 0.5 nA step into vctl at 30 us after the edge (extracted
+       core): the envelope moves 1.4 % with no ringing, damping 1 (the
+       fit's cap) and a natural frequency near 100 kHz at tt, which gives at
+       least 76 deg of phase margin. At slow and fast the envelope still
+       drifted 1.05 and 1.82 % in the 10 us before a step at 48 us, so the
+       bench refused to read, and the margin row stands in signoff/pending.
+       The method is in doc/notes/agc.md.
+   * - H8
+     - At ff/bcs/125/3.0 the Q pair keeps 19.2 mV (servo out of range), and
+       at a cold skewed corner at its trimmed code 124 mV with 335 mVpp and
+       4.4 % THD. The need bench showed why: the worst systematic need is
+       3.74 uA (fs/typ/-40/3.6, code 31) and 3 sigma of 30 samples 3.65 uA,
+       against 0.92 uA of range (ratios 0.20 and 0.13).
+     - high
+     - New servo output stage: a 5 uA pair mirrored 1:4 into z through
+       cascodes on vcm (about 20 uA either way), an integrator of 0.34 uS
+       into 9.4 pF, the neutral start of H7 (circuits/servo.spice,
+       doc/notes/servo.md).
+     - make servo-range (schematic, 5 process corners, -40 and 125 C, 3.0
+       and 3.6 V, codes 0, 16 and 31, 30 samples a process): least range
+       18.94 uA, ratio 4.08 for the I pair's servo and 2.68 for the Q pair's
+       (at least 2). Rows servo_range_i and servo_range_q (servorange bench,
+       own 30 samples at the corner): 5.76 / 6.14, 5.23 / 5.06 and 5.71 /
+       5.73 at tt, slow and fast. benches/review/servo.sp: crossover 12.3,
+       14.1 and 9.8 kHz, loss 0.035, 0.040 and 0.025 deg, pair_offset worst
+       of 30 samples 9.6 mV at tt. osc pair offsets within 1.9 mV at the
+       three corners and within 2.1 mV at the four crossings (make crossings).
+   * - H13
+     - The agc bench was defined but no row used it, so signoff never ran
+       it.
+     - low
+     - Rows agc_amplitude (360 to 440 mVpp) and agc_start_margin (at least
+       30 mV) at every corner.
+     - agc bench (schematic): 417.9, 416.7 and 419.8 mVpp, margin 35.6,
+       38.5 and 31.1 mV at tt, slow and fast. The fast margin is 1.1 mV over
+       its row.
+   * - H14
+     - ``make run`` on a fresh clone stopped after 20 s, because the
+       configuration loads the loop model's OSDI file and the run target did
+       not build it.
+     - high
+     - The run target depends on the model as well as on the layout.
+     - ``make run`` on a fresh clone of a508365 with an empty HOME built the
+       layout and the model and printed osc's figures at tt (freq_mhz
+       1.9664, peak_ratio 4.45, dip_ratio 0.857), 7.7 minutes on a loaded
+       machine.
 
 Cases that the reviewers left open
 ----------------------------------

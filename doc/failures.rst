@@ -378,6 +378,19 @@ Burst of the enable edge from the servos' reset
    core, before the fix). The servo's reset now holds a, g and z at vcm,
    where its transconductor is balanced (doc/notes/servo.md).
 
+No restart after a short en pulse
+   With en low for 5 us from 40 us, the enlarged servo's release node
+   recharged through XMPW alone (about 1 uA into 5.4 pF), vcm had fallen
+   only to 0.55 to 0.83 V, and at the new edge the hold released at once.
+   The integrators ran to the rails, I read -1.36 V, and no oscillation
+   returned by 100 us at fast, then at slow once an NMOS pull-up had been
+   tried, which lifts the node only to a threshold under vdd
+   (scripts/en_toggle.py, schematic core). A bias detector (XMRP, XMRN)
+   now drives a PMOS pull-up through an inverter, which lifts the node to
+   vdd within about 1 us once the bias has gone. The restart reads 424.3
+   mVpp at slow and 411.2 mVpp at fast against 432.4 and 424.8 before the
+   drop.
+
 Relay attack in a limit cycle
    The attack of the first cut switched fixed sinks (0.42 uA on vctl and
    0.6 uA on cz) from a comparator. Each trip over-corrected, the envelope

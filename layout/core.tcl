@@ -513,7 +513,7 @@ proc draw_a2dummy {} {
 # Output offset servo
 proc draw_servo {} {
     row::begin servo {
-        vdd pb t1 t2 t3 pd x ina inb d1 a vcm d3 g nb d5 d6 s u off vss y out
+        vdd pb t1 t2 t3 pd x ina inb d1 a vcm d3 g nb d5 d6 s u ub off vss y out
     } {ina inb vcm nb vdd vss out} {out}
 
     # integrating, follower and release capacitors; the generator stops at
@@ -546,6 +546,8 @@ proc draw_servo {} {
     row::devices p {
         {pmos XMPW {off vss vdd vdd} {w 0.5 l 40}}
         {pmos XMRP {u vss vdd vdd} {w 0.5 l 40}}
+        {pmos XMIP {ub u vdd vdd} {w 1 l 0.4}}
+        {pmos XMRU {off ub vdd vdd} {w 2 l 0.4}}
         {pmos XMPB {pb pb vdd vdd} {w 4 l 4}}
         {pmos XMT1 {t1 pb vdd vdd} {w 0.5 l 6.5}}
         {pmos XMT2 {t2 pb vdd vdd} {w 2 l 4}}
@@ -583,7 +585,7 @@ proc draw_servo {} {
     } "" right
     row::devices m {
         {nmos XMRN {u nb vss vss} {w 1 l 1}}
-        {nmos XMRU {vdd u off vss} {w 2 l 0.5}}
+        {nmos XMIN {ub u vss vss} {w 1 l 0.45}}
         {nmos XMNV {off vcm s vss} {w 2 l 1}}
         {nmos XMNS {s nb vss vss} {w 2 l 4}}
         {nmos XMDA {a off vcm vss} {w 1 l 1}}

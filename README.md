@@ -21,7 +21,7 @@ An AGC compares a four-follower rectifier of the outputs with a replica of itsel
    outip - outin -> servo -> z2            outqp - outqn -> servo -> z1
 ```
 
-Each gain cell's output pair is split into the DAC's groups, each with its own tail, and its diodes carry a fixed fraction of iset, so B = (50 + code)/66 times its code-16 value at any inversion level and over temperature. A slow servo on each output pair removes its DC offset. Because each integrator's input offset comes out at the other integrator's output, the I pair's servo corrects at z2 and the Q pair's at z1. A 40 fF lead capacitor across R1 takes back most of the gain cell's delay.
+Each gain cell's output pair is split into the DAC's groups, each with its own tail, and its diodes carry a fixed fraction of iset, so B = (50 + code)/66 times its code-16 value at any inversion level and over temperature. A slow servo on each output pair removes its DC offset, with about 20 uA of range at its z. Because each integrator's input offset comes out at the other integrator's output, the I pair's servo corrects at z2 and the Q pair's at z1. While en is low, and until vcm has settled after the edge, each servo holds its z at vcm with its own integrator balanced, so the loop starts from a small state. The AGC holds its preset through a short start wait, and an attack of its own, on a 3 MHz detector of the rectifier, removes the excess gain once the envelope passes about 1.1 times its target. A 40 fF lead capacitor across R1 takes back most of the gain cell's delay.
 
 ## Ports
 
@@ -150,7 +150,7 @@ On a fresh machine two commands do all the set-up. Each installs the Python pack
 
 | command | what it does |
 |---|---|
-| `make run` | the main job: draws and extracts the core, then runs the whole circuit at tt from the enable edge (`signoff sim signoff/quadrature.toml osc --corner tt`) and prints its figures |
+| `make run` | the main job: draws and extracts the core, compiles the loop model that the configuration loads, then runs the whole circuit at tt from the enable edge (`signoff sim signoff/quadrature.toml osc --corner tt`) and prints its figures |
 | `make test` | the measurement code's tests (pytest), as CI runs them |
 
 Other targets:
