@@ -8,7 +8,7 @@ Once the current that z needs is beyond the range, the integrator rails and the 
 
 ### Start
 
-While en is low the bias is off, vcm is at vss, and node off is pulled to vdd by XMPW. Off turns on XMDA, XMDG and XMDZ, which hold the integrator output a, the follower output g and z at vcm. With g on vcm the transconductor is balanced, so the servo starts from a neutral state. After the enable edge off can fall only once vcm has passed the threshold of XMNV, and XMNS then discharges the 5.4 pF of XCO at about 0.25 V/us. The switches let go gradually as off falls through vcm plus their threshold, about 1.5 us after vcm has settled at slow.
+While en is low the bias is off, vcm is at vss, and node off is pulled to vdd by XMPW and, within about 1 us of the bias going away, by XMRU, which a bias detector (XMRP against XMRN on nb) turns on through an inverter. Without XMRU an en pulse of a few microseconds left off too low, and the servo restarted from a state that was no longer neutral (doc/failures.rst). Off turns on XMDA, XMDG and XMDZ, which hold the integrator output a, the follower output g and z at vcm. With g on vcm the transconductor is balanced, so the servo starts from a neutral state. After the enable edge off can fall only once vcm has passed the threshold of XMNV, and XMNS then discharges the 5.4 pF of XCO at about 0.25 V/us. The switches let go gradually as off falls through vcm plus their threshold, about 1.5 us after vcm has settled at slow.
 
 The release is checked by benches/review/servo_release.sp, the bias block, refgen and one servo around a 60 kOhm plant with no offset, run for 20 us with the edge at 3 us (schematic, one run a corner with corners.header):
 
@@ -42,6 +42,9 @@ The 0.45 uA at balance is the systematic offset of the output mirrors, which the
 | XMNC | 8u/2u NMOS | cascode of XML6, gate on vcm |
 | XMPC | 16u/2u PMOS | cascode of XMP8, gate on vcm, well on its source for headroom at slow |
 | XMPW | 0.5u/40u PMOS | weak pull-up on off, about 1 uA |
+| XMRP, XMRN | 0.5u/40u PMOS, 1u/1u NMOS | bias detector: u is high only while nb is off |
+| XMIP, XMIN | 1u/0.4u, 1u/0.45u | minimum-length inverter of u |
+| XMRU | 2u/0.4u PMOS | lifts off to vdd within about 1 us once the bias has gone |
 | XMNV, XMNS | 2u/1u, 2u/4u NMOS | pull off down with 2.5 uA once vcm is up and the bias is on |
 | XCOA to XCOD | 4 x 1.35 pF cap_cmim | delay of the release, 5.4 pF |
 | XMDA, XMDG, XMDZ | 1u/1u NMOS | hold a, g and z at vcm while off is high |
