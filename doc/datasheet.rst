@@ -235,35 +235,40 @@ These figures are reported and not limited:
      - fast
      - Source and run
    * - I/Q amplitude ratio, 30 mismatch samples (integ)
-     - 1.083 to 1.121
-     - 1.066 to 1.115
-     - 1.103 to 1.136
-     - extracted, CI run of 0916015
+     - 1.089 to 1.129
+     - 1.073 to 1.124 (29 samples)
+     - 1.105 to 1.139
+     - extracted, CI run of fac4298
    * - DC offset of the I / Q pair (osc)
-     - -1.16 / 1.35 mV
-     - -0.94 / 1.42 mV
-     - -1.56 / 0.87 mV
-     - extracted, CI run of 0916015
+     - -1.38 / 1.19 mV
+     - -1.26 / 1.02 mV
+     - -1.82 / 1.37 mV
+     - extracted, CI run of fac4298
    * - open-loop spot noise at 2 MHz, I / Q (pn)
-     - 526 / 386 nV/rtHz
-     - 399 / 296 nV/rtHz
-     - 700 / 487 nV/rtHz
-     - extracted, CI run of 0916015
+     - 792 / 482 nV/rtHz
+     - 623 / 373 nV/rtHz
+     - 972 / 581 nV/rtHz
+     - extracted, CI run of fac4298
    * - phase noise at 100 kHz, Leeson estimate with Q = 1 (pn)
-     - -91.6 dBc/Hz
-     - -94.0 dBc/Hz
-     - -89.1 dBc/Hz
-     - extracted, estimate from .noise, CI run of 0916015
+     - -88.0 dBc/Hz
+     - -90.1 dBc/Hz
+     - -86.2 dBc/Hz
+     - extracted, estimate from .noise, CI run of fac4298
    * - peak envelope over its final value (osc)
-     - 4.45
-     - 4.32
-     - 4.23
-     - extracted, CI run of 0916015
+     - 1.98
+     - 1.57
+     - 2.12
+     - extracted, CI run of fac4298
+   * - lowest envelope after the peak over its final value (osc)
+     - 1.00
+     - 0.29
+     - 0.98
+     - extracted, CI run of fac4298
    * - frequency at code 16, model / transistors (model)
-     - 1.955 / 1.966 MHz
-     - 1.737 / 1.751 MHz
-     - 2.186 / 2.196 MHz
-     - model and extracted, CI run of 0916015
+     - 1.949 / 1.959 MHz
+     - 1.732 / 1.743 MHz
+     - 2.176 / 2.189 MHz
+     - model and extracted, CI run of fac4298
    * - untrimmed frequency at code 16, 27 C, 3.3 V, over tt, ss, ff, sf and fs with typ, wcs and bcs passives
      - 1.748 to 2.235 MHz
      - 
@@ -353,9 +358,10 @@ Typical performance
 .. figure:: osc_tt.png
 
    Start-up from the enable edge and the steady state at tt, whole circuit
-   with the extracted core (the osc run at tt, ``make plot``). The envelope
-   peaks at 4.4 times its final value and stays within 10 % of it from
-   28.5 us.
+   with the extracted core (the osc run at tt of the CI run of fac4298, drawn
+   by scripts/plot_osc.py). The envelope peaks at 1.98 times its final value
+   as the servos release the integrators and stays within 10 % of it from
+   23.0 us.
 
 .. figure:: spectrum_tt.png
 

@@ -477,9 +477,9 @@ model and the trim search and are not answered yet.
        gradually once vcm has settled (doc/notes/servo.md). The AGC gets a
        start wait that holds the preset on vctl and cz and keeps the attack
        off while vcm rises, and the attack of J1 (doc/notes/agc.md).
-     - osc, extracted core, tt / slow / fast: peak_ratio 2.04 / 1.57 / 2.04
-       (4.45 at tt before), dip_ratio 0.82 / 0.30 / 0.98, t90_us 10.2 / 17.2
-       / 24.2 (28.5 at tt before). The rows startup_settling (25 us) holds;
+     - osc, extracted core, CI run of fac4298, tt / slow / fast: peak_ratio
+       1.98 / 1.57 / 2.12 (4.45 at tt before), dip_ratio 1.00 / 0.29 / 0.98,
+       t90_us 23.0 / 20.1 / 24.2 (28.5 at tt before). The rows startup_settling (25 us) holds;
        startup_peak (1.5) and startup_dip (0.8) are missed and stand in
        signoff/pending after three designs (doc/failures.rst). The rails of
        the first burst are gone; what remains is the release of the servos'
@@ -525,10 +525,15 @@ model and the trim search and are not answered yet.
        and 3.6 V, codes 0, 16 and 31, 30 samples a process): least range
        18.94 uA, ratio 4.08 for the I pair's servo and 2.68 for the Q pair's
        (at least 2). Rows servo_range_i and servo_range_q (servorange bench,
-       own 30 samples at the corner): 5.76 / 6.14, 5.23 / 5.06 and 5.71 /
-       5.73 at tt, slow and fast. benches/review/servo.sp: crossover 12.3,
+       own 30 samples at the corner, CI run of fac4298): 5.76 / 6.14, 5.23 /
+       5.06 and 5.71 / 5.73 at tt, slow and fast. benches/review/servo.sp: crossover 12.3,
        14.1 and 9.8 kHz, loss 0.035, 0.040 and 0.025 deg, pair_offset worst
-       of 30 samples 9.6 mV at tt. osc pair offsets within 1.9 mV at the
+       of 30 samples 9.6 mV at tt (CI run of fac4298: 9.60 mV). The
+       enlarged servo costs the main figure under mismatch: integ's worst of
+       30 samples at slow rose from 1.68 to 2.34 deg (29 samples; sample 6
+       found no operating point), over the 2 deg row, while tt and fast read
+       1.65 deg (CI run of fac4298). The cause is not traced, and the row
+       stands in signoff/pending. osc pair offsets within 1.9 mV at the
        three corners and within 2.1 mV at the four crossings (make crossings).
    * - H13
      - The agc bench was defined but no row used it, so signoff never ran
@@ -536,8 +541,8 @@ model and the trim search and are not answered yet.
      - low
      - Rows agc_amplitude (360 to 440 mVpp) and agc_start_margin (at least
        30 mV) at every corner.
-     - agc bench (schematic): 417.9, 416.7 and 419.8 mVpp, margin 35.6,
-       38.5 and 31.1 mV at tt, slow and fast. The fast margin is 1.1 mV over
+     - agc bench (schematic, CI run of fac4298): 417.9, 416.7 and 419.8
+       mVpp, margin 35.6, 38.5 and 31.1 mV at tt, slow and fast. The fast margin is 1.1 mV over
        its row.
    * - H14
      - ``make run`` on a fresh clone stopped after 20 s, because the

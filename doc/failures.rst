@@ -391,6 +391,15 @@ No restart after a short en pulse
    mVpp at slow and 411.2 mVpp at fast against 432.4 and 424.8 before the
    drop.
 
+Integrator phase under mismatch at slow after the servo grew
+   With the enlarged servos the worst of integ's 30 samples at slow rose
+   from 1.68 to 2.34 deg, over the 2 deg row, while tt and fast read 1.65
+   deg, and slow sample 6 found no operating point in the integrator-2
+   bench even with more gmin and source steps, more iterations or nodesets
+   on the servos' release nodes (CI run of fac4298, extracted core). The
+   nominal coreac moved only from 1.06 to 0.91 deg at slow. The cause is
+   not traced yet, and the row stands in signoff/pending.
+
 Relay attack in a limit cycle
    The attack of the first cut switched fixed sinks (0.42 uA on vctl and
    0.6 uA on cz) from a comparator. Each trip over-corrected, the envelope
@@ -430,9 +439,9 @@ Start-up envelope still above 1.5 of its final value
    a relay attack (peak 1.57 and dip 0.63 at tt, no start at slow), the
    servos' neutral start with the relay attack (limit cycle, above), and
    the servos' neutral start with the proportional attack and the start
-   wait of this revision. The last gives a peak of 2.04, 1.57 and 2.04 and
-   a dip of 0.82, 0.30 and 0.98 at tt, slow and fast, with t90 of 10.2,
-   17.2 and 24.2 us (extracted core, 100 us runs). Releasing the servos'
+   wait of this revision. The last gives a peak of 1.98, 1.57 and 2.12 and
+   a dip of 1.00, 0.29 and 0.98 at tt, slow and fast, with t90 of 23.0,
+   20.1 and 24.2 us (extracted core, CI run of fac4298). Releasing the servos'
    hold puts the need current that the hold carried into the integrators,
    so the envelope passes twice its final value within two periods, before
    the attack acts. A faster start wait (0.9 and 0.6 pF in place of

@@ -42,43 +42,64 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC, the AGC, the squarer and the level shifters are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-Every figure in the table comes from the CI run of commit 0916015 (`.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS for signoff/core.toml and for signoff/quadrature.toml, 1484 s on 8 cores), except coreac, which comes from the same run's signoff/core.toml, and the rows marked otherwise. Every figure of the earlier rows equals that of the CI runs of 162c5f2 and 5deba57, because the circuits of `quadrature` did not change. The commits after 0916015 change documents and the datasheet's table generator only. Nothing is open in signoff/pending apart from the run-time aim of `make benchmark`.
+Every figure in the table comes from the CI run of commit fac4298 (`.ci/run` on a clean clone with an empty HOME, 1732 s on 8 cores, 196 CPU-minutes), except the rows marked otherwise. signoff/core.toml ended SIGNOFF PASS. signoff/quadrature.toml failed there only on rows that were not yet listed in signoff/pending (startup_peak, startup_dip and phase_error_mismatch), which a946d89 lists, and the circuits did not change after fac4298. Five items are open in signoff/pending: the run-time aim of `make benchmark`, the start-up peak and dip aims, the AGC margin at slow and fast, and phase_error_mismatch at slow, which the enlarged offset servos pushed over its limit.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
-| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.966 MHz | 1.751 MHz | 2.195 MHz | extracted | met |
-| I/Q phase error, signed (osc) | 2 deg | -0.34 deg | -1.14 deg | 0.91 deg | extracted | met |
-| I/Q phase error of the core alone, signed (coreac) | 2 deg | -0.35 deg | -1.06 deg | 0.85 deg | extracted | met |
-| I/Q phase error, 30 mismatch samples (integ) | 2 deg | 1.01 deg worst | 1.68 deg worst | 1.77 deg worst | extracted | met, with 0.2 to 0.3 deg to spare |
-| I/Q amplitude ratio, 30 samples (integ) | reported | 1.083 to 1.121 | 1.066 to 1.116 | 1.103 to 1.136 | extracted | sigma 0.96, 1.14 and 0.85 % |
-| amplitude I / Q (osc) | 360 to 440 mVpp | 430 / 392 | 432 / 397 | 426 / 382 | extracted | met |
-| THD, worst output (osc) | 1 % (stretch 0.3 %) | 0.64 % | 0.78 % | 0.72 % | extracted | met; stretch missed |
-| settled within 10 % (osc) | 40 us | 28.5 us | 17.1 us | 10.5 us | extracted | met; the envelope peaks at 4.2 to 4.4 times its final value |
-| envelope ringing, last 20 us (osc) | 2 % | 0.010 % | 0.003 % | 0.037 % | extracted | met |
-| pair DC offset I / Q (osc) | 20 mV | -1.16 / 1.35 mV | -0.94 / 1.42 mV | -1.56 / 0.88 mV | extracted | met |
-| pair DC offset under mismatch (servo, 30 samples) | 20 mV | 7.1 mV worst | not run | not run | schematic | met |
-| error after the one-step trim (trim) | 2 % | 0.24 % (code 17) | 0.25 % (code 26) | 0.15 % (code 9) | extracted | met |
-| phase error at the trimmed code (osctrim) | 2 deg | 0.35 deg (code 17) | 1.32 deg (code 25) | 0.88 deg (code 10) | extracted | met |
-| drift with the code held, -40 and 125 C, 3.0 and 3.6 V (drift) | 4 % | 0.05 to 2.17 % | 0.54 to 1.87 % | 0.51 to 1.82 % | extracted | met |
-| power (osc) | 3 mW at tt | 2.53 mW | 2.17 mW | 2.96 mW | extracted | met |
+| frequency at code 16 (osc) | 1.9 to 2.1 MHz at tt, 1.6 to 2.5 at corners | 1.959 MHz | 1.743 MHz | 2.190 MHz | extracted | met |
+| I/Q phase error, signed (osc) | 2 deg | -0.51 deg | -1.28 deg | 0.72 deg | extracted | met |
+| I/Q phase error of the core alone (coreac) | 2 deg | 0.21 deg | 0.91 deg | 1.07 deg | extracted | met |
+| I/Q phase error, 30 mismatch samples (integ) | 2 deg | 1.65 deg worst | 2.34 deg worst of 29 | 1.65 deg worst | extracted | missed at slow; sample 6 at slow finds no operating point (signoff/pending) |
+| I/Q amplitude ratio, 30 samples (integ) | reported | 1.089 to 1.129 | 1.073 to 1.124 | 1.105 to 1.139 | extracted | |
+| amplitude I / Q (osc) | 360 to 440 mVpp | 429 / 393 | 431 / 398 | 423 / 381 | extracted | met |
+| THD, worst output (osc) | 1 % (stretch 0.3 %) | 0.64 % | 0.78 % | 0.73 % | extracted | met; stretch missed |
+| settled within 10 % (osc) | 40 us, own row 25 us | 23.0 us | 20.1 us | 24.2 us | extracted | met, with 0.8 us to spare at fast |
+| peak envelope over final (osc, own row) | 1.5 | 1.98 | 1.57 | 2.12 | extracted | missed (signoff/pending); 4.45 at tt before |
+| lowest envelope after the peak over final (osc, own row) | at least 0.8 | 1.00 | 0.29 | 0.98 | extracted | missed at slow (signoff/pending) |
+| envelope ringing, last 20 us (osc) | 2 % | 0.007 % | 0.008 % | 0.028 % | extracted | met |
+| pair DC offset I / Q (osc) | 20 mV | -1.38 / 1.19 mV | -1.26 / 1.02 mV | -1.82 / 1.37 mV | extracted | met |
+| pair DC offset under mismatch (servo, 30 samples) | 20 mV | 9.60 mV worst | not run | not run | schematic | met |
+| servo range over need plus 3 sigma, I / Q (servorange, own rows) | at least 2 | 5.76 / 6.14 | 5.23 / 5.06 | 5.71 / 5.73 | schematic | met |
+| AGC amplitude against a four-phase source (agc, own row) | 360 to 440 mVpp | 417.9 mVpp | 416.7 mVpp | 419.8 mVpp | schematic | met |
+| AGC start margin at zero amplitude (agc, own row) | at least 30 mV | 35.6 mV | 38.5 mV | 31.1 mV | schematic | met, with 1.1 mV to spare at fast |
+| error after the one-step trim (trim) | 2 % | 0.58 % (code 17) | 0.01 % (code 26) | 0.32 % (code 9) | extracted | met |
+| phase error at the trimmed code (osctrim) | 2 deg | 0.52 deg (code 17) | 1.49 deg (code 26) | 0.68 deg (code 10) | extracted | met |
+| settled within 10 % at the trimmed code (osctrim) | 40 us | 23.1 us | 18.0 us | 25.0 us | extracted | met |
+| drift with the code held, -40 and 125 C, 3.0 and 3.6 V (drift) | 4 % | 0.004 to 2.48 % | 0.19 to 2.18 % | 0.08 to 2.11 % | extracted | met |
+| power (osc) | 3 mW at tt | 2.70 mW | | | extracted | met |
 | least phase margin (stab) | 45 deg | 59.7 deg | 60.8 deg | 57.0 deg | schematic | met |
-| 2 MHz on vcm (osc) | 0.5 mV | 0.34 mV | 0.30 mV | 0.37 mV | extracted | met |
-| open-loop spot noise at 2 MHz, I / Q (pn) | reported | 526 / 386 nV/rtHz | 399 / 296 nV/rtHz | 700 / 487 nV/rtHz | extracted | |
-| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -91.6 dBc/Hz | -94.0 dBc/Hz | -89.1 dBc/Hz | extracted | estimate, missed |
-| model frequency against the transistors (model) | 2 % | 0.54 % | 0.77 % | 0.46 % | model against extracted | met |
+| 2 MHz on vcm (osc) | 0.5 mV | 0.38 mV | 0.34 mV | 0.42 mV | extracted | met |
+| open-loop spot noise at 2 MHz, I / Q (pn) | reported | 792 / 482 nV/rtHz | 623 / 373 nV/rtHz | 972 / 581 nV/rtHz | extracted | |
+| phase noise at 100 kHz, Leeson estimate (pn) | -125 dBc/Hz, stretch | -88.0 dBc/Hz | -90.1 dBc/Hz | -86.2 dBc/Hz | extracted | estimate, missed |
+| model frequency against the transistors (model) | 2 % | 0.52 % | 0.65 % | 0.60 % | model against extracted | met |
 | B law, worst of codes 0, 15 and 31 (blaw, own row) | 0.5 % | 0.27 % | 0.30 % | 0.24 % | extracted | met |
 | trim search, failures of the self-checking bench (logic) | 0 | 0 | | | RTL | met |
 | trim search, unknowns after reset (logic) | 0 | 0 | | | RTL | met |
 | trim search, setup / hold slack, worst of slow and fast Liberty with 5 % derate (flow) | 0 ns | 48.72 / 0.099 ns | | | routed logic | met |
 | trim search, routing, antenna and DRC violations (flow) | 0 | 0 | | | routed logic | met; the 15 global density markers are left to the chip's fill |
 
-The servo row takes its 30 mismatch samples at tt only, as the row's samples are drawn at the typical corner. osctrim picks its code from a code-16 run at the corner's own temperature and supply, so its codes differ from trim's by one at slow and fast. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop is shown by the envelope's settling rather than by a loop-gain run. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The integ margin is thin: its worst samples at slow and fast sit 0.3 and 0.2 deg under the limit, because the drawn gain cells' diode nodes lag 2.6 to 3.6 deg at 2.5 MHz across the corners where the schematic lags 1.0 to 1.3 deg (doc/failures.rst).
+The servo row takes its 30 mismatch samples at tt only, as the row's samples are drawn at the typical corner; the servorange rows draw their own 30 samples at each corner. osctrim picks its code from a code-16 run at the corner's own temperature and supply, so its codes can differ from trim's by one. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop's margin comes from the damping of the envelope's answer to a 0.5 nA step into vctl (bench agcstep, doc/notes/agc.md): at least 76 deg at tt (`signoff sim` of this revision with the step at 30 us), not read at slow and fast, where the envelope still drifts 1 to 2 % before a step at 48 us. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The enlarged servos raised the open-loop spot noise (526 / 386 nV/rtHz at tt before) and the phase error under mismatch at slow; neither cause is traced yet (doc/failures.rst).
+
+### Start-up, restart and crossings
+
+The enable edge no longer runs the integrators to the rails: each servo holds its z at vcm until vcm has settled, and the AGC holds its preset through a start wait and has an attack of its own (doc/notes/agc.md, doc/notes/servo.md, doc/design_review.rst, findings H7, H8 and J1). The envelope still passes 1.5 times its final value as the servos let go.
+
+`scripts/en_toggle.py` (schematic core, en low from 40 to 45 us) restarts to 424.3 mVpp at slow (432.4 before the drop) and to 411.2 mVpp at fast (424.8 before). `make crossings` (osc on the extracted core, before the servo's fast reset of its release node was added, which acts only while en is low):
+
+| crossing (process/passives/C/V) | f at code 16 | phase error | I / Q mVpp | THD | t90 | peak | pair offsets I / Q | power |
+|---|---|---|---|---|---|---|---|---|
+| ss/wcs/-40/3.0 | 1.746 MHz | 1.28 deg | 431 / 398 | 0.77 % | 17.2 us | 1.57 | -1.26 / 1.02 mV | 2.32 mW |
+| ff/bcs/125/3.0 | 2.185 MHz | 0.78 deg | 423 / 380 | 0.75 % | 27.9 us | 1.47 | -2.08 / 1.22 mV | 2.56 mW |
+| ss/bcs/-40/3.0 | 2.225 MHz | 0.37 deg | 429 / 392 | 0.74 % | 18.4 us | 1.50 | -1.19 / 1.00 mV | 2.41 mW |
+| ff/wcs/125/3.6 | 1.733 MHz | 0.40 deg | 427 / 390 | 0.54 % | 29.4 us | 2.22 | -1.90 / 1.30 mV | 3.04 mW |
+
+Every crossing starts and stays inside the locked rows; two settle after the own 25 us row (27.9 and 29.4 us), within the locked 40 us.
 
 ### Drawn core
 
 ![Drawn core](doc/core_layout.png)
 
-The core measures 572 x 397 um. The two elements sit above and below one horizontal rail bus that carries every core net to its port on the right edge, with vss rails between the signal nets. The gain cells place their diodes and output-pair groups in common centroid, C1 and C2 are four units each in an ABBA/BAAB array, and R1 to R3 are interdigitated. `signoff run signoff/core.toml` gives zero DRC errors in the kit's deck and an LVS match, and `make layout` runs the project's own check of the latch-up tie distance (LU.b) and of the wide-metal spacing rules (scripts/layout_rules.py): 143 N+ areas outside wells, none beyond 20 um of a substrate tie, and no wide-metal spacing violation. The picture is made by `scripts/plot_layout.py` from build/gds/core.gds.
+The core measures about 662 x 501 um since the offset servos were enlarged (572 x 397 um before). The two elements sit above and below one horizontal rail bus that carries every core net to its port on the right edge, with vss rails between the signal nets. The gain cells place their diodes and output-pair groups in common centroid, C1 and C2 are four units each in an ABBA/BAAB array, and R1 to R3 are interdigitated. `signoff run signoff/core.toml` gives zero DRC errors in the kit's deck and an LVS match, and `make layout` runs the project's own check of the latch-up tie distance (LU.b) and of the wide-metal spacing rules (scripts/layout_rules.py): 155 N+ areas outside wells, none beyond 20 um of a substrate tie (CI run of fac4298), and no wide-metal spacing violation. The picture is made by `scripts/plot_layout.py` from build/gds/core.gds.
 
 One 100 us osc run at tt takes 210 s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim (listed in signoff/pending). With Magic's netlist as written, before the gain cells were rewired, an osc run at tt took 737 s under load (doc/failures.rst).
 
@@ -123,7 +144,7 @@ The plot is made by `scripts/plot_osc.py` from the osc run at tt of this revisio
 
 ### Loop model
 
-The Verilog-A model (models/quadrature_loop.va, compiled by `make model` with OpenVAF) is the loop in continuous time: two current-gain integrators with Rp, the admittance at z and all-pass delays for the gain cells and buffers, the A2 stage as A2(vctl) with its limits, and the AGC's rectifier, envelope filter, error OTA, attack, boost, clamp and preset. The model bench takes every parameter from block benches of the extracted core and the AGC at the same corner, runs the model loop from its start, and runs the whole circuit on transistors at code 16 for comparison (doc/notes/model.md). The long records are make targets: `make model-agc` (1 ms of AGC settling), `make model-codes` (all 32 codes, with transistor runs at codes 0, 16 and 31) and `make model-temp` (-40 to 125 C with the code held, with transistor runs at -40, 27 and 125 C), each recorded with its run in doc/notes/model.md.
+The Verilog-A model (models/quadrature_loop.va, compiled by `make model` with OpenVAF) is the loop in continuous time: two current-gain integrators with Rp, the admittance at z and all-pass delays for the gain cells and buffers, the A2 stage as A2(vctl) with its limits, and the AGC's rectifier, envelope filter, error OTA, attack, boost, clamp and preset. Its attack and preset are still those of the former AGC (a small sink on the loop capacitor, no start wait), so its start-up envelope does not describe the circuit of this revision; its frequency rows are unaffected. The model bench takes every parameter from block benches of the extracted core and the AGC at the same corner, runs the model loop from its start, and runs the whole circuit on transistors at code 16 for comparison (doc/notes/model.md). The long records are make targets: `make model-agc` (1 ms of AGC settling), `make model-codes` (all 32 codes, with transistor runs at codes 0, 16 and 31) and `make model-temp` (-40 to 125 C with the code held, with transistor runs at -40, 27 and 125 C), each recorded with its run in doc/notes/model.md.
 
 ### Trim search
 
@@ -133,12 +154,12 @@ The user guide of the macro is doc/datasheet.rst.
 
 ### Planted faults
 
-Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, stand as [[fault]] entries, and the CI run of 0916015 caught every one:
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, stand as [[fault]] entries, and the CI run of fac4298 caught every one:
 
 | patch | slip | caught by |
 |---|---|---|
 | r2_end_on_p1.patch | R2's last segment drawn onto p1 in the layout | LVS of signoff/core.toml |
-| servo_inputs_crossed.patch | the offset servo's inputs crossed | pair_offset (30.4 to 119.0 mV over 30 samples, limit 20 mV) |
+| servo_inputs_crossed.patch | the offset servo's inputs crossed | pair_offset (977 to 1275 mV over 30 samples in the servo bench of this revision, limit 20 mV) |
 | dac_bit3_seven_units.patch | element 2's bit-3 DAC group with seven units in place of eight | b_law (1.064 to 1.071 % at the three corners, limit 0.5 %) |
 | logic_step_reversed.patch | the operands of the trim search's final comparison swapped | logic_bench (99 failures of the self-checking bench) |
 

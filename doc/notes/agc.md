@@ -118,17 +118,17 @@ The attack detector is its own RC (53 kOhm, 1 pF, 3 MHz) on the rectifier's outp
 | XMAS, XMAC | 1u/4u each | 0.4 of the excess on vctl and on cz |
 | XMPA | 0.5u/4u | boost tail, 0.3 uA |
 
-### Results (extracted core, 100 us runs of benches/osc.sp at tt, slow and fast on this revision)
+### Results (extracted core, osc in the CI run of fac4298)
 
 | figure | tt | slow | fast | aim or row |
 | --- | --- | --- | --- | --- |
-| peak_ratio | 2.04 | 1.57 | 2.04 | 1.5, missed |
-| dip_ratio | 0.82 | 0.30 | 0.98 | 0.8, missed at slow |
-| t90_us | 10.2 | 17.2 | 24.2 | 25 |
-| ring_pct | 0.003 | 0.008 | 0.029 | 2 |
-| amp_i_mvpp / amp_q_mvpp | 429.2 / 392.7 | 431.0 / 397.5 | 423.3 / 381.1 | 360 to 440 |
-| thd_pct | 0.64 | 0.77 | 0.73 | 1 |
-| power_mw | 2.70 | 2.32 | 3.14 | 3 at tt |
+| peak_ratio | 1.98 | 1.57 | 2.12 | 1.5, missed |
+| dip_ratio | 1.00 | 0.29 | 0.98 | 0.8, missed at slow |
+| t90_us | 23.0 | 20.1 | 24.2 | 25 |
+| ring_pct | 0.007 | 0.008 | 0.028 | 2 |
+| amp_i_mvpp / amp_q_mvpp | 429.1 / 392.7 | 430.9 / 397.6 | 423.3 / 381.1 | 360 to 440 |
+| thd_pct | 0.64 | 0.78 | 0.73 | 1 |
+| power_mw | 2.70 | | | 3 at tt |
 
 Before these changes osc at tt gave a peak of 4.45, a dip of 0.857 and t90 of 28.5 us. The peak now comes from the release of the servos' hold, which puts the need current that the hold carried into the integrators, so the envelope passes twice its final value within two periods, before the attack acts. At slow the attack then removes more than the excess and the envelope dips to 0.30 before the boost and the error OTA bring it back.
 
