@@ -42,7 +42,7 @@ The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each p
 
 The core (both elements with C1, C2, R1 to R3, the servos and the z1 dummy) is drawn, and every bench of both sign-off configurations runs its extracted netlist: Magic's extraction with wiring capacitance, in which the parallel fingers of each device are merged into one multi-finger instance (`make layout`). The bias block, refgen, the DAC, the AGC, the squarer and the level shifters are not drawn and run as schematics with estimated loads on the top-level routes. In the table, "extracted" marks figures of the whole circuit with the extracted core and "schematic" those of a block bench.
 
-Every figure in the table comes from the CI run of commit fac4298 (`.ci/run` on a clean clone with an empty HOME, 1732 s on 8 cores, 196 CPU-minutes), except the rows marked otherwise. signoff/core.toml ended SIGNOFF PASS. signoff/quadrature.toml failed there only on rows that were not yet listed in signoff/pending (startup_peak, startup_dip and phase_error_mismatch), which a946d89 lists, and the circuits did not change after fac4298. Five items are open in signoff/pending: the run-time aim of `make benchmark`, the start-up peak and dip aims, the AGC margin at slow and fast, and phase_error_mismatch at slow, which the enlarged offset servos pushed over its limit.
+Every figure in the table comes from the CI run of commit fac4298 (`.ci/run` on a clean clone with an empty HOME, 1732 s on 8 cores, 196 CPU-minutes), except the rows marked otherwise. signoff/core.toml ended SIGNOFF PASS. signoff/quadrature.toml failed there only on rows that were not yet listed in signoff/pending (startup_peak, startup_dip and phase_error_mismatch), which a946d89 lists, and the circuits did not change after fac4298. The CI run of a946d89 on a clean clone with an empty HOME ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/quadrature.toml, with the same figures (1919 s on 8 cores, 217 CPU-minutes, over the 150 CPU-minute aim). Five items are open in signoff/pending: the run-time aim of `make benchmark`, the start-up peak and dip aims, the AGC margin at slow and fast, and phase_error_mismatch at slow, which the enlarged offset servos pushed over its limit.
 
 | row | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|
