@@ -348,8 +348,9 @@ Hold released at once kicked the loop
    the integrators as a step, and the envelope passed twice the target
    within 250 ns of the release (extracted core, 30 us runs). Most of the
    current comes from the offset servos, which start from their reset state
-   at their full range. The switch gates now follow the timing ramp, so the
-   hold fades over about 1 us.
+   at their full range. The switch gates then followed the timing ramp, so
+   the hold faded over about 1 us. The block was dropped later, when the
+   servos took over the hold (below).
 
 Bounded attack too small or too large on vctl alone
    A 0.3 uA sink on vctl (75 mV through XRZ) did not stop the growth at tt,

@@ -78,7 +78,7 @@ Every figure in the table comes from the CI run of commit fac4298 (`.ci/run` on 
 | trim search, setup / hold slack, worst of slow and fast Liberty with 5 % derate (flow) | 0 ns | 48.72 / 0.099 ns | | | routed logic | met |
 | trim search, routing, antenna and DRC violations (flow) | 0 | 0 | | | routed logic | met; the 15 global density markers are left to the chip's fill |
 
-The servo row takes its 30 mismatch samples at tt only, as the row's samples are drawn at the typical corner; the servorange rows draw their own 30 samples at each corner. osctrim picks its code from a code-16 run at the corner's own temperature and supply, so its codes can differ from trim's by one. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop's margin comes from the damping of the envelope's answer to a 0.5 nA step into vctl (bench agcstep, doc/notes/agc.md): at least 76 deg at tt (`signoff sim` of this revision with the step at 30 us), not read at slow and fast, where the envelope still drifts 1 to 2 % before a step at 48 us. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The enlarged servos raised the open-loop spot noise (526 / 386 nV/rtHz at tt before) and the phase error under mismatch at slow; neither cause is traced yet (doc/failures.rst).
+The servo row takes its 30 mismatch samples at tt only, as the row's samples are drawn at the typical corner; the servorange rows draw their own 30 samples at each corner. osctrim picks its code from a code-16 run at the corner's own temperature and supply, so its codes can differ from trim's by one. The drift row is held at -40 and 125 C and at 3.0 and 3.6 V with the code found at 27 C and 3.3 V. The stab bench reads the loop gain of the buffer's follower and inverter with the cfdoba's loads, of the bias block's vref/Rset converter, of the refgen loop and of the offset servo with the oscillator's DC gain as a resistor. The AGC loop's margin comes from the damping of the envelope's answer to a 0.5 nA step into vctl (bench agcstep, doc/notes/agc.md): at least 76 deg at tt (`signoff sim` on 868a45a, extracted core, step at 30 us), not read at slow and fast, where the envelope still drifts 1 to 2 % before a step at 48 us. The phase noise figure is an estimate from open-loop .noise and Leeson's relation with Q = 1, because ngspice has no periodic noise analysis. The enlarged servos raised the open-loop spot noise (526 / 386 nV/rtHz at tt before) and the phase error under mismatch at slow; neither cause is traced yet (doc/failures.rst).
 
 ### Start-up, restart and crossings
 

@@ -136,7 +136,7 @@ Before these changes osc at tt gave a peak of 4.45, a dip of 0.857 and t90 of 28
 
 The margin of the settled loop is read from the whole circuit (bench agcstep, extracted core). A current step of 0.5 nA into vctl, 45 us after the edge, must come back out of the error OTA once the loop has settled again, so it acts as a step of the OTA's offset and the envelope moves to a new level. The envelope of each pair, one value a period, is fitted from 1 us after the step with a final level plus one damped cosine and sine, the answer of the loop's dominant pole pair. Its damping gives the phase margin by the relation of a two-pole loop, which holds alike for an integrator with a pole and for two integrators with a zero, so it serves the envelope integrator with the PI filter. The bench refuses to read when the envelope moved more than 1 % in the 10 us before the step, when the step moved it by less than 0.5 %, or when the fit leaves more than 10 % of the step. 3 nA moved the envelope by 20 % at tt, too far for a small-signal reading.
 
-At tt (step at 30 us after the edge, this revision) the envelope moved 1.4 % with 1.6 % overshoot and no ringing: the damping is at the fit's cap of 1 with a natural frequency near 100 kHz, so the margin is at least 76 deg. At slow and fast the envelope still drifted 1.05 and 1.82 % in the 10 us before a step at 48 us, and the bench did not read.
+At tt (`signoff sim signoff/quadrature.toml agcstep --corner tt` on 868a45a, extracted core, step at 30 us after the edge) the envelope moved 1.4 % with 1.6 % overshoot and no ringing: the damping is at the fit's cap of 1 with a natural frequency near 100 kHz, so the margin is at least 76 deg. At slow and fast (benches/agcstep.py run through its own header on 1d9f100, extracted core) the envelope still drifted 1.05 and 1.82 % in the 10 us before a step at 48 us, and the bench did not read.
 
 ## Headroom (schematic, benches/review/agc_op.sp, slow)
 
