@@ -19,9 +19,11 @@ frequency is linear in B and therefore in the code::
 
 An AGC compares a four-follower rectifier of the outputs with a replica of
 itself and drives A2 until the loss at z2 is cancelled, which holds the
-amplitude at 400 mVpp differential. The trim search, a small block of 1.2 V
-logic, counts the oscillator's periods against a reference clock and sets the
-code that brings the frequency nearest 2 MHz.
+amplitude near 400 mVpp differential without mismatch. Device mismatch moves
+it outside 360 to 440 mVpp in whole-circuit mismatch samples, and in some of
+them the envelope has not settled within the 100 us run. The trim search, a
+small block of 1.2 V logic, counts the oscillator's periods against a
+reference clock and sets the code that brings the frequency nearest 2 MHz.
 
 Block diagram
 -------------
@@ -65,7 +67,7 @@ The analog macro ``quadrature`` has these ports.
    * - en
      - input
      - 3.3 V CMOS
-     - enable; its rising edge alone starts the oscillator
+     - enable; hold low while vdd rises, its rising edge starts the oscillator
    * - code4 to code0
      - input
      - 3.3 V CMOS
@@ -344,9 +346,10 @@ Typical performance
    Frequency against code at tt, from the Verilog-A model with B of both
    integrators measured at each code on the extracted core, and three
    whole-circuit runs on transistors at codes 0, 16 and 31 (``make
-   model-codes``, doc/notes/model.md). The frequency bends from the linear
-   law by +0.65 % at code 0 and -0.70 % at code 31 in the model (+0.57 and
-   -0.57 % on transistors), because the cells' delays grow with frequency.
+   model-codes`` of 2f81425, doc/notes/model.md). The frequency bends from
+   the linear law by +0.65 % at code 0 and -0.70 % at code 31 in the model
+   (+0.57 and -0.57 % on transistors), because the cells' delays grow with
+   frequency.
 
 .. figure:: freq_temp.png
 
@@ -375,8 +378,8 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 572 x 397 um: both elements with C1, C2, R1 to R3, the
-   servos and the z1 dummy (layout/core.tcl, ``make gds``,
+   The drawn core, about 662 x 501 um: both elements with C1, C2, R1 to R3,
+   the servos and the z1 dummy (layout/core.tcl, ``make gds``,
    scripts/plot_layout.py).
 
 The core is drawn in Magic from the kit's device generators, with zero DRC
@@ -394,16 +397,19 @@ block without fill reports once each.
 Integration notes
 -----------------
 
-* Drive en from 3.3 V logic. Its rising edge alone starts the oscillator, and
-  the outputs settle within 40 us. While en is low every bias current is off
-  and every node sits at a defined level.
+* Drive en from 3.3 V logic. Hold en low while vdd comes up. With en tied to
+  vdd, or rising with it, the loop latches at DC and never oscillates. Its
+  rising edge alone starts the oscillator, and the outputs settle within
+  40 us. While en is low the oscillator stops and vctl is preset to excess
+  gain. iref, the AGC's preset and the A2 stage's tail still draw current.
 * Load each output with no more than 2 pF to vss, and each pair with no less
   than 40 kOhm. vcm and vref take gate loads only.
 * Start the trim search at least 30 us after en rises. Give clk within the
   accuracy that the frequency needs, because the search measures against it.
 * Keep the trim code steady while the macro runs. A code change moves the
-  frequency at once and the AGC settles the amplitude again within a few
-  microseconds.
+  frequency at once. The amplitude takes longer to settle, and a large
+  downward step, for example from 31 to 0, stops the oscillation until the
+  loop starts again.
 
 Open items
 ----------

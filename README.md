@@ -28,7 +28,7 @@ Each gain cell's output pair is split into the DAC's groups, each with its own t
 | port | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 3.3 V (3.0 to 3.6), 0 V | analog supply; vss is the substrate |
-| en | input | 3.3 V CMOS | enable; its rising edge starts the oscillator |
+| en | input | 3.3 V CMOS | enable; hold low while vdd rises, its rising edge starts the oscillator |
 | code4 to code0 | input | 3.3 V CMOS | trim code, binary; 16 is the mid code |
 | iref | input | 10 uA into the pin | reference current for the DAC and every bias |
 | vref | input | 1.2 V, gate load only | amplitude reference |
@@ -36,7 +36,7 @@ Each gain cell's output pair is split into the DAC's groups, each with its own t
 | outqp, outqn | output | vcm +/- 100 mV | Q pair, leading I by 90 deg |
 | vcm | output | 1.35 V, gate loads only | common mode for the next stage |
 
-The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each pair. While en is low every bias current is off and vctl is preset to excess gain.
+The outputs are specified into 2 pF to vss on each pin and 40 kOhm across each pair. While en is low the oscillator stops and vctl is preset to excess gain. iref, the AGC's preset and the A2 stage's tail still draw current.
 
 ## Results
 
@@ -103,7 +103,7 @@ The core measures about 662 x 501 um since the offset servos were enlarged (572 
 
 One 100 us osc run at tt takes 210 s of CPU on one thread with the extracted core (`make benchmark`), against the 3 minute aim (listed in signoff/pending). With Magic's netlist as written, before the gain cells were rewired, an osc run at tt took 737 s under load (doc/failures.rst).
 
-### Untrimmed spread and crossings
+### Untrimmed spread
 
 `make spread` runs the whole circuit with the extracted core at 27 C and 3.3 V over every process corner with typical, worst and best passives, at code 16 and then at the code of the one-step trim:
 
@@ -126,17 +126,6 @@ One 100 us osc run at tt takes 210 s of CPU on one thread with the extracted cor
 | fs | bcs | 2.219 MHz | 9 | 1.994 MHz | -0.30 % |
 
 The untrimmed frequency spans 1.748 to 2.235 MHz (-12.6 to +11.8 % about 2 MHz), set mostly by the passives, and every case is trimmed to within 1.09 % of 2 MHz (`make spread` of this revision).
-
-`make crossings` runs each block's shortest bench (schematic) and osc (extracted core) at the crossings of the ranges:
-
-| crossing (process/passives/C/V) | f at code 16 | phase error | I / Q mVpp | THD | t90 | power | gain-cell lag at 2.5 MHz (schematic) | agc bench amplitude (schematic) |
-|---|---|---|---|---|---|---|---|---|
-| ss/wcs/-40/3.0 | 1.751 MHz | 1.14 deg | 432 / 397 | 0.78 % | 17.1 us | 2.17 mW | 0.96 deg | 417 mVpp |
-| ff/bcs/125/3.0 | 2.186 MHz | 0.97 deg | 425 / 381 | 0.75 % | 25.2 us | 2.40 mW | 1.35 deg | 420 mVpp |
-| ss/bcs/-40/3.0 | 2.232 MHz | 0.20 deg | 430 / 392 | 0.74 % | 19.3 us | 2.26 mW | 0.96 deg | 417 mVpp |
-| ff/wcs/125/3.6 | 1.737 MHz | 0.23 deg | 430 / 391 | 0.54 % | 24.2 us | 2.84 mW | 1.34 deg | 420 mVpp |
-
-Every block bench ran and every osc run stays inside the rows that hold at the corners (`make crossings` of this revision; the phase error is printed unsigned there).
 
 ![Start-up and steady state at tt](doc/osc_tt.png)
 

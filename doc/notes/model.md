@@ -99,7 +99,7 @@ At tt, B of both integrators comes from a block bench at each of the 32 codes (b
 
 ![Frequency against code](../freq_code.png)
 
-From `make model-codes` of this revision (476 s, of which the three transistor runs take about 290 s):
+From `make model-codes` of 2f81425 (476 s, of which the three transistor runs take about 290 s):
 
 | code | model (MHz) | model, of code 16 | transistors (MHz) | transistors, of code 16 | (50 + code)/66 |
 |---|---|---|---|---|---|
