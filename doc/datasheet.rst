@@ -416,7 +416,9 @@ Open items
 
 The items that are not met yet stand in the project's signoff/pending, and
 the sign-off run prints them. A 100 us whole-circuit run takes 210 s of CPU
-with the extracted core, against an aim of 180 s. The stretch rows are
-missed: THD is 0.64 to 0.78 % against 0.3 %, and the Leeson estimate of the
-phase noise at 100 kHz is -89 to -94 dBc/Hz against -125 dBc/Hz. The trim
-search on transistors was run at tt only.
+with the extracted core (``make benchmark`` before the servos were
+enlarged), against an aim of 180 s. The stretch rows are missed: THD is 0.64
+to 0.78 % against 0.3 %, and the Leeson estimate of the phase noise at
+100 kHz is -86 to -90 dBc/Hz against -125 dBc/Hz (osc and pn at tt, slow and
+fast with the extracted core, CI run of d05d168). The trim search on
+transistors was run at tt only.
